@@ -1,0 +1,137 @@
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .measure import MeasureError
+
+IF_FREQUENCY = 40e6
+LO_FREQUENCY = 2.36e9
+SETTLE = 10e-9
+P1DB_LEVELS = (-30, -9, -3)
+BEAMS = (1, 2, 3, 4)
+STEP_TIME = 2e-9
+
+
+def _if(path, positive, negative, freq=IF_FREQUENCY, periods=1):
+    time, data = measure.read_wrdata(path)
+    try:
+        signal = data[positive] - data[negative]
+    except KeyError as error:
+        raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+    return measure.fourier_component(time, signal, freq, SETTLE, periods)
+
+
+def _input(path, plus="v(rfp)", minus="v(rfn)", freq=2.40e9):
+    # whole RF periods fill the IF period
+    return abs(_if(path, plus, minus, freq, periods=round(freq / IF_FREQUENCY)))
+
+
+def _say(name, value, unit=""):
+    print(f"{name} = {value:.6g}" + (f"    {unit}" if unit else ""))
+
+
+def array(folder):
+    buses = {}
+    for run in ("main", "null"):
+        for beam in BEAMS:
+            buses[run, beam] = abs(_if(folder / f"{run}.txt", f"v(b{beam}p)", f"v(b{beam}n)"))
+            _say(f"{run}_beam{beam}_mv", 1e3 * buses[run, beam])
+    inputs = [_input(folder / "main.txt", f"v(rf{k}p)", f"v(rf{k}n)") for k in range(4)]
+    for k, amplitude in enumerate(inputs):
+        _say(f"input{k}_mv", 1e3 * amplitude)
+    _say("null_db", measure.db20(buses["main", 1] / buses["null", 1]))
+    _say("cg_db", measure.db20(buses["main", 1] / sum(inputs)))
+
+
+def p1db(folder):
+    levels, gains = [], {beam: [] for beam in BEAMS}
+    for index, level in enumerate(P1DB_LEVELS):
+        path = folder / f"level{index}.txt"
+        amplitude = _input(path)
+        levels.append(level)
+        for beam in BEAMS:
+            gains[beam].append(measure.db20(abs(_if(path, f"v(if{beam}p)", f"v(if{beam}n)")) / amplitude))
+    points = {f"mixer{beam}": measure.p1db(levels, gains[beam]) for beam in BEAMS}
+    for name, value in points.items():
+        _say(f"{name}_p1db_dbm", value)
+    name, value = measure.worst(points, "min")
+    print(f"lowest: {name}")
+    _say("p1db_dbm", value)
+
+
+def trim(folder):
+    wanted, third, fifth = ({beam: abs(_if(folder / f"tone{order}.txt", f"v(if{beam}p)", f"v(if{beam}n)"))
+                            for beam in BEAMS} for order in (1, 3, 5))
+    hr3 = {f"mixer{beam}": measure.db20(wanted[beam] / third[beam]) for beam in BEAMS}
+    hr5 = {f"mixer{beam}": measure.db20(wanted[beam] / fifth[beam]) for beam in BEAMS}
+    for beam in BEAMS:
+        _say(f"mixer{beam}_hr3_pre_db", hr3[f"mixer{beam}"])
+        _say(f"mixer{beam}_hr5_pre_db", hr5[f"mixer{beam}"])
+    for figure, values in (("hr3_pre_db", hr3), ("hr5_pre_db", hr5)):
+        name, value = measure.worst(values, "min")
+        print(f"lowest {figure.split('_')[0]}: {name}")
+        _say(figure, value)
+
+
+def noise(folder):
+    states = []
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+        fields = line.split()
+        if fields[:1] == ["noise_state"]:
+            try:
+                states.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise MeasureError(f"garbled noise line: {line}") from None
+    if len(states) != 8 or any(len(state) != 10 for state in states):
+        raise MeasureError(f"expected eight noise states of ten numbers, found {len(states)}")
+    total = [state[1] ** 2 for state in states]
+    source = [sum(value ** 2 for value in state[2:]) for state in states]
+    print("estimate: .noise with the switches frozen in each of the eight LO states")
+    _say("nf_dsb_db", measure.nf_db(total, source))
+
+
+def bias_loop(folder):
+    margins = {}
+    for code in (0, 31):
+        runs = []
+        for run in ("voltage", "current"):
+            path = folder / f"loop{code}_{run}.txt"
+            time, data = measure.read_wrdata(path)
+            try:
+                runs.append((data["xre"] + 1j * data["xim"], data["yre"] + 1j * data["yim"], data["ire"] + 1j * data["iim"]))
+            except KeyError as error:
+                raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+        margin, crossing = measure.phase_margin(time, measure.loop_gain(*runs))
+        margins[f"code{code}"] = margin
+        _say(f"code{code}_phase_margin_deg", margin)
+        _say(f"code{code}_crossing_mhz", crossing / 1e6)
+    name, value = measure.worst(margins, "min")
+    print(f"lowest: {name}")
+    _say("phase_margin_deg", value)
+    time, data = measure.read_wrdata(folder / "step.txt")
+    if "v(vbt)" not in data:
+        raise MeasureError("step.txt: no vector v(vbt)")
+    settle = measure.settle_time(time, data["v(vbt)"], STEP_TIME, average=1 / LO_FREQUENCY)
+    _say("iref_step_settle_ns", 1e9 * settle)
+
+
+BENCHES = {"array": array, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m beammixer.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[0]](folder)
+    except (MeasureError, OSError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+Design notes
+============
+
+Each failure met while the first cut was built is kept here with its cause and its fix.
+The runs named are ``signoff sim`` runs at the corner given.
+
+Beta helper saturated at the first operating point
+---------------------------------------------------
+
+The first bias drew only 75 uA through the reference HBT and 156 uA through each unit tail.
+The cascode gate sat at half of VCC, so the helper's collector came down to 0.88 V with its emitter at 0.87 V.
+The saturated helper took a quarter of IREF as base current.
+The gate divider was moved to 0.7 VCC and the cascode widened to 4 um, which leaves the helper's collector
+0.37 V above VBT at typical.
+
+Slice fixture loads of 1.7 kohm
+-------------------------------
+
+The first slice fixture gave 3.6 mV of IF for 10 mV of input, 16 times less than the gain budget.
+Its load resistors were sized with the rppd head resistance counted per square, which made them 1.7 kohm
+instead of 400 ohm, so the switching quads saturated.
+The loads are now 1 um by 1.3 um (400 ohm), and the quads keep 0.75 V across them at typical.
+
+Array transient too slow for CI
+-------------------------------
+
+The first array transient ran at 43 s of CPU for each nanosecond simulated (tt), about 25 minutes for the
+35 ns record.
+A run with the DAC switches removed took half the time, so the PSP transistors of the DACs cost more than
+the 1,100 HBTs.
+The subcell-B offset no longer uses a trim_dac tied to a fixed code: offset_sink (one HBT and its emitter
+resistor) replaces it and removes a third of the MOS devices.
+The transient benches also use KLU, which cut the time by 40 %.
+The noise bench keeps the default solver, because KLU breaks .noise.
+
+Bias settling slower than its 3 ns budget
+-----------------------------------------
+
+With 1 pF at the helper base the loop crossed over at 88 MHz with 74 to 79 degrees of margin, and VBT took
+7 ns to settle after a 10 % IREF step.
+The capacitor was cut to 0.38 pF, which gave 57 degrees at code 31 and 3.2 ns, and then set to 0.5 pF
+to keep more margin at the extreme corners.
+
+Beta helper saturated at slow_cold
+----------------------------------
+
+The loop gain of the bias mirror was 1.1 at slow_cold, against about 30 at typical, and a 10 % IREF step
+moved VBT the wrong way.
+The cascode gate divider sat at 0.7 VCC, so at 3.0 V and -40 C the cascode left the helper's collector
+12 mV above its emitter.
+The window for the gate is narrow: the helper's Vce must stay above 0.2 V at slow_cold and below 1.4 V at
+fast_hot, where VBT is 0.14 V lower and the cascode's Vgs 0.15 V lower.
+The divider now sits at 0.81 VCC and the cascode is 8 um wide, which gives 0.25 V at slow_cold, 0.61 V at
+typical and 1.02 V at fast_hot (operating points of the bias with four mixers as its load).
+The helper's pull-down was halved to 20 kohm at the same time, for more helper current and a higher pole
+at VBT.
