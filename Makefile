@@ -6,7 +6,7 @@ NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
 SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice
 PYTHON ?= python3
 
-.PHONY: all netlists slices deps test array signoff clean
+.PHONY: all netlists slices deps test array signoff sweeps clean
 .DELETE_ON_ERROR:
 
 all: netlists slices
@@ -42,3 +42,7 @@ signoff: deps all
 
 clean:
 	rm -rf build
+
+# supply sweeps of the bias at both temperature extremes, recorded in doc/results.rst
+sweeps: deps all
+	signoff sim signoff/beam_mixer.toml bias_sweep --corner slow_cold,fast_hot --out build/signoff/sweeps

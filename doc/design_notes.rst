@@ -54,3 +54,13 @@ The divider now sits at 0.81 VCC and the cascode is 8 um wide, which gives 0.25 
 typical and 1.02 V at fast_hot (operating points of the bias with four mixers as its load).
 The helper's pull-down was halved to 20 kohm at the same time, for more helper current and a higher pole
 at VBT.
+
+Current sinks of the VLOB generator beyond BVCEO
+------------------------------------------------
+
+The first stress run (tt process, 3.6 V, 85 C) found 3.29 V across the sink that set the VLOB offset and
+2.58 V across the follower's pull-down, against a BVCEO of 1.4 V.
+Both collectors sat within a diode drop of VCC, where no HBT current sink can stand at 3.6 V.
+The offset now comes from an rppd divider at 0.967 VCC, which drops 0.10 to 0.12 V over the supply range,
+and the follower's pull-down is a 14 kohm rppd.
+VLOB is VCC - 0.96 V at slow_cold, VCC - 0.90 V at typical and VCC - 0.85 V at fast_hot.

@@ -19,9 +19,12 @@ R3 is its pull-down, about 45 uA} 200 330 0 0 0.3 0.3 {}
 T {cascode gate at 0.81 VCC,
 about 66 uA: the only ratio that
 keeps both extremes in the window} 480 -190 0 0 0.3 0.3 {}
-T {VLOB = VCC - 0.1 V - Vbe
-50 uA into 2 kohm, then a follower} 720 -190 0 0 0.3 0.3 {}
-T {follower pull-down, about 170 uA} 940 330 0 0 0.3 0.3 {}
+T {VLOB = 0.967 VCC - Vbe: the divider
+drops 0.10 to 0.12 V over the supply range,
+and no current sink sits near VCC} 720 -190 0 0 0.3 0.3 {}
+T {follower pull-down, 170 uA;
+a resistor, because a sink would
+see 2.6 V at 3.6 V} 940 330 0 0 0.3 0.3 {}
 T {VLOB decoupling
 1.4 pF} 1360 -60 0 0 0.3 0.3 {}
 T {wire loads, VBT and VLOB
@@ -46,18 +49,12 @@ N 540 -50 540 -30 {}
 N 540 30 540 110 {}
 N 540 170 540 190 {}
 N 760 -50 760 -30 {}
-N 760 30 760 90 {}
-N 700 120 720 120 {}
-N 760 120 840 120 {}
-N 760 150 760 210 {}
+N 760 30 760 210 {}
 N 760 270 760 290 {}
 N 1020 -50 1020 -30 {}
 N 960 0 980 0 {}
 N 1020 0 1100 0 {}
-N 1020 30 1020 90 {}
-N 960 120 980 120 {}
-N 1020 120 1100 120 {}
-N 1020 150 1020 210 {}
+N 1020 30 1020 210 {}
 N 1020 270 1020 290 {}
 N 1400 70 1400 90 {}
 N 1400 150 1400 170 {}
@@ -195,20 +192,15 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 760 0 0 0 {name=R6
 w=1u
-l=7.6u
+l=3.66u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/npn13G2.sym} 740 120 0 0 {name=Q3
-model=npn13G2
-spiceprefix=X
-Nx=1
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/rppd.sym} 760 240 0 0 {name=R7
 w=0.5u
-l=3.3u
+l=56.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -220,15 +212,6 @@ lab=VCC}
 C {lab_pin.sym} 760 60 0 0 {name=l21
 sig_type=std_logic
 lab=Y}
-C {lab_pin.sym} 700 120 0 0 {name=l22
-sig_type=std_logic
-lab=VBT}
-C {lab_pin.sym} 840 120 0 1 {name=l23
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 760 180 0 0 {name=l24
-sig_type=std_logic
-lab=ES}
 C {lab_pin.sym} 760 290 0 0 {name=l25
 sig_type=std_logic
 lab=VSS}
@@ -237,14 +220,9 @@ model=npn13G2
 spiceprefix=X
 Nx=2
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1000 120 0 0 {name=Q5
-model=npn13G2
-spiceprefix=X
-Nx=1
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/rppd.sym} 1020 240 0 0 {name=R8
 w=0.5u
-l=1u
+l=27.3u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -262,15 +240,6 @@ lab=VSS}
 C {lab_pin.sym} 1020 60 0 0 {name=l29
 sig_type=std_logic
 lab=VLOB}
-C {lab_pin.sym} 960 120 0 0 {name=l30
-sig_type=std_logic
-lab=VBT}
-C {lab_pin.sym} 1100 120 0 1 {name=l31
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 1020 180 0 0 {name=l32
-sig_type=std_logic
-lab=EF}
 C {lab_pin.sym} 1020 290 0 0 {name=l33
 sig_type=std_logic
 lab=VSS}

@@ -1,0 +1,19 @@
+bias_sweep: helper collector-emitter voltage and one unit tail current of slice0 against VCC
+
+.include ../spice/leaf.spice
+.include fixtures/slice_fixture.spice
+.param rfon=0
+.save all @q.xslice.xm1.xcore.xa1.xq3.qnpn13g2[ic]
+
+.control
+dc vcc 3.0 3.6 0.1
+let helper_vce = v(xslice.xbias.hc) - v(xslice.vbt)
+print v(vcc) helper_vce v(xslice.vbt) v(xslice.vlob)
+print @q.xslice.xm1.xcore.xa1.xq3.qnpn13g2[ic]
+let tail_ua = 1e6 * @q.xslice.xm1.xcore.xa1.xq3.qnpn13g2[ic]
+let helper_vce_min = vecmin(helper_vce)
+let helper_vce_max = vecmax(helper_vce)
+let tail_ua_min = vecmin(tail_ua)
+let tail_ua_max = vecmax(tail_ua)
+print helper_vce_min helper_vce_max tail_ua_min tail_ua_max
+.endc
