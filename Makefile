@@ -43,6 +43,7 @@ signoff: deps all
 clean:
 	rm -rf build
 
-# supply sweeps of the bias at both temperature extremes, recorded in doc/results.rst
+# records for the datasheet: supply sweeps of the bias and the reach of the outer DACs
 sweeps: deps all
 	signoff sim signoff/beam_mixer.toml bias_sweep --corner slow_cold,fast_hot --out build/signoff/sweeps
+	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach

@@ -1,0 +1,154 @@
+fathom-beam-mixer datasheet
+===========================
+
+The slice is a harmonic-rejection downconverter for one antenna of a four-antenna 2.4 GHz receiver in IHP
+SG13G2.
+Its four mixers share one terminated RF input and one bias, and each drives one of four beam buses that it
+shares with the same mixer of the other three slices.
+The LO taps of the mixers are the beam phase shifts, so four slices on the shared buses form four fixed
+orthogonal beams.
+Every figure here comes from the schematic.
+The runs that made them are listed in doc/results.rst.
+
+Operation
+---------
+
+The RF input is terminated in rppd, 25 ohm from each pin to a centre tap.
+The centre tap sits at 0.55 VCC from an rppd divider with a Thevenin resistance of about 1 kohm, which also
+biases the bases of the input pairs.
+
+Each mixer is built from 17 transconductance units.
+A unit is an npn13G2 pair with 400 ohm rsil on each emitter and its own 230 uA tail.
+The units form three subcells of 5, 7 and 5 units (A, B and C), and each subcell drives its own switching
+quad.
+The quads of subcells A, B and C take the LO phases theta - 45, theta and theta + 45 degrees, so the 5:7:5
+weights approximate a sampled sine LO and reject the third and fifth LO harmonics.
+The LO reaches the switch bases through cmim coupling and rppd bias to VLOB, both scaled with the subcell's
+size, so every subcell sees the same LO amplitude and edge.
+
+The weight of each outer subcell is trimmed by a 5-bit binary current DAC on its tail.
+Each bit is an npn13G2 sink switched at its base: a high bit passes VBT through an sg13_hv_nmos, a low bit
+pulls the base to VSS.
+A fixed 250 uA sink on subcell B puts the outer-to-centre weight at 1/sqrt(2) near code 16.
+
+The bias mirrors IREF into VBT through a beta-helper loop.
+The helper's collector is cascoded by an sg13_hv_nmos whose gate sits at 0.81 VCC, and the helper base has a
+port of its own (HB), which the slice ties to IREF.
+VLOB, the switch-base bias, is an emitter follower from an rppd divider at 0.967 VCC, about VCC - 0.9 V.
+
+Each beam bus is loaded by 100 ohm rppd to VCC on each side and 2.4 pF cmim to VSS on each side.
+
+Pins of a slice
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFP, RFN
+     - input
+     - differential RF input, 50 ohm, terminated on chip
+   * - LO0 to LO7
+     - input
+     - eight CML LO phases at 2.36 GHz, high level VCC, 0.5 V swing; line p lags LO0 by p times 45 degrees
+   * - IREF
+     - input
+     - 100 uA bias reference current into the slice
+   * - IF1P, IF1N to IF4P, IF4N
+     - output
+     - IF currents into beam buses 1 to 4
+   * - T1A0 to T4C4
+     - input
+     - static trim codes: five bits for subcell A and five for subcell C of each mixer, bit 0 the LSB,
+       high at VCC
+   * - VCC, VSS
+     - supply
+     - 3.0 to 3.6 V
+
+LO taps
+-------
+
+The tap tool (``python3 -m beammixer.taps``) computes the taps, checks them and writes the four slice
+netlists.
+Element k of the array is reached k times 180 u degrees late by a wave from direction u, and the IF phase is
+the RF phase plus the tap, so beam b at u_b takes the tap k times 180 u_b plus a common offset.
+The offsets 0, 45, 90 and 135 degrees put the four mixers of a slice on different LO lines, so every LO line
+of every slice carries exactly 17 units.
+
+.. list-table:: Taps in degrees
+   :header-rows: 1
+
+   * - Slice
+     - Beam 1 (u = -0.75)
+     - Beam 2 (u = -0.25)
+     - Beam 3 (u = +0.25)
+     - Beam 4 (u = +0.75)
+   * - 0
+     - 0
+     - 45
+     - 90
+     - 135
+   * - 1
+     - 225
+     - 0
+     - 135
+     - 270
+   * - 2
+     - 90
+     - 315
+     - 180
+     - 45
+   * - 3
+     - 315
+     - 270
+     - 225
+     - 180
+
+A tap of 180 degrees or more uses the tap less 180 degrees with LOP and LON crossed, which selects the same
+lines.
+
+Operating points
+----------------
+
+.. list-table:: Operating points of the bias with four mixers as its load
+   :header-rows: 1
+
+   * - Node or device
+     - slow_cold (ss, 3.0 V, -40 C)
+     - tt (3.3 V, 27 C)
+     - fast_hot (ff, 3.6 V, 85 C)
+   * - VBT
+     - 0.994 V
+     - 0.914 V
+     - 0.838 V
+   * - VLOB
+     - 2.044 V
+     - 2.399 V
+     - 2.749 V
+   * - unit tail current
+     - 245 uA
+     - 235 uA
+     - 225 uA
+   * - helper Vce
+     - 0.26 V
+     - 0.61 V
+     - 0.98 V
+   * - input pair Vce
+     - 0.43 V
+     - 0.63 V
+     - 0.81 V
+   * - switching quad Vce
+     - 0.88 V
+     - 0.78 V
+     - 0.70 V
+
+Performance
+-----------
+
+The figures at each corner are in doc/results.rst, with the runs that made them.
+The noise figure is an estimate from .noise with the switches frozen in each of the eight LO states, because
+ngspice has no periodic noise analysis.
+Harmonic rejection after the production trim, the Verilog-A model and the drawn core are not built yet and
+stand in signoff/pending.

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had no part in it and were given only
+the requirements and the plan.
+They worked concrete cases through it by hand from the kit's model cards and the process specification.
+The table keeps each failing case they showed, the fix taken into the plan, and the run that covers it in
+this project.
+Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORNER`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The model, characterised only at 27 C and 3.3 V, misses the transistors' conversion gain by 1.35 to
+       1.9 dB at slow_cold and fast_hot, against 0.5 dB allowed.
+     - high
+     - Two characterisation sets per corner and sample on one deck: 27 C and 3.3 V for the trim search, the
+       corner's own supply and temperature for the model's gain, patterns and desensitisation.
+     - The model bench (not built yet, listed in signoff/pending) prints the error of both sets at
+       slow_cold and fast_hot.
+   * - 2
+     - The reference HBT of the beta-helper mirror sits at two Vbe, 1.39 to 1.45 V at 3.6 V and 85 C,
+       against a BVCEO of 1.4 V.
+     - high
+     - 3.5 kohm rppd between the helper base and the reference collector.
+     - stress at 3.6 V and 85 C on every process names the HBT with the highest Vce.
+       The reference sits at 1.06 V (fast_hot operating point).
+   * - 3
+     - The uncompensated helper loop has 5 to 13 degrees of phase margin.
+     - high
+     - cmim at the helper base makes the reference collector the dominant pole.
+       The capacitor is 0.5 pF rather than the planned 1 pF, which settled in 7 ns
+       (see the design notes).
+     - bias_loop at every corner, codes 0 and 31: 58 to 80 degrees.
+       Its 10 % IREF step settles in 2.6 ns (tt), 3.2 ns (slow_cold) and 3.3 ns (fast_hot).
+   * - 4
+     - DAC bits switched in their collectors saturate when off and draw up to 1.66 mA from VBT.
+     - medium
+     - Each bit is switched at its base; an off bit's base is pulled to VSS.
+     - idle at full code; bias_loop at codes 0 and 31 differ by 7 to 9 degrees.
+   * - 5
+     - No resistor in the helper's collector keeps its Vce between 0.2 V (3.0 V, -40 C) and 1.2 V
+       (3.6 V, 85 C).
+     - medium
+     - sg13_hv_nmos cascode on the helper's collector, gate at 0.81 VCC.
+     - bias_sweep (make sweeps), VCC from 3.0 to 3.6 V: helper Vce 0.26 to 0.70 V at slow_cold and 0.57 to
+       1.03 V at fast_hot; unit tail 245 to 247 uA and 224 to 225 uA.
+   * - 6
+     - The locked rows need 265 to 290 CPU-minutes, more than CI's time on two cores.
+     - medium
+     - Run-count table, pre-trim from the model, three P1dB levels, a 10 ns idle run, selft=0.
+     - Measured here: a slice transient of 35 ns takes about 7 CPU-minutes and an array transient about
+       25 (tt, KLU). Applied savings: KLU for every transient, the subcell-B offset as one HBT instead of a
+       DAC, three P1dB levels, a 10 ns idle run. Pre-trim is still taken on transistors until the model
+       exists. The whole run's time is in doc/results.rst.
+   * - 7
+     - Self-heating stalls transients at -40 C where the switches carry almost no current.
+     - medium
+     - Every npn13G2 with selft=0; method=gear, reltol=1e-4.
+     - p1db and stress complete at slow_cold; a report note names any run whose operating point fell back
+       to a transient.
+   * - 8
+     - Subcell phase carried as a rotation of the LO inputs moves a trapezoid edge by a quarter of the
+       phase, so the trim writes a false skew onto the transistors.
+     - medium
+     - A first-order time shift in the model.
+     - The model bench (not built yet, listed in signoff/pending).
+   * - 9
+     - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
+     - medium
+     - Source noise of all four antennas, averaged over the eight frozen LO states.
+     - noise at tt: 11.2 dB (estimate). The termination alone from its own 50 ohm source reads 2.87 dB,
+       so the kit's rppd does make noise in .noise, about 7 % below 4kTR of an ideal resistor.
+       The noise-figure arithmetic has a unit test with four equal synthetic sources.
+   * - 10
+     - A 1 degree subcell skew needs 5.2 % of an outer weight; the 0 to 18 % DAC reached only 2.4 to 2.7 %.
+     - low
+     - DAC span 0 to 24 %, subcell-B offset 15.5 %.
+     - dac_reach (make sweeps): outer-to-centre weight 0.682 to 0.734 at tt (1/sqrt(2) at code 16.5),
+       0.686 to 0.729 at slow_cold and 0.677 to 0.741 at fast_hot. The phase-error case waits for the
+       production trim.

@@ -1,0 +1,67 @@
+# fathom-beam-mixer
+
+fathom-beam-mixer is one antenna slice of a four-antenna 2.4 GHz receiver in IHP SG13G2.
+It downconverts the antenna's signal to a 40 MHz IF in four harmonic-rejection Gilbert mixers, one for each beam.
+Each mixer takes three neighbouring phases of an eight-phase LO, so its LO tap is also the phase shift of that antenna in that beam.
+The IF currents of four slices add on four shared beam buses and form four orthogonal beams at u = -0.75, -0.25, +0.25 and +0.75, so a strong interferer is caught in one beam before it reaches the ADCs.
+The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
+
+```
+ LO0..LO7 (CML, high level VCC) ----------------------------------+
+                                                                   |  taps per slice (tap table)
+ RFP,RFN --[rf_term]--+--[mixer 1: A 5 | B 7 | C 5 units]-- IF1 --+-> bus 1 --[bus_load]
+   50 ohm   ctap      +--[mixer 2]------------------------- IF2 ----> bus 2 --[bus_load]
+   divider            +--[mixer 3]------------------------- IF3 ----> bus 3 --[bus_load]
+                      +--[mixer 4]------------------------- IF4 ----> bus 4 --[bus_load]
+ IREF --[bias]-- VBT (unit tails, DACs), VLOB (switch bases)      each bus takes one mixer of every slice
+ T<m>A<4:0>, T<m>C<4:0> --[trim_dac]-- tails of subcells A and C of mixer m
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells, SPICE above them, the kit's estimated wire loads), simulated in ngspice with the kit's corner models.
+No layout has been drawn yet.
+The runs are `signoff sim signoff/beam_mixer.toml BENCH --corner CORNER`, made on 2026-12-20 from the sources of this commit; doc/results.rst lists them with their other corners.
+
+| Row | Limit | Typical | Worst corner seen | Bench |
+|---|---|---|---|---|
+| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +3.04 dB | see doc/results.rst | array |
+| Beam 1 null, interferer at u = -0.25 against main lobe | at least 20 dB | see doc/results.rst | see doc/results.rst | array |
+| Input P1dB of one slice | at least -12 dBm | -6.11 dBm | see doc/results.rst | p1db |
+| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.2 dB | typical only | noise |
+| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | see doc/results.rst | | idle |
+| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | see doc/results.rst | | stress |
+| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 70.1 deg | 58.1 deg (fast_hot) | bias_loop |
+| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 40.5 dBc | | trim |
+| HR5 before trim, same conditions | printed | 41.4 dBc | | trim |
+| HR3 and HR5 after trim | at least 40 dBc | not built | | pending |
+| Model conversion gain against the transistors | within 0.5 dB | not built | | pending |
+
+The rows that are not met or not built stand in signoff/pending with their reasons.
+
+## Using it
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Python 3 with numpy and scipy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`.
+Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all the set-up, each building what it needs first:
+
+| Command | What it does |
+|---|---|
+| `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction, printing the four beams' outputs of both runs |
+| `make test` | netlists every schematic, writes the slices from the tap table and runs the tests |
+
+`make signoff` runs the whole sign-off (about an hour on eight cores), and `make sweeps` records the bias supply sweeps and the DAC reach for the datasheet.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: rf_term, bias, trim_dac, offset_sink, mixer_unit, mixer_quad, bus_load |
+| spice/ | mixer_core, mixer, the slice template and the array |
+| beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
+| benches/ | ngspice decks and the slice and array fixtures |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
+| doc/ | datasheet, results, design review and design notes |
