@@ -219,8 +219,9 @@ def hbt_terminals(listing):
     return found
 
 
+# Middlebrook's double injection at one break point: each run gives the return-side voltage, the
+# forward-side voltage and the current into the forward side
 def loop_gain(voltage_run, current_run):
-    """Middlebrook's double injection at one break: each run is (v_return, v_forward, i_forward)."""
     v_return, v_forward, _ = (np.asarray(part, dtype=complex) for part in voltage_run)
     node, _, i_forward = (np.asarray(part, dtype=complex) for part in current_run)
     if np.any(v_forward == 0) or np.any(i_forward == 0) or np.any(1 - i_forward == 0):

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from beammixer import measure, post  # noqa: E402
+
+OUT = Path(__file__).resolve().parent / "img"
+CORNERS = ("slow_cold", "tt", "fast_hot")
+
+
+def loop_gain(spec):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        folder = spec / "bias_loop" / corner
+        for code, style in ((0, "-"), (31, "--")):
+            runs = []
+            for run in ("voltage", "current"):
+                freqs, data = measure.read_wrdata(folder / f"loop{code}_{run}.txt")
+                runs.append((data["xre"] + 1j * data["xim"], data["yre"] + 1j * data["yim"], data["ire"] + 1j * data["iim"]))
+            gain = measure.loop_gain(*runs)
+            top.semilogx(freqs, 20 * np.log10(np.abs(gain)), style, label=f"{corner}, code {code}")
+            bottom.semilogx(freqs, np.degrees(np.unwrap(np.angle(gain))), style)
+    top.axhline(0, color="grey", lw=0.5)
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.legend(fontsize=7)
+    top.set_title("bias mirror loop gain, schematic")
+    figure.tight_layout()
+    figure.savefig(OUT / "bias_loop.png", dpi=80)
+
+
+def array_if(spec):
+    folder = spec / "array" / "tt"
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for run in ("main", "null"):
+        time, data = measure.read_wrdata(folder / f"{run}.txt")
+        axis.plot(time * 1e9, 1e3 * (data["v(b1p)"] - data["v(b1n)"]), label=f"bus 1, {run} run")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("differential bus voltage (mV)")
+    axis.set_title("four slices at typical, -30 dBm an antenna, schematic")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "array_if.png", dpi=80)
+
+
+def compression(spec):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        folder = spec / "p1db" / corner
+        gains = []
+        for index in range(len(post.P1DB_LEVELS)):
+            path = folder / f"level{index}.txt"
+            gains.append(measure.db20(abs(post._if(path, "v(if1p)", "v(if1n)")) / post._input(path)))
+        axis.plot(post.P1DB_LEVELS, np.array(gains) - gains[0], "o-", label=corner)
+    axis.axhline(-1, color="grey", lw=0.5)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("gain change (dB)")
+    axis.set_title("in-beam compression of one slice, mixer 1, schematic")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "p1db.png", dpi=80)
+
+
+def main():
+    spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/beam_mixer/spec")
+    OUT.mkdir(exist_ok=True)
+    for plot in (loop_gain, array_if, compression):
+        plot(spec)
+        print(f"wrote {plot.__name__}")
+
+
+if __name__ == "__main__":
+    main()
