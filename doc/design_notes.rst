@@ -64,3 +64,13 @@ Both collectors sat within a diode drop of VCC, where no HBT current sink can st
 The offset now comes from an rppd divider at 0.967 VCC, which drops 0.10 to 0.12 V over the supply range,
 and the follower's pull-down is a 14 kohm rppd.
 VLOB is VCC - 0.96 V at slow_cold, VCC - 0.90 V at typical and VCC - 0.85 V at fast_hot.
+
+Sign-off time
+-------------
+
+The first whole sign-off took 53 minutes of wall time on eight cores, set by the array bench: two array
+transients of 20 to 23 minutes at each corner, run one after the other.
+CI aims at 30 minutes, and a two-core machine would need about 2.5 hours.
+The PSP switches of the outer DACs remain the largest cost after the fixes above, so a DAC that needs fewer
+MOS devices, or a shorter settling time before the IF window, is the next step.
+It stands in signoff/pending.

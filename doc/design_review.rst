@@ -30,21 +30,21 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        against a BVCEO of 1.4 V.
      - high
      - 3.5 kohm rppd between the helper base and the reference collector.
-     - stress at 3.6 V and 85 C on every process names the HBT with the highest Vce.
-       The reference sits at 1.06 V (fast_hot operating point).
+     - stress at 3.6 V and 85 C on every process names the HBT with the highest Vce: an off DAC bit,
+       1.11 to 1.20 V. The reference sits at 1.06 V (fast_hot operating point).
    * - 3
      - The uncompensated helper loop has 5 to 13 degrees of phase margin.
      - high
      - cmim at the helper base makes the reference collector the dominant pole.
        The capacitor is 0.5 pF rather than the planned 1 pF, which settled in 7 ns
        (see the design notes).
-     - bias_loop at every corner, codes 0 and 31: 58 to 80 degrees.
-       Its 10 % IREF step settles in 2.6 ns (tt), 3.2 ns (slow_cold) and 3.3 ns (fast_hot).
+     - bias_loop at every corner, codes 0 and 31: 66.5 to 80.4 degrees.
+       Its 10 % IREF step settles in 2.7 ns (tt), 3.2 ns (slow_cold) and 2.1 ns (fast_hot).
    * - 4
      - DAC bits switched in their collectors saturate when off and draw up to 1.66 mA from VBT.
      - medium
      - Each bit is switched at its base; an off bit's base is pulled to VSS.
-     - idle at full code; bias_loop at codes 0 and 31 differ by 7 to 9 degrees.
+     - idle at full code, 20.7 to 20.9 mA; bias_loop margins at codes 0 and 31 differ by 5 to 8 degrees.
    * - 5
      - No resistor in the helper's collector keeps its Vce between 0.2 V (3.0 V, -40 C) and 1.2 V
        (3.6 V, 85 C).
@@ -56,16 +56,17 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - The locked rows need 265 to 290 CPU-minutes, more than CI's time on two cores.
      - medium
      - Run-count table, pre-trim from the model, three P1dB levels, a 10 ns idle run, selft=0.
-     - Measured here: a slice transient of 35 ns takes about 7 CPU-minutes and an array transient about
-       25 (tt, KLU). Applied savings: KLU for every transient, the subcell-B offset as one HBT instead of a
-       DAC, three P1dB levels, a 10 ns idle run. Pre-trim is still taken on transistors until the model
-       exists. The whole run's time is in doc/results.rst.
+     - Measured here: a 35 ns slice transient takes 5 to 6 CPU-minutes and an array transient 20 to 23
+       (KLU). Applied savings: KLU for every transient, the subcell-B offset as one HBT instead of a DAC,
+       three P1dB levels, a 10 ns idle run. Pre-trim is still taken on transistors until the model exists.
+       The whole sign-off took 53 minutes on eight cores; on two it would exceed CI's time (see
+       doc/results.rst and signoff/pending).
    * - 7
      - Self-heating stalls transients at -40 C where the switches carry almost no current.
      - medium
      - Every npn13G2 with selft=0; method=gear, reltol=1e-4.
-     - p1db and stress complete at slow_cold; a report note names any run whose operating point fell back
-       to a transient.
+     - idle, stress and p1db complete at slow_cold in the sign-off run, and no report note names a run
+       whose operating point fell back to a transient.
    * - 8
      - Subcell phase carried as a rotation of the LO inputs moves a trapezoid edge by a quarter of the
        phase, so the trim writes a false skew onto the transistors.
@@ -76,7 +77,7 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium
      - Source noise of all four antennas, averaged over the eight frozen LO states.
-     - noise at tt: 11.2 dB (estimate). The termination alone from its own 50 ohm source reads 2.87 dB,
+     - noise at tt: 11.18 dB (estimate). The termination alone from its own 50 ohm source reads 2.87 dB,
        so the kit's rppd does make noise in .noise, about 7 % below 4kTR of an ideal resistor.
        The noise-figure arithmetic has a unit test with four equal synthetic sources.
    * - 10
