@@ -45,5 +45,5 @@ clean:
 
 # records for the datasheet: supply sweeps of the bias and the reach of the outer DACs
 sweeps: deps all
-	signoff sim signoff/beam_mixer.toml bias_sweep --corner slow_cold,fast_hot --out build/signoff/sweeps
+	signoff sim signoff/beam_mixer.toml bias_sweep --corner tt,slow_cold,fast_hot --out build/signoff/sweeps
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach

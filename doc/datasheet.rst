@@ -112,7 +112,10 @@ lines.
 Operating points
 ----------------
 
-.. list-table:: Operating points of the bias with four mixers as its load
+The operating points come from the bias_sweep bench (``make sweeps``) on the schematic, with the slice on
+its fixture's loads, the LO at rest and no RF.
+
+.. list-table:: Operating points of slice0
    :header-rows: 1
 
    * - Node or device
@@ -135,14 +138,18 @@ Operating points
      - 0.26 V
      - 0.61 V
      - 0.98 V
+   * - reference Vce
+     - 1.33 V
+     - 1.22 V
+     - 1.11 V
    * - input pair Vce
      - 0.43 V
      - 0.63 V
      - 0.81 V
    * - switching quad Vce
-     - 0.88 V
      - 0.78 V
-     - 0.70 V
+     - 0.77 V
+     - 0.76 V
 
 Performance
 -----------

@@ -50,8 +50,8 @@ The cascode gate divider sat at 0.7 VCC, so at 3.0 V and -40 C the cascode left 
 12 mV above its emitter.
 The window for the gate is narrow: the helper's Vce must stay above 0.2 V at slow_cold and below 1.4 V at
 fast_hot, where VBT is 0.14 V lower and the cascode's Vgs 0.15 V lower.
-The divider now sits at 0.81 VCC and the cascode is 8 um wide, which gives 0.25 V at slow_cold, 0.61 V at
-typical and 1.02 V at fast_hot (operating points of the bias with four mixers as its load).
+The divider now sits at 0.81 VCC and the cascode is 8 um wide, which gives 0.26 V at slow_cold, 0.61 V at
+typical and 0.98 V at fast_hot (bias_sweep operating points, after the VLOB change below).
 The helper's pull-down was halved to 20 kohm at the same time, for more helper current and a higher pole
 at VBT.
 
@@ -63,7 +63,7 @@ The first stress run (tt process, 3.6 V, 85 C) found 3.29 V across the sink that
 Both collectors sat within a diode drop of VCC, where no HBT current sink can stand at 3.6 V.
 The offset now comes from an rppd divider at 0.967 VCC, which drops 0.10 to 0.12 V over the supply range,
 and the follower's pull-down is a 14 kohm rppd.
-VLOB is VCC - 0.96 V at slow_cold, VCC - 0.90 V at typical and VCC - 0.85 V at fast_hot.
+VLOB is VCC - 0.96 V at slow_cold, VCC - 0.90 V at typical and VCC - 0.85 V at fast_hot (bias_sweep).
 
 Sign-off time
 -------------
@@ -74,3 +74,16 @@ CI aims at 30 minutes, and a two-core machine would need about 2.5 hours.
 The PSP switches of the outer DACs remain the largest cost after the fixes above, so a DAC that needs fewer
 MOS devices, or a shorter settling time before the IF window, is the next step.
 It stands in signoff/pending.
+
+Outer DAC not monotonic
+-----------------------
+
+With emitter resistors in binary steps the bits came out at 15.9, 28.6, 49.7, 84.1 and 134.8 uA (tt): the
+small bits run at a lower Vbe and so drop more across their resistors.
+Code 15 then sank 43 uA more than code 16.
+Each resistor is now sized for its bit's own Vbe, which gives 10.1, 20.2, 40.7, 81.3 and 160.7 uA at tt
+(operating point with every bit on).
+At slow_cold the MSB step is 1.9 LSB and at fast_hot code 15 sinks 0.06 LSB more than code 16, since the
+Vbe differences scale with temperature.
+The subcell-B sink was raised from 253 to 284 uA with the larger MSB, so that code 16 sits at 0.707 of
+subcell B's weight at every corner (dac_reach).

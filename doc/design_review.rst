@@ -31,7 +31,7 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - high
      - 3.5 kohm rppd between the helper base and the reference collector.
      - stress at 3.6 V and 85 C on every process names the HBT with the highest Vce: an off DAC bit,
-       1.11 to 1.20 V. The reference sits at 1.06 V (fast_hot operating point).
+       1.11 to 1.20 V. The reference sits at 1.11 V at fast_hot (bias_sweep operating point).
    * - 3
      - The uncompensated helper loop has 5 to 13 degrees of phase margin.
      - high
@@ -50,8 +50,8 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        (3.6 V, 85 C).
      - medium
      - sg13_hv_nmos cascode on the helper's collector, gate at 0.81 VCC.
-     - bias_sweep (make sweeps), VCC from 3.0 to 3.6 V: helper Vce 0.26 to 0.70 V at slow_cold and 0.57 to
-       1.03 V at fast_hot; unit tail 245 to 247 uA and 224 to 225 uA.
+     - bias_sweep (make sweeps), VCC from 3.0 to 3.6 V: helper Vce 0.26 to 0.68 V at slow_cold and 0.55 to
+       0.98 V at fast_hot; unit tail 245 to 247 uA and 224 to 225 uA.
    * - 6
      - The locked rows need 265 to 290 CPU-minutes, more than CI's time on two cores.
      - medium

@@ -157,7 +157,8 @@ same run.
 Records
 -------
 
-``make sweeps`` runs two benches that no row uses, on the sources of commit 2a98549.
+``make sweeps`` runs two benches that no row uses; the figures below come from its run on the sources of
+the commit that added this section.
 
 .. list-table:: Bias against VCC from 3.0 to 3.6 V (bias_sweep)
    :header-rows: 1
@@ -166,10 +167,13 @@ Records
      - Helper Vce
      - Unit tail current
    * - slow_cold (-40 C)
-     - 0.26 to 0.70 V
+     - 0.26 to 0.68 V
      - 245 to 247 uA
+   * - tt (27 C)
+     - 0.40 to 0.83 V
+     - 235 to 236 uA
    * - fast_hot (85 C)
-     - 0.57 to 1.03 V
+     - 0.55 to 0.98 V
      - 224 to 225 uA
 
 .. list-table:: Outer-to-centre weight of mixer 1, switches frozen (dac_reach)

@@ -12,8 +12,8 @@ T {0.5 pF at the helper base makes the
 reference collector the dominant pole:
 60 deg or more, settles in about 3 ns} -300 330 0 0 0.3 0.3 {}
 T {cascode holds the helper Vce
-between 0.25 V (slow, 3.0 V, -40 C)
-and 1.05 V (fast, 3.6 V, 85 C)} 200 -190 0 0 0.3 0.3 {}
+between 0.26 V (slow, 3.0 V, -40 C)
+and 0.98 V (fast, 3.6 V, 85 C)} 200 -190 0 0 0.3 0.3 {}
 T {beta helper drives every tail and DAC base
 R3 is its pull-down, about 45 uA} 200 330 0 0 0.3 0.3 {}
 T {cascode gate at 0.81 VCC,

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {fixed sink on the subcell B tail, 250 uA:
-about 15.5 % of seven units, so outer mid-code sits at 1/sqrt(2)} -300 140 0 0 0.3 0.3 {}
-T {a unit tail's device, emitter resistor 10 % smaller} -300 330 0 0 0.3 0.3 {}
+T {fixed sink on the subcell B tail, 284 uA:
+about 17 % of seven units, so outer mid-code sits at 1/sqrt(2)} -300 140 0 0 0.3 0.3 {}
+T {a unit tail's device, emitter resistor 25 % smaller} -300 330 0 0 0.3 0.3 {}
 N 150 190 150 230 {}
 N 90 260 110 260 {}
 N 150 260 230 260 {}
@@ -28,7 +28,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 150 380 0 0 {name=R1
 w=1u
-l=1.15u
+l=0.94u
 model=rppd
 body=VSS
 spiceprefix=X

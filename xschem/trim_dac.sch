@@ -10,13 +10,15 @@ T {passes VBT to the base
 when the bit is high} -420 200 0 0 0.3 0.3 {}
 T {pulls an off bit base to VSS
 so no collector saturates} -420 300 0 0 0.3 0.3 {}
-T {current sink, binary
-by its emitter resistor} -420 420 0 0 0.3 0.3 {}
-T {bit 0, LSB, about 10 uA} -40 -170 0 0 0.3 0.3 {}
+T {current sink, binary by its emitter
+resistor: each resistor is sized for the
+lower Vbe of the smaller bits, so the
+bits stay binary within 1 % at tt} -420 420 0 0 0.3 0.3 {}
+T {bit 0, LSB, 10 uA} -40 -170 0 0 0.3 0.3 {}
 T {bit 1} 480 -170 0 0 0.3 0.3 {}
 T {bit 2} 1000 -170 0 0 0.3 0.3 {}
 T {bit 3} 1520 -170 0 0 0.3 0.3 {}
-T {bit 4, MSB, about 165 uA} 2040 -170 0 0 0.3 0.3 {}
+T {bit 4, MSB, 161 uA} 2040 -170 0 0 0.3 0.3 {}
 N 20 -110 20 -90 {}
 N 20 -60 100 -60 {}
 N -40 -60 -20 -60 {}
@@ -220,7 +222,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R0
 w=0.5u
-l=21.4u
+l=36.33u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -335,7 +337,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 780 400 0 0 {name=R1
 w=0.5u
-l=10.65u
+l=16.09u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -450,7 +452,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=R2
 w=0.5u
-l=5.4u
+l=6.935u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -565,7 +567,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1820 400 0 0 {name=R3
 w=0.5u
-l=2.72u
+l=2.845u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -680,7 +682,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2340 400 0 0 {name=R4
 w=0.5u
-l=1.38u
+l=1.043u
 model=rppd
 body=VSS
 spiceprefix=X
