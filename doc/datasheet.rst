@@ -29,7 +29,8 @@ size, so every subcell sees the same LO amplitude and edge.
 The weight of each outer subcell is trimmed by a 5-bit binary current DAC on its tail.
 Each bit is an npn13G2 sink switched at its base: a high bit passes VBT through an sg13_hv_nmos, a low bit
 pulls the base to VSS.
-A fixed 250 uA sink on subcell B puts the outer-to-centre weight at 1/sqrt(2) near code 16.
+A fixed 284 uA sink on subcell B puts the outer-to-centre weight at 1/sqrt(2) at code 16.
+The bits sink 10.1, 20.2, 40.7, 81.3 and 160.7 uA at typical.
 
 The bias mirrors IREF into VBT through a beta-helper loop.
 The helper's collector is cascoded by an sg13_hv_nmos whose gate sits at 0.81 VCC, and the helper base has a
@@ -147,9 +148,13 @@ its fixture's loads, the LO at rest and no RF.
      - 0.63 V
      - 0.81 V
    * - switching quad Vce
-     - 0.78 V
-     - 0.77 V
      - 0.76 V
+     - 0.75 V
+     - 0.75 V
+   * - helper collector current
+     - 67 uA
+     - 68 uA
+     - 62 uA
 
 Performance
 -----------

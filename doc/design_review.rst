@@ -44,7 +44,8 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - DAC bits switched in their collectors saturate when off and draw up to 1.66 mA from VBT.
      - medium
      - Each bit is switched at its base; an off bit's base is pulled to VSS.
-     - idle at full code, 20.7 to 20.9 mA; bias_loop margins at codes 0 and 31 differ by 5 to 8 degrees.
+     - idle at full code; bias_loop margins at codes 0 and 31 differ by 5 to 8 degrees; the helper
+       carries 62 to 68 uA (bias_sweep operating points).
    * - 5
      - No resistor in the helper's collector keeps its Vce between 0.2 V (3.0 V, -40 C) and 1.2 V
        (3.6 V, 85 C).
@@ -84,6 +85,7 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - A 1 degree subcell skew needs 5.2 % of an outer weight; the 0 to 18 % DAC reached only 2.4 to 2.7 %.
      - low
      - DAC span 0 to 24 %, subcell-B offset 15.5 %.
-     - dac_reach (make sweeps): outer-to-centre weight 0.682 to 0.734 at tt (1/sqrt(2) at code 16.5),
-       0.686 to 0.729 at slow_cold and 0.677 to 0.741 at fast_hot. The phase-error case waits for the
-       production trim.
+     - dac_reach (make sweeps), a record bench rather than the trim bench, because it forces the switch
+       bases: outer-to-centre weight 0.678 to 0.730 at tt, 0.683 to 0.726 at slow_cold and 0.673 to 0.736
+       at fast_hot, 0.707 at code 16 everywhere. The 0.3 degree phase-error case waits for the production
+       trim.

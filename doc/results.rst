@@ -185,23 +185,25 @@ the commit that added this section.
      - Code 31
      - Span
    * - tt
-     - 0.682
-     - 0.706
-     - 0.734
-     - 7.4 %
-   * - slow_cold
-     - 0.686
+     - 0.678
      - 0.707
-     - 0.729
+     - 0.730
+     - 7.3 %
+   * - slow_cold
+     - 0.683
+     - 0.707
+     - 0.726
      - 6.0 %
    * - fast_hot
-     - 0.677
-     - 0.706
-     - 0.741
-     - 9.0 %
+     - 0.673
+     - 0.707
+     - 0.736
+     - 8.9 %
 
 The target weight is 1/sqrt(2) = 0.7071.
-At slow_cold the DAC reaches from 2.9 % below it to 3.0 % above it.
+At slow_cold the DAC reaches from 3.4 % below it to 2.6 % above it, short of the 3 % that the plan gives
+the trim for a 0.3 degree phase error on top of mismatch, and wider than the 1.8 % three-sigma weight
+mismatch that the kit's HBT area spread gives.
 
 Simulation time
 ---------------
