@@ -27,8 +27,8 @@ def _input(path, plus="v(rfp)", minus="v(rfn)", freq=2.40e9):
     return abs(_if(path, plus, minus, freq, periods=round(freq / IF_FREQUENCY)))
 
 
-def _say(name, value, unit=""):
-    print(f"{name} = {value:.6g}" + (f"    {unit}" if unit else ""))
+def _say(name, value):
+    print(f"{name} = {value:.6g}")
 
 
 def array(folder):
@@ -49,6 +49,11 @@ def p1db(folder):
     for index, level in enumerate(P1DB_LEVELS):
         path = folder / f"level{index}.txt"
         amplitude = _input(path)
+
+        # a matched 50 ohm source puts half its open-circuit swing across the termination
+        implied = measure.dbm_from_volts(2 * amplitude)
+        if abs(implied - level) > 1:
+            raise MeasureError(f"{path}: the input swing implies {implied:.1f} dBm, not the {level} dBm listed for this run")
         levels.append(level)
         for beam in BEAMS:
             gains[beam].append(measure.db20(abs(_if(path, f"v(if{beam}p)", f"v(if{beam}n)")) / amplitude))

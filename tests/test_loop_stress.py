@@ -101,3 +101,27 @@ def test_settle_time_through_a_ripple():
         measure.settle_time(t, v, 2e-9)
     settle = measure.settle_time(t, v, 2e-9, average=1 / 2.36e9)
     assert 1.5e-9 < settle < 2.6e-9
+
+
+def write_p1db_runs(folder, gains_db, levels=post.P1DB_LEVELS):
+    t = np.linspace(0, 35e-9, 2401)
+    names = ["v(if1p)", "v(if1n)", "v(if2p)", "v(if2n)", "v(if3p)", "v(if3n)", "v(if4p)", "v(if4n)", "v(rfp)", "v(rfn)"]
+    for index, (level, gain) in enumerate(zip(levels, gains_db)):
+        swing = measure.volts_from_dbm(level) / 2
+        rf = swing / 2 * np.cos(2 * np.pi * 2.4e9 * t)
+        intermediate = swing * 10 ** (gain / 20) / 2 * np.cos(2 * np.pi * 40e6 * t)
+        columns = [intermediate, -intermediate] * 4 + [rf, -rf]
+        table = np.column_stack([part for column in columns for part in (t, column)])
+        header = " ".join(f"time {name}" for name in names)
+        np.savetxt(folder / f"level{index}.txt", table, fmt="%.9e", header=header, comments="")
+
+
+def test_p1db_bench_from_known_runs(tmp_path, capsys):
+    write_p1db_runs(tmp_path, (15.0, 14.7, 13.3))
+    assert post.main(["p1db", str(tmp_path)]) == 0
+    expected = -9 + 6 * (0.7 / 1.4)
+    assert f"p1db_dbm = {expected:.6g}" in capsys.readouterr().out
+
+    write_p1db_runs(tmp_path, (15.0, 14.7, 13.3), levels=(-30, -9, -6))
+    assert post.main(["p1db", str(tmp_path)]) == 1
+    assert "implies" in capsys.readouterr().err
