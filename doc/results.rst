@@ -201,9 +201,9 @@ the commit that added this section.
      - 8.9 %
 
 The target weight is 1/sqrt(2) = 0.7071.
-At slow_cold the DAC reaches from 3.4 % below it to 2.6 % above it, short of the 3 % that the plan gives
-the trim for a 0.3 degree phase error on top of mismatch, and wider than the 1.8 % three-sigma weight
-mismatch that the kit's HBT area spread gives.
+At slow_cold the DAC reaches from 3.4 % below it to 2.6 % above it.
+That is short of the 3 % budgeted for a 0.3 degree phase error on top of mismatch, and wider than the 1.8 %
+three-sigma weight mismatch that the kit's HBT area spread gives.
 
 Simulation time
 ---------------
