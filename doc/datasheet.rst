@@ -33,7 +33,7 @@ A fixed 284 uA sink on subcell B puts the outer-to-centre weight at 1/sqrt(2) at
 The bits sink 10.1, 20.2, 40.7, 81.3 and 160.7 uA at typical.
 
 The bias mirrors IREF into VBT through a beta-helper loop.
-The helper's collector is cascoded by an sg13_hv_nmos whose gate sits at 0.81 VCC, and the helper base has a
+The helper's collector is cascoded by an sg13_hv_nmos whose gate sits at 0.83 VCC, and the helper base has a
 port of its own (HB), which the slice ties to IREF.
 VLOB, the switch-base bias, is an emitter follower from an rppd divider at 0.967 VCC, about VCC - 0.9 V.
 
@@ -136,9 +136,9 @@ its fixture's loads, the LO at rest and no RF.
      - 235 uA
      - 225 uA
    * - helper Vce
-     - 0.26 V
-     - 0.61 V
-     - 0.98 V
+     - 0.31 V
+     - 0.67 V
+     - 1.04 V
    * - reference Vce
      - 1.33 V
      - 1.22 V

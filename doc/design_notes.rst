@@ -87,3 +87,13 @@ At slow_cold the MSB step is 1.9 LSB and at fast_hot code 15 sinks 0.06 LSB more
 Vbe differences scale with temperature.
 The subcell-B sink was raised from 253 to 284 uA with the larger MSB, so that code 16 sits at 0.707 of
 subcell B's weight at every corner (dac_reach).
+
+Time step too small at slow_cold and -3 dBm
+-------------------------------------------
+
+In the second whole sign-off the p1db run at slow_cold stopped 3.9 ns into its -3 dBm level, with ngspice
+naming the beta helper.
+The helper had 0.26 V across it at that corner, and the large RF swing kicks VBT through the base-collector
+capacitance of the 68 unit tails and the DAC bits, so the helper saturated.
+The cascode gate moved from 0.81 to 0.83 VCC, which gives the helper 0.31 V at slow_cold and 1.04 V at
+fast_hot (bias_sweep operating points), still 0.36 V below BVCEO.

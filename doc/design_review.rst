@@ -39,7 +39,8 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        The capacitor is 0.5 pF rather than the planned 1 pF, which settled in 7 ns
        (see the design notes).
      - bias_loop at every corner, codes 0 and 31: 66.5 to 80.4 degrees.
-       Its 10 % IREF step settles in 2.7 ns (tt), 3.2 ns (slow_cold) and 2.1 ns (fast_hot).
+       Its 10 % IREF step settles in 2.7 ns (tt), 3.2 ns (slow_cold) and 2.1 ns (fast_hot), slower than
+       3 ns at slow_cold.
    * - 4
      - DAC bits switched in their collectors saturate when off and draw up to 1.66 mA from VBT.
      - medium
@@ -50,9 +51,9 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - No resistor in the helper's collector keeps its Vce between 0.2 V (3.0 V, -40 C) and 1.2 V
        (3.6 V, 85 C).
      - medium
-     - sg13_hv_nmos cascode on the helper's collector, gate at 0.81 VCC.
-     - bias_sweep (make sweeps), VCC from 3.0 to 3.6 V: helper Vce 0.26 to 0.68 V at slow_cold and 0.55 to
-       0.98 V at fast_hot; unit tail 245 to 247 uA and 224 to 225 uA.
+     - sg13_hv_nmos cascode on the helper's collector, gate at 0.83 VCC.
+     - bias_sweep (make sweeps), VCC from 3.0 to 3.6 V: helper Vce 0.31 to 0.74 V at slow_cold and 0.60 to
+       1.04 V at fast_hot; unit tail 245 to 247 uA and 224 to 225 uA.
    * - 6
      - The locked rows need 265 to 290 CPU-minutes, more than CI's time on two cores.
      - medium
@@ -60,14 +61,16 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - Measured here: a 35 ns slice transient takes 5 to 6 CPU-minutes and an array transient 20 to 23
        (KLU). Applied savings: KLU for every transient, the subcell-B offset as one HBT instead of a DAC,
        three P1dB levels, a 10 ns idle run. Pre-trim is still taken on transistors until the model exists.
-       The whole sign-off took 53 minutes on eight cores; on two it would exceed CI's time (see
+       The whole sign-off took 53 to 59 minutes on eight cores; on two it would exceed CI's time (see
        doc/results.rst and signoff/pending).
    * - 7
      - Self-heating stalls transients at -40 C where the switches carry almost no current.
      - medium
      - Every npn13G2 with selft=0; method=gear, reltol=1e-4.
-     - idle, stress and p1db complete at slow_cold in the sign-off run, and no report note names a run
-       whose operating point fell back to a transient.
+     - idle and stress complete at slow_cold in the sign-off runs, and no report note names a run whose
+       operating point fell back to a transient. p1db at slow_cold stopped once at -3 dBm with a time step
+       too small in the beta helper, a headroom fault fixed in the bias (design notes); its rerun is in
+       doc/results.rst.
    * - 8
      - Subcell phase carried as a rotation of the LO inputs moves a trapezoid edge by a quarter of the
        phase, so the trim writes a false skew onto the transistors.

@@ -5,13 +5,24 @@ Every figure here comes from the schematic: the xschem leaf cells with the kit's
 SPICE levels above them, and the kit's corner models in ngspice.
 No layout has been drawn, so no figure is extracted, and the Verilog-A model does not exist yet.
 
-Sign-off run
-------------
+Sign-off runs
+-------------
 
-The figures in the tables below come from one ``bash .ci/run`` of commit 2a98549 in a fresh clone, with an
-empty HOME, on 2026-12-20.
-Its ``signoff run signoff/beam_mixer.toml`` ended SIGNOFF OPEN, with the three rows of signoff/pending open.
-The spec check took 3,177 s of wall time on eight cores.
+Three sets of runs made the figures below, all on 2026-12-20 on this machine.
+
+* Run A: one ``bash .ci/run`` of commit 2a98549 in a fresh clone with an empty HOME.
+  Its ``signoff run`` ended SIGNOFF OPEN, and the spec check took 3,177 s of wall time on eight cores.
+  The plots come from this run.
+* Run B: the same on commit 9e97230, after the outer DACs were made monotonic and the subcell-B sink raised.
+  It ended SIGNOFF FAIL, in 3,543 s: the p1db run at slow_cold stopped at -3 dBm with a time step too
+  small in the beta helper, which had 0.26 V across it (see the design notes).
+  Every other row was met.
+* Run C: after the cascode gate moved from 0.81 to 0.83 VCC to fix that, ``signoff sim`` of the benches
+  that the change bears on: p1db at slow_cold, stress at fast_hot and bias_loop at each corner.
+  The change moves only the helper's collector, so the other benches were not run again.
+
+The tables give run B, with run C in place of its p1db at slow_cold, its bias_loop and its stress at
+fast_hot.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -47,39 +58,39 @@ The spec check took 3,177 s of wall time on eight cores.
      - fast_hot
    * - Conversion gain, terminated input to a loaded beam bus (array)
      - at least 0 dB
-     - +3.05 dB
-     - +4.96 dB
-     - +1.60 dB
+     - +3.09 dB
+     - +5.00 dB
+     - +1.65 dB
    * - Beam 1 null, interferer at u = -0.25 (array)
      - at least 20 dB
+     - 168 dB
+     - 138 dB
      - 172 dB
-     - 136 dB
-     - 174 dB
    * - Input P1dB of one slice (p1db)
      - at least -12 dBm
-     - -6.09 dBm
-     - -7.18 dBm
-     - -5.45 dBm
+     - -5.95 dBm
+     - -7.09 dBm
+     - -5.29 dBm
    * - DSB noise figure of four slices, estimate (noise)
      - at most 17 dB
-     - 11.18 dB
+     - 11.17 dB
      - not specified
      - not specified
    * - Supply current, 3.3 V, 27 C, every DAC at full code (idle)
      - at most 22 mA
-     - 20.84 mA
-     - 20.94 mA (ss process)
-     - 20.72 mA (ff process)
+     - 20.96 mA
+     - 21.08 mA (ss process)
+     - 20.82 mA (ff process)
    * - Highest HBT Vce, 3.6 V, 85 C (stress)
      - at most 1.4 V
-     - 1.163 V
-     - 1.112 V (ss process)
-     - 1.198 V (ff process)
+     - 1.161 V
+     - 1.109 V (ss process)
+     - 1.196 V (ff process)
    * - Highest HBT Vcb, 3.6 V, 85 C (stress)
      - at most 3.8 V
-     - 1.163 V
-     - 1.111 V
-     - 1.197 V
+     - 1.160 V
+     - 1.108 V
+     - 1.195 V
    * - Highest reverse HBT Veb, 3.6 V, 85 C (stress)
      - at most 1.0 V
      - 0.001 V
@@ -88,18 +99,18 @@ The spec check took 3,177 s of wall time on eight cores.
    * - Bias loop phase margin, worse of codes 0 and 31 (bias_loop)
      - at least 45 deg
      - 71.9 deg
-     - 75.3 deg
+     - 75.4 deg
      - 66.5 deg
    * - HR3 before trim, worst mixer, seeds 1 and 2 (trim)
      - printed
-     - 44.3, 47.9 dBc
-     - 43.0, 46.4 dBc
-     - 45.8, 49.1 dBc
+     - 44.7, 48.4 dBc
+     - 43.4, 46.9 dBc
+     - 46.3, 49.6 dBc
    * - HR5 before trim, worst mixer, seeds 1 and 2 (trim)
      - printed
-     - 44.3, 48.5 dBc
-     - 42.5, 47.1 dBc
-     - 46.0, 49.7 dBc
+     - 45.0, 49.3 dBc
+     - 43.0, 47.7 dBc
+     - 46.8, 50.6 dBc
    * - HR3 and HR5 after trim
      - at least 40 dBc
      - not built
@@ -115,8 +126,8 @@ The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two ru
 No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy.
 The conversion gain is the bus-1 amplitude over the sum of the four terminated input amplitudes, 10.01 mV
 each.
-At typical the main-lobe run puts 56.85 mV on bus 1 and under 3 nV on buses 2 to 4; the null run puts
-56.85 mV on bus 2 and 0.14 nV on bus 1.
+At typical the main-lobe run puts 57.17 mV on bus 1 and under 3 nV on buses 2 to 4; the null run puts
+57.17 mV on bus 2 and 0.23 nV on bus 1.
 
 The P1dB is interpolated in dB between -9 and -3 dBm, which bracket it at every corner, against the gain at
 -30 dBm.
@@ -126,12 +137,13 @@ The four mixers of the slice agree within 0.005 dB.
 The noise figure is an estimate from .noise with the switches frozen in each of the eight LO states, since
 ngspice has no periodic noise analysis.
 The source noise is that of all four antennas' resistors at 290 K.
-The termination alone, from its own 50 ohm source, reads 2.87 dB in the same run.
+The termination alone, from its own 50 ohm source, reads 2.87 dB in the same run, against 3.01 dB for an
+ideal 50 ohm at 290 K: the kit's rppd makes noise in .noise, about 7 % below 4kTR.
 
 In every stress run the highest Vce and Vcb belong to an off bit of an outer DAC, whose collector sits on a
 subcell tail with its base at VSS.
 
-.. list-table:: Other figures of the same run
+.. list-table:: Other figures of the bias_loop runs (run C)
    :header-rows: 1
 
    * - Figure
@@ -143,16 +155,15 @@ subcell tail with its base at VSS.
      - 163 MHz
      - 198 MHz
    * - VBT settling after a 10 % IREF step, to 2 %, averaged over an LO period
-     - 2.72 ns
-     - 3.24 ns
+     - 2.73 ns
+     - 3.25 ns
      - 2.09 ns
 
 .. image:: img/bias_loop.png
 .. image:: img/array_if.png
 .. image:: img/p1db.png
 
-The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec`` from the folders of the
-same run.
+The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec`` from the folders of run A.
 
 Records
 -------
@@ -167,13 +178,13 @@ the commit that added this section.
      - Helper Vce
      - Unit tail current
    * - slow_cold (-40 C)
-     - 0.26 to 0.68 V
+     - 0.31 to 0.74 V
      - 245 to 247 uA
    * - tt (27 C)
-     - 0.40 to 0.83 V
+     - 0.45 to 0.89 V
      - 235 to 236 uA
    * - fast_hot (85 C)
-     - 0.55 to 0.98 V
+     - 0.60 to 1.04 V
      - 224 to 225 uA
 
 .. list-table:: Outer-to-centre weight of mixer 1, switches frozen (dac_reach)
@@ -210,7 +221,7 @@ Simulation time
 
 Measured on this machine with one thread a run and KLU, while other runs shared its eight cores: a 35 ns
 slice transient takes 5 to 6 minutes and a 35 ns array transient about 20 to 23 minutes.
-The whole sign-off spent about 53 minutes of wall time, set by the array bench's two transients at each
-corner.
+The whole sign-off spent 53 minutes (run A) and 59 minutes (run B) of wall time, set by the array
+bench's two transients at each corner.
 On a two-core machine the same run would need about 2.5 hours, more than CI allows, so the array bench must
 become cheaper before CI moves to such a machine.

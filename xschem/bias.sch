@@ -12,13 +12,13 @@ T {0.5 pF at the helper base makes the
 reference collector the dominant pole:
 60 deg or more, settles in about 3 ns} -300 330 0 0 0.3 0.3 {}
 T {cascode holds the helper Vce
-between 0.26 V (slow, 3.0 V, -40 C)
-and 0.98 V (fast, 3.6 V, 85 C)} 200 -190 0 0 0.3 0.3 {}
+between 0.31 V (slow, 3.0 V, -40 C)
+and 1.04 V (fast, 3.6 V, 85 C)} 200 -190 0 0 0.3 0.3 {}
 T {beta helper drives every tail and DAC base
 R3 is its pull-down, about 45 uA} 200 330 0 0 0.3 0.3 {}
-T {cascode gate at 0.81 VCC,
-about 66 uA: the only ratio that
-keeps both extremes in the window} 480 -190 0 0 0.3 0.3 {}
+T {cascode gate at 0.83 VCC, about 66 uA:
+a ratio near 0.8 keeps the helper inside
+its window at both extreme corners} 480 -190 0 0 0.3 0.3 {}
 T {VLOB = 0.967 VCC - Vbe: the divider
 drops 0.10 to 0.12 V over the supply range,
 and no current sink sits near VCC} 720 -190 0 0 0.3 0.3 {}
@@ -167,7 +167,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=R4
 w=0.5u
-l=18.4u
+l=16.46u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -175,7 +175,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 540 140 0 0 {name=R5
 w=0.5u
-l=79.5u
+l=81.4u
 model=rppd
 body=VSS
 spiceprefix=X

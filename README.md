@@ -21,21 +21,22 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 
 Every figure below comes from the schematic (xschem leaf cells, SPICE above them, the kit's estimated wire loads), simulated in ngspice with the kit's corner models.
 No layout has been drawn yet.
-The figures come from one `bash .ci/run` of commit 2a98549 on 2026-12-20, whose `signoff run` ended SIGNOFF OPEN; doc/results.rst gives every corner and the other figures of that run.
+The figures come from the whole sign-off of commit 9e97230 in a fresh clone on 2026-12-20, except the P1dB at slow_cold, the bias loop and the stress at fast_hot, which come from `signoff sim` runs after the cascode-gate fix that the slow_cold P1dB run called for.
+doc/results.rst names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +3.05 dB | +1.60 dB (fast_hot) |
-| Beam 1 null, interferer at u = -0.25 against the main lobe | at least 20 dB | 172 dB | 136 dB (slow_cold) |
-| Input P1dB of one slice | at least -12 dBm | -6.09 dBm | -7.18 dBm (slow_cold) |
-| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.18 dB | typical only |
-| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 20.84 mA | 20.94 mA (ss) |
-| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.163 V | 1.198 V (ff) |
-| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 1.163 V | 1.197 V (ff) |
+| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +3.09 dB | +1.65 dB (fast_hot) |
+| Beam 1 null, interferer at u = -0.25 against the main lobe | at least 20 dB | 168 dB | 138 dB (slow_cold) |
+| Input P1dB of one slice | at least -12 dBm | -5.95 dBm | -7.09 dBm (slow_cold) |
+| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.17 dB | typical only |
+| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 20.96 mA | 21.08 mA (ss) |
+| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.161 V | 1.196 V (ff) |
+| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 1.160 V | 1.195 V (ff) |
 | Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | 0.001 V | 0.001 V |
 | Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 71.9 deg | 66.5 deg (fast_hot) |
-| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 44.3 dBc | 43.0 dBc (slow_cold) |
-| HR5 before trim, same conditions | printed | 44.3 dBc | 42.5 dBc (slow_cold) |
+| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 44.7 dBc | 43.4 dBc (slow_cold) |
+| HR5 before trim, same conditions | printed | 45.0 dBc | 43.0 dBc (slow_cold) |
 | HR3 and HR5 after trim | at least 40 dBc | not built | |
 | Model conversion gain against the transistors | within 0.5 dB | not built | |
 
@@ -55,7 +56,7 @@ Two commands do all the set-up, each building what it needs first:
 | `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction, printing the four beams' outputs of both runs |
 | `make test` | netlists every schematic, writes the slices from the tap table and runs the tests |
 
-`make signoff` runs the whole sign-off (53 minutes on eight cores), and `make sweeps` records the bias supply sweeps and the DAC reach for the datasheet.
+`make signoff` runs the whole sign-off (53 to 59 minutes on eight cores), and `make sweeps` records the bias supply sweeps and the DAC reach for the datasheet.
 
 ## Layout of the project
 
