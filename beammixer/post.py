@@ -27,6 +27,23 @@ def _input(path, plus="v(rfp)", minus="v(rfn)", freq=2.40e9):
     return abs(_if(path, plus, minus, freq, periods=round(freq / IF_FREQUENCY)))
 
 
+def mixer_gain_db(path, beam, amplitude=None):
+    amplitude = _input(path) if amplitude is None else amplitude
+    return measure.db20(abs(_if(path, f"v(if{beam}p)", f"v(if{beam}n)")) / amplitude)
+
+
+def bias_loop_gain(folder, code):
+    runs = []
+    for run in ("voltage", "current"):
+        path = folder / f"loop{code}_{run}.txt"
+        freqs, data = measure.read_wrdata(path)
+        try:
+            runs.append((data["xre"] + 1j * data["xim"], data["yre"] + 1j * data["yim"], data["ire"] + 1j * data["iim"]))
+        except KeyError as error:
+            raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+    return freqs, measure.loop_gain(*runs)
+
+
 def _say(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -56,7 +73,7 @@ def p1db(folder):
             raise MeasureError(f"{path}: the input swing implies {implied:.1f} dBm, not the {level} dBm listed for this run")
         levels.append(level)
         for beam in BEAMS:
-            gains[beam].append(measure.db20(abs(_if(path, f"v(if{beam}p)", f"v(if{beam}n)")) / amplitude))
+            gains[beam].append(mixer_gain_db(path, beam, amplitude))
     points = {f"mixer{beam}": measure.p1db(levels, gains[beam]) for beam in BEAMS}
     for name, value in points.items():
         _say(f"{name}_p1db_dbm", value)
@@ -99,15 +116,7 @@ def noise(folder):
 def bias_loop(folder):
     margins = {}
     for code in (0, 31):
-        runs = []
-        for run in ("voltage", "current"):
-            path = folder / f"loop{code}_{run}.txt"
-            time, data = measure.read_wrdata(path)
-            try:
-                runs.append((data["xre"] + 1j * data["xim"], data["yre"] + 1j * data["yim"], data["ire"] + 1j * data["iim"]))
-            except KeyError as error:
-                raise MeasureError(f"{path}: no vector {error.args[0]}") from None
-        margin, crossing = measure.phase_margin(time, measure.loop_gain(*runs))
+        margin, crossing = measure.phase_margin(*bias_loop_gain(folder, code))
         margins[f"code{code}"] = margin
         _say(f"code{code}_phase_margin_deg", margin)
         _say(f"code{code}_crossing_mhz", crossing / 1e6)

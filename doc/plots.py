@@ -19,11 +19,7 @@ def loop_gain(spec):
     for corner in CORNERS:
         folder = spec / "bias_loop" / corner
         for code, style in ((0, "-"), (31, "--")):
-            runs = []
-            for run in ("voltage", "current"):
-                freqs, data = measure.read_wrdata(folder / f"loop{code}_{run}.txt")
-                runs.append((data["xre"] + 1j * data["xim"], data["yre"] + 1j * data["yim"], data["ire"] + 1j * data["iim"]))
-            gain = measure.loop_gain(*runs)
+            freqs, gain = post.bias_loop_gain(folder, code)
             top.semilogx(freqs, 20 * np.log10(np.abs(gain)), style, label=f"{corner}, code {code}")
             bottom.semilogx(freqs, np.degrees(np.unwrap(np.angle(gain))), style)
     top.axhline(0, color="grey", lw=0.5)
@@ -54,10 +50,7 @@ def compression(spec):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
         folder = spec / "p1db" / corner
-        gains = []
-        for index in range(len(post.P1DB_LEVELS)):
-            path = folder / f"level{index}.txt"
-            gains.append(measure.db20(abs(post._if(path, "v(if1p)", "v(if1n)")) / post._input(path)))
+        gains = [post.mixer_gain_db(folder / f"level{index}.txt", 1) for index in range(len(post.P1DB_LEVELS))]
         axis.plot(post.P1DB_LEVELS, np.array(gains) - gains[0], "o-", label=corner)
     axis.axhline(-1, color="grey", lw=0.5)
     axis.set_xlabel("available input power (dBm)")
