@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .measure import MeasureError
 
@@ -11,6 +13,11 @@ SETTLE = 10e-9
 P1DB_LEVELS = (-30, -9, -3)
 BEAMS = (1, 2, 3, 4)
 STEP_TIME = 2e-9
+
+# 50.6 ohm of termination at 300 K behind a 50 ohm source at 290 K
+TERMINATION_NF_DB = 3.06
+TERMINATION_TOLERANCE_DB = 0.05
+TERMINATION_TEMP = 27
 
 
 def _if(path, positive, negative, freq=IF_FREQUENCY, periods=1):
@@ -61,6 +68,27 @@ def array(folder):
     _say("cg_db", measure.db20(buses["main", 1] / sum(inputs)))
 
 
+def array_beams(folder):
+    # bus b against direction d; each column is one run
+    buses = np.zeros((len(BEAMS), len(BEAMS)))
+    for column, direction in enumerate(BEAMS):
+        path = folder / f"direction{direction}.txt"
+        for row, beam in enumerate(BEAMS):
+            buses[row, column] = abs(_if(path, f"v(b{beam}p)", f"v(b{beam}n)"))
+            _say(f"direction{direction}_beam{beam}_mv", 1e3 * buses[row, column])
+    crosstalk = {}
+    for row, beam in enumerate(BEAMS):
+        for column, direction in enumerate(BEAMS):
+            if row != column:
+                crosstalk[f"beam{beam}_at_direction{direction}"] = measure.db20(buses[row, row] / buses[row, column])
+    for name, value in crosstalk.items():
+        _say(f"{name}_db", value)
+    _say("null_db", crosstalk["beam1_at_direction2"])
+    name, value = measure.worst(crosstalk, "min")
+    print(f"lowest: {name}")
+    _say("crosstalk_db", value)
+
+
 def p1db(folder):
     levels, gains = [], {beam: [] for beam in BEAMS}
     for index, level in enumerate(P1DB_LEVELS):
@@ -96,17 +124,31 @@ def trim(folder):
         _say(figure, value)
 
 
-def noise(folder):
-    states = []
+def noise(folder, temperature=None):
+    states, termination = [], None
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         fields = line.split()
-        if fields[:1] == ["noise_state"]:
-            try:
+        try:
+            if fields[:1] == ["noise_state"]:
                 states.append([float(field) for field in fields[1:]])
-            except ValueError:
-                raise MeasureError(f"garbled noise line: {line}") from None
+            elif fields[:2] == ["term_nf_db", "="]:
+                termination = float(fields[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"garbled noise line: {line}") from None
     if len(states) != 8 or any(len(state) != 10 for state in states):
         raise MeasureError(f"expected eight noise states of ten numbers, found {len(states)}")
+    if termination is None:
+        raise MeasureError("no term_nf_db line: the termination check did not run")
+
+    # the sources' noise temperature, checked where its answer is known
+    _say("termination_nf_db", termination)
+    if temperature is not None and float(temperature) == TERMINATION_TEMP:
+        if abs(termination - TERMINATION_NF_DB) > TERMINATION_TOLERANCE_DB:
+            raise MeasureError(f"the termination reads {termination:.3f} dB from its 290 K source, "
+                               f"not {TERMINATION_NF_DB} dB: the source noise temperature is wrong")
+    else:
+        print(f"termination check: known only at {TERMINATION_TEMP} C, not judged at {temperature} C")
+
     total = [state[1] ** 2 for state in states]
     source = [sum(value ** 2 for value in state[2:]) for state in states]
     print("estimate: .noise with the switches frozen in each of the eight LO states")
@@ -130,7 +172,7 @@ def bias_loop(folder):
     _say("iref_step_settle_ns", 1e9 * settle)
 
 
-BENCHES = {"array": array, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop}
+BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop}
 
 
 def main(argv=None):
@@ -140,7 +182,10 @@ def main(argv=None):
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        BENCHES[argv[0]](folder)
+        if argv[0] == "noise":
+            noise(folder, os.environ.get("SIGNOFF_TEMP"))
+        else:
+            BENCHES[argv[0]](folder)
     except (MeasureError, OSError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1

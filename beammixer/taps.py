@@ -7,6 +7,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy import optimize
 
+from .nets import VIEWS, core_net
+
 BEAM_DIRECTIONS = (-0.75, -0.25, 0.25, 0.75)
 BEAM_OFFSETS = (0, 45, 90, 135)
 SLICES = 4
@@ -213,12 +215,12 @@ def write_netlists(table, outdir, template=DEFAULT_TEMPLATE):
     return paths
 
 
-def write_frozen_lo(table, path, array="xarray"):
+def write_frozen_lo(table, path, view, array="xarray"):
     # line p is low at the middle of state s when (s - p) mod 8 < 4, as the bench's driver makes it
     lines = [
         "* frozen LO states of the array for the noise bench, written from the LO tap table",
-        "* by beammixer.taps (make slices), do not edit: each switch base is held 0.25 V",
-        "* above or below VLOB, as its LO line is at the middle of state s",
+        f"* by beammixer.taps (make slices) for the {view} core, do not edit: each switch base",
+        "* is held 0.25 V above or below VLOB, as its LO line is at the middle of state s",
         "",
         ".param state=0",
         ".func frozen(s, p) {(s - p + 8 - 8*floor((s - p + 8)/8)) < 4 ? -0.25 : 0.25}",
@@ -228,7 +230,7 @@ def write_frozen_lo(table, path, array="xarray"):
         prefix = f"{array}.xs{tap.slice}"
         for cell, offset, _ in SUBCELLS:
             for side, index in zip("pn", line_indices(tap.theta + offset)):
-                base = f"{prefix}.xm{tap.mixer}.xcore.xq{cell.lower()}.b{side}"
+                base = core_net(f"{prefix}.xm{tap.mixer}.xcore", f"xq{cell.lower()}.b{side}", view)
                 lines.append(f"vfrozen{tap.slice}{tap.mixer}{cell.lower()}{side} {base} {prefix}.vlob dc {{frozen(state, {index})}}")
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
@@ -242,6 +244,7 @@ def main(argv=None):
     write.add_argument("outdir", type=Path)
     write.add_argument("--table", type=Path, help="tap table to use instead of the computed one")
     write.add_argument("--template", type=Path, default=DEFAULT_TEMPLATE)
+    write.add_argument("--view", choices=VIEWS, default="schematic", help="view of mixer_core that the benches simulate")
     check = commands.add_parser("check", help="read and check a tap table")
     check.add_argument("file", type=Path)
     args = parser.parse_args(argv)
@@ -254,7 +257,7 @@ def main(argv=None):
         table = read_table(args.table) if args.table else compute_table()
         check_table(table)
         paths = write_netlists(table, args.outdir, args.template)
-        paths.append(write_frozen_lo(table, args.outdir / "frozen_lo.spice"))
+        paths.append(write_frozen_lo(table, args.outdir / "frozen_lo.spice", args.view))
         write_table(table, args.outdir / "taps.csv")
     except (TapError, OSError) as error:
         print(f"taps: {error}", file=sys.stderr)

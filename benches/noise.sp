@@ -6,11 +6,11 @@ noise: DSB noise figure of beam 1 on four slices, estimated from .noise in the e
 
 .param pin=-200 acin=1
 
-* the termination alone, from its own 50 ohm source: 3.01 dB if its rppd make noise
+* the termination alone from a 290 K source, 3.06 dB at 27 C (50.6 ohm at 300 K)
 xterm tp tn vcc 0 rf_term
 vterm sp sn dc 0 ac 1
-rtermp sp tp 25 temp=16.85
-rtermn sn tn 25 temp=16.85
+rtermp sp tp 25 temp=-10.15
+rtermn sn tn 25 temp=-10.15
 
 .control
 noise v(tp,tn) vterm lin 1 40e6 40e6 1

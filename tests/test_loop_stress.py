@@ -69,15 +69,42 @@ def test_post_fails_on_a_missing_run(tmp_path, capsys):
         assert f"post {bench}:" in capsys.readouterr().err
 
 
-def test_noise_lines_from_the_log(tmp_path, capsys):
+def test_noise_lines_from_the_log(tmp_path, capsys, monkeypatch):
     lines = [f"noise_state {state} {np.sqrt(7e-18):.6e} " + " ".join(f"{np.sqrt(0.5e-18):.6e}" for _ in range(8))
              for state in range(8)]
-    (tmp_path / "run.log").write_text("\n".join(["header"] + lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "run.log").write_text("\n".join(["header", "term_nf_db = 3.061e+00"] + lines) + "\n")
     assert post.main(["noise", str(tmp_path)]) == 0
-    assert "nf_dsb_db = 2.43" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "nf_dsb_db = 2.43" in out and "termination_nf_db = 3.061" in out
 
-    (tmp_path / "run.log").write_text("\n".join(lines[:7]) + "\n")
+    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = 3.061e+00"] + lines[:7]) + "\n")
     assert post.main(["noise", str(tmp_path)]) == 1
+
+
+def test_noise_termination_check(tmp_path, capsys, monkeypatch):
+    lines = [f"noise_state {state} {np.sqrt(7e-18):.6e} " + " ".join(f"{np.sqrt(0.5e-18):.6e}" for _ in range(8))
+             for state in range(8)]
+
+    # sources at 317 K read 2.87 dB, as the first noise bench did
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = 2.870e+00"] + lines) + "\n")
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "not 3.06 dB" in capsys.readouterr().err
+
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "no term_nf_db line" in capsys.readouterr().err
+
+    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = garbage"] + lines) + "\n")
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().err
+
+    # another temperature: printed, not judged
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = 2.500e+00"] + lines) + "\n")
+    assert post.main(["noise", str(tmp_path)]) == 0
+    assert "not judged at -40 C" in capsys.readouterr().out
 
 
 def test_settle_time_of_a_known_step():

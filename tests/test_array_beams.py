@@ -1,0 +1,59 @@
+import numpy as np
+import pytest
+
+from beammixer import post
+
+TIME = np.linspace(0, 30e-9, 3001)
+
+
+def write_run(path, amplitudes):
+    names, columns = [], []
+    for beam, amplitude in enumerate(amplitudes, start=1):
+        for side, sign in (("p", 0.5), ("n", -0.5)):
+            names.append(f"v(b{beam}{side})")
+            columns.append(sign * amplitude * np.sin(2 * np.pi * 40e6 * TIME + 0.3 * beam))
+    lines = [" ".join(f"time {name}" for name in names)]
+    for index, t in enumerate(TIME):
+        lines.append(" ".join(f"{t:.9e} {column[index]:.9e}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_crosstalk_matrix(tmp_path, capsys):
+    # bus b carries 50 mV for its own direction and a known leak for the others
+    leaks = np.array([[50, 0.6, 0.05, 0.25],
+                      [0.1, 50, 0.5, 0.05],
+                      [0.05, 0.02, 50, 0.5],
+                      [0.05, 0.05, 0.16, 50]]) * 1e-3
+    for direction in range(4):
+        write_run(tmp_path / f"direction{direction + 1}.txt", leaks[:, direction])
+    post.array_beams(tmp_path)
+    out = capsys.readouterr().out
+    values = figures(out)
+    assert values["null_db"] == pytest.approx(38.42, abs=0.01)
+    assert values["beam2_at_direction1_db"] == pytest.approx(53.98, abs=0.01)
+    assert values["beam3_at_direction4_db"] == pytest.approx(40.0, abs=0.01)
+    assert values["crosstalk_db"] == pytest.approx(38.42, abs=0.01)
+    assert values["direction3_beam3_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert "lowest: beam1_at_direction2" in out
+
+
+def test_crosstalk_worst_in_both_orders(tmp_path, capsys):
+    leaks = np.full((4, 4), 0.05e-3) + np.eye(4) * 50e-3
+    leaks[3, 0] = 1e-3
+    for direction in range(4):
+        write_run(tmp_path / f"direction{direction + 1}.txt", leaks[:, direction])
+    post.array_beams(tmp_path)
+    out = capsys.readouterr().out
+    assert "lowest: beam4_at_direction1" in out
+    assert figures(out)["crosstalk_db"] == pytest.approx(33.98, abs=0.01)
+
+
+def test_missing_direction_fails(tmp_path, capsys):
+    for direction in range(3):
+        write_run(tmp_path / f"direction{direction + 1}.txt", [50e-3, 1e-3, 1e-3, 1e-3])
+    assert post.main(["array_beams", str(tmp_path)]) == 1
+    assert "direction4.txt: cannot read" in capsys.readouterr().err
