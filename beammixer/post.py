@@ -9,7 +9,7 @@ from .measure import MeasureError
 
 IF_FREQUENCY = 40e6
 LO_FREQUENCY = 2.36e9
-SETTLE = 10e-9
+SETTLE = 5e-9
 P1DB_LEVELS = (-30, -9, -3)
 BEAMS = (1, 2, 3, 4)
 STEP_TIME = 2e-9
@@ -172,7 +172,25 @@ def bias_loop(folder):
     _say("iref_step_settle_ns", 1e9 * settle)
 
 
-BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop}
+def settle(folder):
+    # each node's mean over one LO period, against its mean over the last 2.5 ns
+    time, data = measure.read_wrdata(folder / "settle.txt")
+    period = 1 / LO_FREQUENCY
+    worst = {}
+    for name, values in data.items():
+        mean = [values[(time >= start) & (time < start + period)].mean()
+                for start in np.arange(0, time[-1] - period, period)]
+        final = values[time >= time[-1] - 2.5e-9].mean()
+        at_window = mean[int(SETTLE / period)]
+        worst[name] = abs(at_window - final)
+        _say(f"{name}_start_mv", 1e3 * (mean[0] - final))
+        _say(f"{name}_at_window_mv", 1e3 * (at_window - final))
+    name, value = measure.worst(worst, "max")
+    print(f"largest at the window's start: {name}")
+    _say("window_offset_mv", 1e3 * value)
+
+
+BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop, "settle": settle}
 
 
 def main(argv=None):

@@ -61,9 +61,31 @@ def compression(spec):
     figure.savefig(OUT / "p1db.png", dpi=80)
 
 
+def settle(folder, run):
+    time, data = measure.read_wrdata(folder / "settle.txt")
+    period = 1 / post.LO_FREQUENCY
+    starts = np.arange(0, time[-1] - period, period)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for name, values in data.items():
+        mean = np.array([values[(time >= start) & (time < start + period)].mean() for start in starts])
+        final = values[time >= time[-1] - 2.5e-9].mean()
+        axis.plot((starts + period / 2) * 1e9, 1e3 * (mean - final), label=name[2:-1].replace("xslice.", ""))
+    axis.axvline(post.SETTLE * 1e9, color="grey", lw=0.5)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("LO-period mean - final (mV)")
+    axis.set_title(f"start-up of one slice, mixer 1, schematic ({run})", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "settle.png", dpi=80)
+
+
 def main():
-    spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/beam_mixer/spec")
     OUT.mkdir(exist_ok=True)
+    if sys.argv[1:2] == ["settle"]:
+        settle(Path(sys.argv[2]), sys.argv[3])
+        print("wrote settle")
+        return
+    spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/beam_mixer/spec")
     for plot in (loop_gain, array_if, compression):
         plot(spec)
         print(f"wrote {plot.__name__}")

@@ -3,7 +3,7 @@ import pytest
 
 from beammixer import post
 
-TIME = np.linspace(0, 30e-9, 3001)
+TIME = np.linspace(0, 35e-9, 3501)
 
 
 def write_run(path, amplitudes):
