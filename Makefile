@@ -5,11 +5,14 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
 SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice
 PYTHON ?= python3
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_quad.spice
 
-.PHONY: all netlists slices deps test array signoff sweeps clean
+.PHONY: all netlists slices layout extracted deps test array signoff sweeps clean
 .DELETE_ON_ERROR:
 
-all: netlists slices
+all: netlists slices layout extracted
 
 netlists: $(NETLISTS)
 
@@ -26,6 +29,30 @@ slices: $(SLICES)
 
 $(SLICES) &: beammixer/taps.py spice/slice_template.spice
 	$(PYTHON) -m beammixer.taps write build/slices
+
+layout: $(DRAWN)
+
+$(LAYOUT)/pcells.gds $(LAYOUT)/sizes.tcl &: layout/pcells.py $(XSCHEM_OUT)/mixer_unit.spice $(XSCHEM_OUT)/mixer_quad.spice
+	@mkdir -p $(LAYOUT)
+	klayout -zz -r layout/pcells.py -rd netlists=$(XSCHEM_OUT) -rd out=$(LAYOUT)
+
+$(LAYOUT)/mixer_core.gds: layout/mixer_core.tcl $(LAYOUT)/pcells.gds $(LAYOUT)/sizes.tcl
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl > magic.log 2>&1
+	@grep '^mixer_core:' $(LAYOUT)/magic.log
+	@grep -q '^LAYOUT WRITTEN' $(LAYOUT)/magic.log || { echo "layout: magic stopped early, see $(LAYOUT)/magic.log" >&2; exit 1; }
+
+# the drawn leaf cells: the wires are drawn, so the schematic's estimated wire loads go
+$(LAYOUT)/%.spice: $(XSCHEM_OUT)/%.spice
+	@mkdir -p $(LAYOUT)
+	grep -v -i '^x[^ ]* .* cparasitic ' $< > $@
+
+# sign-off runs on a copy of signoff's extraction with selft=0 on every npn13G2
+extracted: $(LAYOUT)/mixer_core.extracted.spice
+
+$(LAYOUT)/mixer_core.extracted.spice: $(DRAWN) spice/mixer_core.spice signoff/mixer_core.toml beammixer/extracted.py
+	signoff extract -D extracted= signoff/mixer_core.toml mixer_core
+	$(PYTHON) -m beammixer.extracted build/extracted/mixer_core.spice $@
 
 deps:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt

@@ -172,7 +172,19 @@ def bias_loop(folder):
     _say("iref_step_settle_ns", 1e9 * settle)
 
 
-BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop}
+def core(folder):
+    path = folder / "core.txt"
+
+    # a loaded bus carries a quarter of what one mixer swings across its 4 R_L share
+    bus = abs(_if(path, "v(ifp)", "v(ifn)")) / 4
+    amplitude = _input(path)
+    _say("bus_mv", 1e3 * bus)
+    _say("input_mv", 1e3 * amplitude)
+    _say("cg_db", measure.db20(bus / amplitude))
+
+
+BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,
+           "core": core}
 
 
 def main(argv=None):
