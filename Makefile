@@ -9,7 +9,7 @@ LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_quad.spice
 
-.PHONY: all netlists slices layout extracted deps test array signoff sweeps clean
+.PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted
@@ -53,6 +53,10 @@ extracted: $(LAYOUT)/mixer_core.extracted.spice
 $(LAYOUT)/mixer_core.extracted.spice: $(DRAWN) spice/mixer_core.spice signoff/mixer_core.toml beammixer/extracted.py
 	signoff extract -D extracted= signoff/mixer_core.toml mixer_core
 	$(PYTHON) -m beammixer.extracted build/extracted/mixer_core.spice $@
+
+# doc/img/mixer_core.png, committed
+picture: $(LAYOUT)/mixer_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd out=doc/img/mixer_core.png
 
 deps:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt

@@ -13,6 +13,7 @@ SETTLE = 10e-9
 P1DB_LEVELS = (-30, -9, -3)
 BEAMS = (1, 2, 3, 4)
 STEP_TIME = 2e-9
+LO_PERIODS = 20
 
 # 50.6 ohm of termination at 300 K behind a 50 ohm source at 290 K
 TERMINATION_NF_DB = 3.06
@@ -183,8 +184,30 @@ def core(folder):
     _say("cg_db", measure.db20(bus / amplitude))
 
 
+def core_lo(folder):
+    path = folder / "core_lo.txt"
+    time, data = measure.read_wrdata(path)
+    phases = {}
+    for subcell in "abc":
+        try:
+            signal = data[f"v(xcore.xq{subcell}.bp)"] - data[f"v(xcore.xq{subcell}.bn)"]
+        except KeyError as error:
+            raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+        value = measure.fourier_component(time, signal, LO_FREQUENCY, SETTLE, periods=LO_PERIODS)
+        phases[subcell] = np.degrees(np.angle(value))
+        _say(f"lo_{subcell}_mv", 1e3 * abs(value))
+
+    # A and C sit 45 degrees either side of B; what is left over is their mismatch
+    lead = (phases["b"] - phases["a"] + 180) % 360 - 180
+    lag = (phases["c"] - phases["b"] + 180) % 360 - 180
+    _say("lo_ab_deg", lead)
+    _say("lo_bc_deg", lag)
+    _say("lo_ac_skew_deg", lead - lag)
+    _say("lo_ac_skew_ps", 1e12 * (lead - lag) / 360 / LO_FREQUENCY)
+
+
 BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,
-           "core": core}
+           "core": core, "core_lo": core_lo}
 
 
 def main(argv=None):
