@@ -189,21 +189,26 @@ def core_lo(folder):
     time, data = measure.read_wrdata(path)
     phases = {}
     for subcell in "abc":
-        try:
-            signal = data[f"v(xcore.xq{subcell}.bp)"] - data[f"v(xcore.xq{subcell}.bn)"]
-        except KeyError as error:
-            raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+        # the extracted core names its inner nets x1_n where the schematic has x1.n
+        bases = []
+        for side in ("bp", "bn"):
+            names = [f"v(xcore.xq{subcell}.{side})", f"v(xcore.xq{subcell}_{side})"]
+            found = [data[name] for name in names if name in data]
+            if not found:
+                raise MeasureError(f"{path}: no vector {names[0]} or {names[1]}")
+            bases.append(found[0])
+        signal = bases[0] - bases[1]
         value = measure.fourier_component(time, signal, LO_FREQUENCY, SETTLE, periods=LO_PERIODS)
         phases[subcell] = np.degrees(np.angle(value))
         _say(f"lo_{subcell}_mv", 1e3 * abs(value))
 
-    # A and C sit 45 degrees either side of B; what is left over is their mismatch
-    lead = (phases["b"] - phases["a"] + 180) % 360 - 180
-    lag = (phases["c"] - phases["b"] + 180) % 360 - 180
-    _say("lo_ab_deg", lead)
-    _say("lo_bc_deg", lag)
-    _say("lo_ac_skew_deg", lead - lag)
-    _say("lo_ac_skew_ps", 1e12 * (lead - lag) / 360 / LO_FREQUENCY)
+    # A leads B by 45 degrees and C lags it by 45: report the A-to-C error and B's shift from their mean
+    spread = (phases["a"] - phases["c"] + 180) % 360 - 180 - 90
+    shift = (phases["b"] - (phases["a"] + phases["c"]) / 2 + 180) % 360 - 180
+    _say("lo_ac_deg", spread)
+    _say("lo_ac_ps", 1e12 * spread / 360 / LO_FREQUENCY)
+    _say("lo_b_shift_deg", shift)
+    _say("lo_b_shift_ps", 1e12 * shift / 360 / LO_FREQUENCY)
 
 
 BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,

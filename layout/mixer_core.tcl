@@ -87,8 +87,9 @@ set y(qb) [expr {$y(qa) + 7.6}]
 set y(cmim) [expr {[channel metal3 [expr {$y(qb) + 4.0}] 1.0 {S IFP IFN S BPA BNA S BPB BNB S BPC BNC S}] + 1.3}]
 set top [channel metal7 [expr {$y(cmim) + $cmim_l + 1.0}] 4.4 {S LOAP LOAN S LOBP LOBN S LOCP LOCN S}]
 
-# common centroid: slots -8..8, dummies at both ends; A's centroid and second moment equal B's, C mirrors A
-set order {D B A C C B A B A B C B C B A A C B D}
+# common centroid: slots -8..8, dummies at both ends, C mirrors A; every pair of neighbours
+# appears as often in one order as in the other, so A and C see the same neighbours
+set order {D B A B C B C A C B A C A B A B C B D}
 set slots [llength $order]
 
 # tracks of one net: {name metal y-centre width taps}
@@ -102,10 +103,10 @@ proc devices {x0} {
     global xl xr xc y rsil_w bias_w cmim_w tail_w
     place npn13G2 [expr {$x0 + $xc}] $y(q3)
     place unit_rppd [expr {$x0 + 13.6}] [expr {$y(q3) - 2.8}]
-    place unit_rsil [expr {$x0 + $xl - 0.675 - $rsil_w / 2}] $y(band)
-    place unit_rsil [expr {$x0 + $xr + 0.675 - $rsil_w / 2}] $y(band)
-    place quad_rppd [expr {$x0 + $xc - 1.0 - $bias_w / 2}] $y(ra)
-    place quad_rppd [expr {$x0 + $xc + 1.0 - $bias_w / 2}] $y(ra)
+    place unit_rsil [expr {$x0 + $xl - 0.675 - $rsil_w / 2.0}] $y(band)
+    place unit_rsil [expr {$x0 + $xr + 0.675 - $rsil_w / 2.0}] $y(band)
+    place quad_rppd [expr {$x0 + $xc - 1.0 - $bias_w / 2.0}] $y(ra)
+    place quad_rppd [expr {$x0 + $xc + 1.0 - $bias_w / 2.0}] $y(ra)
     foreach x [list $xl $xr] {
         place npn13G2 [expr {$x0 + $x}] $y(q1)
         place npn13G2 [expr {$x0 + $x}] $y(qa)
@@ -122,7 +123,7 @@ proc cmims {x0} {
 # wiring of one active slice of subcell s
 proc wire {x0 s} {
     global xl xr xc y lead pitch cmim_w cmim_l rsil_l tail_l bias_l
-    set h [expr {$lead / 2}]
+    set h [expr {$lead / 2.0}]
 
     # ties to the substrate
     foreach x {2.0 8.0 16.0} { place ptap1 [expr {$x0 + $x}] 0.61 }
@@ -202,7 +203,7 @@ proc wire {x0 s} {
 
     # LO: a TopMetal1 lead from each cmim top plate up across the six LO tracks
     foreach xm [list [expr {$x0 + 1.0}] [expr {$x0 + $pitch - 1.0 - $cmim_w}]] half {P N} {
-        set xs [expr {$xm + $cmim_w / 2}]
+        set xs [expr {$xm + $cmim_w / 2.0}]
         rect metal6 [expr {$xs - 1.5}] [expr {$y(cmim) + $cmim_l - 1.0}] [expr {$xs + 1.5}] [expr {$y(LOCN) + 1.2}]
         cut via6 $xs $y(LO$s$half)
     }
@@ -254,8 +255,27 @@ for {set n 0} {$n < $slots} {incr n} {
     }
 }
 
+# VSS in Metal5 between neighbouring slices' cmims, whose bottom plates are switch bases of other phases
+set ground [expr {$y(cmim) - 1.8}]
+for {set n 0} {$n <= $slots} {incr n} {
+    set x [expr {$n * $pitch}]
+    rect metal5 [expr {$x - 0.15}] $ground [expr {$x + 0.15}] [expr {$y(cmim) + $cmim_l + 0.6}]
+    stack {via3 via4} $x $ground
+}
+
+# and in TopMetal1 between neighbouring slices' LO leads
+set lo_shields {}
+foreach {layer yc} $shields { if {$layer eq "metal7"} { lappend lo_shields $yc } }
+for {set n 0} {$n <= $slots} {incr n} {
+    set x [expr {$n * $pitch}]
+    set x1 [expr {$n == 0 ? -3.7 : $x - 1.0}]
+    set x2 [expr {$n == $slots ? $x + 3.7 : $x + 1.0}]
+    rect metal6 $x1 [expr {$y(cmim) + $cmim_l + 1.35}] $x2 [expr {[lindex $lo_shields end] + 1.2}]
+    foreach yc $lo_shields { cut via6 $x $yc }
+}
+
 # shared rails and tracks across the row, shields tied to VSS buses at both ends
-set hw [expr {$track / 2}]
+set hw [expr {$track / 2.0}]
 proc track {layer yc half x1 x2} { rect $layer $x1 [expr {$yc - $half}] $x2 [expr {$yc + $half}] }
 foreach layer {metal1 metal3} { rect $layer -3.0 [lindex $y(vss) 0] [expr {$width + 3.0}] [lindex $y(vss) 1] }
 for {set n 0} {$n < $slots} {incr n} {
@@ -285,8 +305,8 @@ foreach net [array names taps] {
 }
 foreach net [array names taps] {
     set xs [lsort -real $taps($net)]
-    set middle [expr {([lindex $xs end] + [lindex $xs 0]) / 2}]
-    set half [expr {$per_unit * [dict get $units [string index $net end]] / 2}]
+    set middle [expr {([lindex $xs end] + [lindex $xs 0]) / 2.0}]
+    set half [expr {$per_unit * [dict get $units [string index $net end]] / 2.0}]
     set ends($net) [list [expr {$middle - $half}] [expr {$middle + $half}]]
     track metal3 $y($net) $hw {*}$ends($net)
 }
