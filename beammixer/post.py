@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, nets
 from .measure import MeasureError
 
 IF_FREQUENCY = 40e6
@@ -189,13 +189,12 @@ def core_lo(folder):
     time, data = measure.read_wrdata(path)
     phases = {}
     for subcell in "abc":
-        # the extracted core names its inner nets x1_n where the schematic has x1.n
         bases = []
         for side in ("bp", "bn"):
-            names = [f"v(xcore.xq{subcell}.{side})", f"v(xcore.xq{subcell}_{side})"]
+            names = [f"v({nets.core_net('xcore', f'xq{subcell}.b{side[1]}', view)})" for view in nets.VIEWS]
             found = [data[name] for name in names if name in data]
             if not found:
-                raise MeasureError(f"{path}: no vector {names[0]} or {names[1]}")
+                raise MeasureError(f"{path}: no vector {' or '.join(names)}")
             bases.append(found[0])
         signal = bases[0] - bases[1]
         value = measure.fourier_component(time, signal, LO_FREQUENCY, SETTLE, periods=LO_PERIODS)
