@@ -63,7 +63,8 @@ set lead 0.3
 set track 0.5
 
 # slice rows, bottom up; an npn13G2 reaches 3.33 below and 3.78 above its origin
-# channels put a VSS shield (S) between pairs, so A and C tracks see the same neighbours
+# channels put a VSS shield (S) between subcells, so A and C tracks see the same neighbours, and
+# between the P and N tracks of the emitter nets and switch bases, which would couple differentially
 set shields {}
 proc channel {layer base pitch lines} {
     global y shields
@@ -82,9 +83,9 @@ set y(band) [expr {[channel metal3 11.0 1.0 {S VLOB S TA S TB S TC S}] + 1.0}]
 set y(tailbar) [list [expr {$y(band) - 0.7}] [expr {$y(band) - 0.07}]]
 set y(ra) [expr {$y(band) + 3.0}]
 set y(q1) [expr {[channel metal3 [expr {$y(band) + $rsil_l + 0.9}] 1.0 {S RFP RFN S}] + 3.75}]
-set y(qa) [expr {[channel metal3 [expr {$y(q1) + 4.0}] 1.0 {S CPA CNA S CPB CNB S CPC CNC S}] + 3.6}]
+set y(qa) [expr {[channel metal3 [expr {$y(q1) + 4.0}] 1.0 {S CPA S CNA S CPB S CNB S CPC S CNC S}] + 3.6}]
 set y(qb) [expr {$y(qa) + 7.6}]
-set y(cmim) [expr {[channel metal3 [expr {$y(qb) + 4.0}] 1.0 {S IFP IFN S BPA BNA S BPB BNB S BPC BNC S}] + 1.3}]
+set y(cmim) [expr {[channel metal3 [expr {$y(qb) + 4.0}] 1.0 {S IFP IFN S BPA S BNA S BPB S BNB S BPC S BNC S}] + 1.3}]
 set top [channel metal7 [expr {$y(cmim) + $cmim_l + 1.0}] 4.4 {S LOAP LOAN S LOBP LOBN S LOCP LOCN S}]
 
 # common centroid: slots -8..8, dummies at both ends, C mirrors A; every pair of neighbours
