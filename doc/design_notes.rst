@@ -97,3 +97,30 @@ The helper had 0.26 V across it at that corner, and the large RF swing kicks VBT
 capacitance of the 68 unit tails and the DAC bits, so the helper saturated.
 The cascode gate moved from 0.81 to 0.83 VCC, which gives the helper 0.31 V at slow_cold and 1.04 V at
 fast_hot (bias_sweep operating points), still 0.36 V below BVCEO.
+
+Unequal wiring of subcells A and C in the first drawn core
+----------------------------------------------------------
+
+The first drawn core (not committed) ran its per-subcell tracks side by side without shields.
+Its extraction gave the A and C emitter nets 41.6 and 44.7 fF, and the LO inputs LOAP and LOCP 74.0 and
+80.0 fF, because a track's capacitance depended on which tracks lay beside it and on its place in the
+channel.
+VSS shields now separate the tracks of different subcells, and the A and C nets agree within 0.8 fF.
+
+LO of subcells A and C apart at the switch bases of the drawn core
+------------------------------------------------------------------
+
+On the first committed core (commit 447dd06) the core_lo bench at tt read the A and C switch bases
+0.44 degrees (0.52 ps) further apart than 90 degrees, against 0.003 degrees on the schematic with its
+estimated wire loads (runs core_lo_tt_extracted and core_lo_tt_schematic under /work/runs/layout).
+Subcell phase error may take 0.3 degrees.
+Neighbouring slices coupled the switch bases of different subcells, whose cmim bottom plates lay 0.8 um
+apart, by 0.6 to 2.8 fF, and their LO leads by several fF.
+The slot order gave subcell A other neighbours than subcell C.
+An order in which every pair of neighbours appears as often in one order as in the other made those
+couplings equal for A and C but read 0.59 degrees (core_lo_tt_extracted_2, not committed), because equal
+couplings to B's phase pull A and C towards each other.
+Metal5 VSS strips between the slices' cmims brought it to 0.13 degrees (core_lo_tt_extracted_3, not
+committed), and TopMetal1 VSS strips between their LO leads to 0.064 degrees (core_lo_tt_extracted_4,
+commit 9665ad9).
+The core keeps the neighbour-symmetric order and both strips.

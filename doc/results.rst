@@ -3,7 +3,8 @@ Results
 
 Every figure here comes from the schematic: the xschem leaf cells with the kit's estimated wire loads, the
 SPICE levels above them, and the kit's corner models in ngspice.
-No layout has been drawn, so no figure is extracted, and the Verilog-A model does not exist yet.
+The exception is the drawn core at the end, whose figures come from its extracted layout.
+The Verilog-A model does not exist yet.
 
 Sign-off runs
 -------------
@@ -225,3 +226,30 @@ The whole sign-off spent 53 minutes (run A) and 59 minutes (run B) of wall time,
 bench's two transients at each corner.
 On a two-core machine the same run would need about 2.5 hours, more than CI allows, so the array bench must
 become cheaper before CI moves to such a machine.
+
+Drawn core
+----------
+
+mixer_core is drawn and judged in its own configuration, whose core bench holds one mixer with the
+extracted core (the mixer_core layout document describes the drawing and the bench).
+The figures come from ``signoff run signoff/mixer_core.toml -j 2`` at commit c348d85, which ended
+SIGNOFF PASS in 178 s of wall time, with DRC clean and LVS matched.
+The benches of the main configuration still simulate the core's schematic.
+
+.. list-table:: core_conv_gain, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core (core bench)
+     - Schematic (array, run B)
+   * - tt
+     - +2.98 dB
+     - +3.09 dB
+   * - slow_cold
+     - +4.89 dB
+     - +5.00 dB
+   * - fast_hot
+     - +1.53 dB
+     - +1.65 dB
+
+The drawn core measures 58,336 um2 (mixer_core.area_um2) and carries 2,488 fF of extracted wiring.

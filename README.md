@@ -19,8 +19,8 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, SPICE above them, the kit's estimated wire loads), simulated in ngspice with the kit's corner models.
-No layout has been drawn yet.
+Every figure below comes from the schematic (xschem leaf cells, SPICE above them, the kit's estimated wire loads), simulated in ngspice with the kit's corner models, except the last two rows.
+Those come from the drawn mixer_core, signed off with its extracted layout in its own configuration at commit c348d85.
 The figures come from the whole sign-off of commit 9e97230 in a fresh clone on 2026-12-20, except the P1dB at slow_cold, the bias loop and the stress at fast_hot, which come from `signoff sim` runs after the cascode-gate fix that the slow_cold P1dB run called for.
 doc/results.rst names each run and gives every corner.
 
@@ -39,13 +39,15 @@ doc/results.rst names each run and gives every corner.
 | HR5 before trim, same conditions | printed | 45.0 dBc | 43.0 dBc (slow_cold) |
 | HR3 and HR5 after trim | at least 40 dBc | not built | |
 | Model conversion gain against the transistors | within 0.5 dB | not built | |
+| Conversion gain of one mixer with the extracted core, referred to a loaded bus | at least 0 dB | +2.98 dB | +1.53 dB (fast_hot) |
+| Area of the drawn mixer_core | reported | 58,336 um2 | |
 
 The array carries no mismatch, so its null is limited only by the simulator.
 The rows that are not met or not built stand in signoff/pending with their reasons.
 
 ## Using it
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Python 3 with numpy and scipy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Magic, KLayout, Python 3 with numpy and scipy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -66,6 +68,7 @@ Two commands do all the set-up, each building what it needs first:
 | spice/ | mixer_core, mixer, the slice template and the array |
 | beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
 | benches/ | ngspice decks and the slice and array fixtures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws mixer_core and the KLayout steps beside it |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
 | doc/ | datasheet, results, design review and design notes |
