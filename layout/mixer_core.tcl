@@ -62,9 +62,9 @@ set xc 9.5
 set lead 0.3
 set track 0.5
 
-# slice rows, bottom up; an npn13G2 reaches 3.33 below and 3.78 above its origin
-# channels put a VSS shield (S) between subcells, so A and C tracks see the same neighbours, and
-# between the P and N tracks of the emitter nets and switch bases, which would couple differentially
+# slice rows, bottom up (an npn13G2 reaches 3.33 below and 3.78 above its origin)
+# A VSS shield (S) separates the tracks of different subcells, so A and C tracks see the same neighbours.
+# It also separates the P and N tracks of the emitter nets and switch bases, which would couple differentially.
 set shields {}
 proc channel {layer base pitch lines} {
     global y shields
@@ -88,12 +88,12 @@ set y(qb) [expr {$y(qa) + 7.6}]
 set y(cmim) [expr {[channel metal3 [expr {$y(qb) + 4.0}] 1.0 {S IFP IFN S BPA S BNA S BPB S BNB S BPC S BNC S}] + 1.3}]
 set top [channel metal7 [expr {$y(cmim) + $cmim_l + 1.0}] 4.4 {S LOAP LOAN S LOBP LOBN S LOCP LOCN S}]
 
-# common centroid: slots -8..8, dummies at both ends, C mirrors A; every pair of neighbours
-# appears as often in one order as in the other, so A and C see the same neighbours
+# common centroid over slots -8 to 8 with a dummy at each end, C the mirror image of A
+# Every pair of neighbours appears as often in one order as in the other, so A and C see the same neighbours.
 set order {D B A B C B C A C B A C A B A B C B D}
 set slots [llength $order]
 
-# tracks of one net: {name metal y-centre width taps}
+# tap places of each per-subcell net
 proc tap {net x} {
     global taps
     lappend taps($net) $x
@@ -101,7 +101,7 @@ proc tap {net x} {
 
 # devices of one slice at x0
 proc devices {x0} {
-    global xl xr xc y rsil_w bias_w cmim_w tail_w
+    global xl xr xc y rsil_w bias_w
     place npn13G2 [expr {$x0 + $xc}] $y(q3)
     place unit_rppd [expr {$x0 + 13.6}] [expr {$y(q3) - 2.8}]
     place unit_rsil [expr {$x0 + $xl - 0.675 - $rsil_w / 2.0}] $y(band)
@@ -176,10 +176,9 @@ proc wire {x0 s} {
     }
 
     # switch bases: a bar along each quad row, one lead each from the bias resistor head to its cmim
-    foreach row {qa qb} xs [list $xa $xb] net {BP BN} {
+    foreach row {qa qb} xv [list $xa $xb] net {BP BN} {
         set yb [expr {$y($row) - 1.14}]
         rect metal1 [expr {$x0 + $xl - 0.975}] [expr {$yb - 0.12}] [expr {$x0 + $xr + 0.975}] [expr {$yb + 0.12}]
-        set xv $xs
         set ytop [expr {$y(cmim) + 0.9}]
         rect metal2 [expr {$xv - 0.25}] [expr {$y(ra) + $bias_l + 0.13}] [expr {$xv + 0.25}] $ytop
         cut via1 $xv [expr {$y(ra) + $bias_l + 0.28}]
@@ -212,7 +211,7 @@ proc wire {x0 s} {
 
 # a dummy slice: every device shorted to VSS
 proc dummy {x0} {
-    global xl xr xc y rsil_w rsil_l bias_w bias_l tail_l
+    global xl xr xc y rsil_l bias_l tail_l
     foreach x {2.0 8.0 16.0} { place ptap1 [expr {$x0 + $x}] 0.61 }
     set x [expr {$x0 + $xc}]
     rect metal2 [expr {$x - 0.25}] 0.5 [expr {$x + 0.25}] [expr {$y(qb) + 0.5}]
