@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, nets
 from .measure import MeasureError
 
 IF_FREQUENCY = 40e6
@@ -13,6 +13,7 @@ SETTLE = 5e-9
 P1DB_LEVELS = (-30, -9, -3)
 BEAMS = (1, 2, 3, 4)
 STEP_TIME = 2e-9
+LO_PERIODS = 20
 
 # 50.6 ohm of termination at 300 K behind a 50 ohm source at 290 K
 TERMINATION_NF_DB = 3.06
@@ -190,7 +191,45 @@ def settle(folder):
     _say("window_offset_mv", 1e3 * value)
 
 
-BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop, "settle": settle}
+def core(folder):
+    path = folder / "core.txt"
+
+    # a loaded bus carries a quarter of what one mixer swings across its 4 R_L share
+    bus = abs(_if(path, "v(ifp)", "v(ifn)")) / 4
+    amplitude = _input(path)
+    _say("bus_mv", 1e3 * bus)
+    _say("input_mv", 1e3 * amplitude)
+    _say("cg_db", measure.db20(bus / amplitude))
+
+
+def core_lo(folder):
+    path = folder / "core_lo.txt"
+    time, data = measure.read_wrdata(path)
+    phases = {}
+    for subcell in "abc":
+        bases = []
+        for side in ("bp", "bn"):
+            names = [f"v({nets.core_net('xcore', f'xq{subcell}.b{side[1]}', view)})" for view in nets.VIEWS]
+            found = [data[name] for name in names if name in data]
+            if not found:
+                raise MeasureError(f"{path}: no vector {' or '.join(names)}")
+            bases.append(found[0])
+        signal = bases[0] - bases[1]
+        value = measure.fourier_component(time, signal, LO_FREQUENCY, SETTLE, periods=LO_PERIODS)
+        phases[subcell] = np.degrees(np.angle(value))
+        _say(f"lo_{subcell}_mv", 1e3 * abs(value))
+
+    # A leads B by 45 degrees and C lags it by 45: report the A-to-C error and B's shift from their mean
+    spread = (phases["a"] - phases["c"] + 180) % 360 - 180 - 90
+    shift = (phases["b"] - (phases["a"] + phases["c"]) / 2 + 180) % 360 - 180
+    _say("lo_ac_deg", spread)
+    _say("lo_ac_ps", 1e12 * spread / 360 / LO_FREQUENCY)
+    _say("lo_b_shift_deg", shift)
+    _say("lo_b_shift_ps", 1e12 * shift / 360 / LO_FREQUENCY)
+
+
+BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,
+           "core": core, "core_lo": core_lo, "settle": settle}
 
 
 def main(argv=None):
