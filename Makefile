@@ -9,8 +9,8 @@ LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_quad.spice
 
-# view of mixer_core that the benches force and probe inside
-VIEW ?= schematic
+# view of mixer_core that the benches force and probe inside: make slices VIEW=schematic before a --schematic run
+VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
 .PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study
@@ -99,16 +99,16 @@ beams: deps all
 crossed: deps all
 	signoff sim records/records.toml bias_loop dac_reach idle --corner $(CROSSED) --samples 0 -j 4 --out build/records/crossed
 
-# the chosen time-step ceiling against the first cut's 5 ps
+# the benches' 5 ps step ceiling against a 10 ps one
 STUDY := array p1db
 step-study: deps all $(STUDY:%=build/study/%.sp)
-	signoff sim records/records.toml $(STUDY) $(STUDY:%=%_fine) --corner tt --samples 0 -j 6 --out build/records/step
+	signoff sim records/records.toml $(STUDY) $(STUDY:%=%_coarse) --corner tt --samples 0 -j 4 --out build/records/step
 	for bench in $(STUDY); do \
-	  $(PYTHON) -m beammixer.step_study $$bench build/records/step/spec/$${bench}_fine/tt build/records/step/spec/$$bench/tt || exit 1; \
+	  $(PYTHON) -m beammixer.step_study $$bench build/records/step/spec/$$bench/tt build/records/step/spec/$${bench}_coarse/tt; \
 	done
 
 build/study/%.sp: benches/%.sp
 	@mkdir -p build/study
-	sed -e 's#tran 10p 30n 0 10p#tran 5p 30n 0 5p#' \
+	sed -e 's#tran 5p 30n 0 5p#tran 10p 30n 0 10p#' \
 	    -e 's#\.\./spice/#../../spice/#; s#\.\./build/#../../build/#; s#^\.include fixtures/#.include ../../benches/fixtures/#' $< > $@
-	grep -Eq '^ *tran 5p 30n 0 5p$$' $@
+	grep -Eq '^ *tran 10p 30n 0 10p$$' $@

@@ -20,6 +20,10 @@ TERMINATION_NF_DB = 3.06
 TERMINATION_TOLERANCE_DB = 0.05
 TERMINATION_TEMP = 27
 
+# four slices, four mixers, three quads, two bases
+FROZEN_SOURCES = 96
+FROZEN_MIN_CURRENT = 1e-6
+
 
 def _if(path, positive, negative, freq=IF_FREQUENCY, periods=1):
     time, data = measure.read_wrdata(path)
@@ -126,11 +130,13 @@ def trim(folder):
 
 
 def noise(folder, temperature=None):
-    states, termination = [], None
+    states, termination, forcing = [], None, {}
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         fields = line.split()
         try:
-            if fields[:1] == ["noise_state"]:
+            if fields[:1] and fields[0].startswith("i(vfrozen") and fields[1:2] == ["="]:
+                forcing[fields[0][2:-1]] = float(fields[2])
+            elif fields[:1] == ["noise_state"]:
                 states.append([float(field) for field in fields[1:]])
             elif fields[:2] == ["term_nf_db", "="]:
                 termination = float(fields[2])
@@ -140,6 +146,15 @@ def noise(folder, temperature=None):
         raise MeasureError(f"expected eight noise states of ten numbers, found {len(states)}")
     if termination is None:
         raise MeasureError("no term_nf_db line: the termination check did not run")
+
+    # every forced switch base is a real net: its bias resistor takes current from the source
+    if len(forcing) != FROZEN_SOURCES:
+        raise MeasureError(f"found {len(forcing)} frozen-LO source currents, expected {FROZEN_SOURCES}")
+    idle = sorted(name for name, current in forcing.items() if abs(current) < FROZEN_MIN_CURRENT)
+    if idle:
+        raise MeasureError(f"{len(idle)} frozen-LO sources drive no current, so their nets are not in this view: "
+                           f"{', '.join(idle[:4])}")
+    _say("frozen_min_ua", 1e6 * min(abs(current) for current in forcing.values()))
 
     # the sources' noise temperature, checked where its answer is known
     _say("termination_nf_db", termination)

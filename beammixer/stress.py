@@ -7,9 +7,9 @@ from pathlib import Path
 from . import measure
 from .measure import MeasureError
 
-FIXTURE = ("spice/mixer.spice", "build/slices/slice0.spice", "benches/fixtures/slice_fixture.spice")
+FIXTURE = ("build/slices/slice0.spice", "benches/fixtures/slice_fixture.spice")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
-RECORD = "tran 10p 30n 0 10p"
+RECORD = "tran 5p 30n 0 5p"
 
 
 def _run(deck, folder, name):

@@ -226,12 +226,17 @@ def write_frozen_lo(table, path, view, array="xarray"):
         ".func frozen(s, p) {(s - p + 8 - 8*floor((s - p + 8)/8)) < 4 ? -0.25 : 0.25}",
         "",
     ]
+    sources = []
     for tap in sorted(table):
         prefix = f"{array}.xs{tap.slice}"
         for cell, offset, _ in SUBCELLS:
             for side, index in zip("pn", line_indices(tap.theta + offset)):
                 base = core_net(f"{prefix}.xm{tap.mixer}.xcore", f"xq{cell.lower()}.b{side}", view)
-                lines.append(f"vfrozen{tap.slice}{tap.mixer}{cell.lower()}{side} {base} {prefix}.vlob dc {{frozen(state, {index})}}")
+                sources.append(f"vfrozen{tap.slice}{tap.mixer}{cell.lower()}{side}")
+                lines.append(f"{sources[-1]} {base} {prefix}.vlob dc {{frozen(state, {index})}}")
+
+    # a source on a net that the view does not have drives nothing, so the bench checks each one's current
+    lines += ["", ".control", "op", *(f"print i({source})" for source in sources), ".endc"]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path

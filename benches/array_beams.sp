@@ -14,7 +14,7 @@ set wr_vecnames
 foreach beam 1 2 3 4
   alterparam u={-1.25 + 0.5*$beam}
   reset
-  tran 10p 30n 0 10p
+  tran 5p 30n 0 5p
   wrdata direction$beam.txt v(b1p) v(b1n) v(b2p) v(b2n) v(b3p) v(b3n) v(b4p) v(b4n) v(rf0p) v(rf0n) v(rf1p) v(rf1n) v(rf2p) v(rf2n) v(rf3p) v(rf3n)
 end
 .endc

@@ -36,6 +36,6 @@ xcapn ifn 0 cap_cmim w=20u l=20u m=1
 
 .control
 set wr_vecnames
-tran 10p 30n 0 10p
+tran 5p 30n 0 5p
 wrdata core.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc

@@ -12,17 +12,17 @@ set wr_vecnames
 * small-signal reference
 alterparam pin=-30
 reset
-tran 10p 30n 0 10p
+tran 5p 30n 0 5p
 wrdata level0.txt v(if1p) v(if1n) v(if2p) v(if2n) v(if3p) v(if3n) v(if4p) v(if4n) v(rfp) v(rfn)
 
 * two levels that bracket the 1 dB point
 alterparam pin=-9
 reset
-tran 10p 30n 0 10p
+tran 5p 30n 0 5p
 wrdata level1.txt v(if1p) v(if1n) v(if2p) v(if2n) v(if3p) v(if3n) v(if4p) v(if4n) v(rfp) v(rfn)
 
 alterparam pin=-3
 reset
-tran 10p 30n 0 10p
+tran 5p 30n 0 5p
 wrdata level2.txt v(if1p) v(if1n) v(if2p) v(if2n) v(if3p) v(if3n) v(if4p) v(if4n) v(rfp) v(rfn)
 .endc

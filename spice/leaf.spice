@@ -1,4 +1,4 @@
-* leaf cells, netlisted from their xschem schematics by make
+* leaf cells, netlisted from their xschem schematics by make, and the core above them
 
 .include ../build/xschem/rf_term.spice
 .include ../build/xschem/bias.spice
@@ -7,3 +7,4 @@
 .include ../build/xschem/mixer_quad.spice
 .include ../build/xschem/bus_load.spice
 .include ../build/xschem/offset_sink.spice
+.include mixer_core.spice

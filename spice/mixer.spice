@@ -1,7 +1,5 @@
 * mixer: core, outer-subcell trim and the fixed subcell-B offset
 
-.include mixer_core.spice
-
 .subckt mixer RFP RFN LOAP LOAN LOBP LOBN LOCP LOCN IFP IFN
 + TA0 TA1 TA2 TA3 TA4 TC0 TC1 TC2 TC3 TC4 VBT VLOB VCC VSS
 

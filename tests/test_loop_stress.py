@@ -69,42 +69,55 @@ def test_post_fails_on_a_missing_run(tmp_path, capsys):
         assert f"post {bench}:" in capsys.readouterr().err
 
 
-def test_noise_lines_from_the_log(tmp_path, capsys, monkeypatch):
+def noise_log(termination="term_nf_db = 3.061e+00", states=8, forced=96, idle=0):
     lines = [f"noise_state {state} {np.sqrt(7e-18):.6e} " + " ".join(f"{np.sqrt(0.5e-18):.6e}" for _ in range(8))
-             for state in range(8)]
+             for state in range(states)]
+    currents = [f"i(vfrozen{index:03d}) = {0 if index < idle else -1.2e-4:.6e}" for index in range(forced)]
+    return "\n".join(["header", *currents, *([termination] if termination else []), *lines]) + "\n"
+
+
+def test_noise_lines_from_the_log(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "run.log").write_text("\n".join(["header", "term_nf_db = 3.061e+00"] + lines) + "\n")
+    (tmp_path / "run.log").write_text(noise_log())
     assert post.main(["noise", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "nf_dsb_db = 2.43" in out and "termination_nf_db = 3.061" in out
+    assert "nf_dsb_db = 2.43" in out and "termination_nf_db = 3.061" in out and "frozen_min_ua = 120" in out
 
-    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = 3.061e+00"] + lines[:7]) + "\n")
+    (tmp_path / "run.log").write_text(noise_log(states=7))
     assert post.main(["noise", str(tmp_path)]) == 1
 
 
 def test_noise_termination_check(tmp_path, capsys, monkeypatch):
-    lines = [f"noise_state {state} {np.sqrt(7e-18):.6e} " + " ".join(f"{np.sqrt(0.5e-18):.6e}" for _ in range(8))
-             for state in range(8)]
-
     # sources at 317 K read 2.87 dB, as the first noise bench did
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = 2.870e+00"] + lines) + "\n")
+    (tmp_path / "run.log").write_text(noise_log("term_nf_db = 2.870e+00"))
     assert post.main(["noise", str(tmp_path)]) == 1
     assert "not 3.06 dB" in capsys.readouterr().err
 
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text(noise_log(None))
     assert post.main(["noise", str(tmp_path)]) == 1
     assert "no term_nf_db line" in capsys.readouterr().err
 
-    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = garbage"] + lines) + "\n")
+    (tmp_path / "run.log").write_text(noise_log("term_nf_db = garbage"))
     assert post.main(["noise", str(tmp_path)]) == 1
     assert "garbled" in capsys.readouterr().err
 
     # another temperature: printed, not judged
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    (tmp_path / "run.log").write_text("\n".join(["term_nf_db = 2.500e+00"] + lines) + "\n")
+    (tmp_path / "run.log").write_text(noise_log("term_nf_db = 2.500e+00"))
     assert post.main(["noise", str(tmp_path)]) == 0
     assert "not judged at -40 C" in capsys.readouterr().out
+
+
+def test_noise_forcing_on_absent_nets_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "run.log").write_text(noise_log(idle=2))
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "2 frozen-LO sources drive no current" in capsys.readouterr().err
+
+    (tmp_path / "run.log").write_text(noise_log(forced=95))
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "found 95 frozen-LO source currents" in capsys.readouterr().err
 
 
 def test_settle_time_of_a_known_step():
