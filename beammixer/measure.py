@@ -206,6 +206,44 @@ def nf_db(total_psd, source_psd):
     return float(10 * np.log10(total.mean() / source.mean()))
 
 
+def dac_codes(text, count=32):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["dac_code"]:
+            continue
+        try:
+            code = int(fields[1])
+            values = tuple(float(field) for field in fields[2:])
+        except (IndexError, ValueError):
+            raise MeasureError(f"garbled DAC line: {line.strip()}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"expected a weight and a sink current: {line.strip()}")
+        if code in found:
+            raise MeasureError(f"code {code} printed twice")
+        found[code] = values
+    missing = [code for code in range(count) if code not in found]
+    if missing:
+        raise MeasureError(f"no DAC line for code {', '.join(map(str, missing))}")
+    extra = sorted(set(found) - set(range(count)))
+    if extra:
+        raise MeasureError(f"code {extra[0]} lies outside 0 to {count - 1}")
+    weights, sinks = zip(*(found[code] for code in range(count)))
+    return np.array(weights), np.array(sinks)
+
+
+# steps in units of the mean step from the first code to the last
+def dac_steps(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("a DAC needs at least three finite values")
+    lsb = (values[-1] - values[0]) / (len(values) - 1)
+    if lsb <= 0:
+        raise MeasureError(f"the last code lies {values[-1] - values[0]:.3g} from the first, not above it")
+    steps = np.diff(values) / lsb
+    return float(steps.min()), float(steps.max()), bool(np.all(steps > 0))
+
+
 def hbt_terminals(listing):
     found = {}
     for line in listing.splitlines():

@@ -11,6 +11,7 @@ SETTLE = 10e-9
 P1DB_LEVELS = (-30, -9, -3)
 BEAMS = (1, 2, 3, 4)
 STEP_TIME = 2e-9
+WEIGHT_TARGET = 2 ** -0.5
 
 
 def _if(path, positive, negative, freq=IF_FREQUENCY, periods=1):
@@ -130,7 +131,31 @@ def bias_loop(folder):
     _say("iref_step_settle_ns", 1e9 * settle)
 
 
-BENCHES = {"array": array, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop}
+def dac_reach(folder):
+    weights, sinks = measure.dac_codes((folder / "run.log").read_text(errors="replace"))
+    step_min, step_max, rising = measure.dac_steps(sinks)
+    weight_min, weight_max, weight_rising = measure.dac_steps(weights)
+    lsb = (sinks[-1] - sinks[0]) / (len(sinks) - 1)
+    print("code  weight    sink/uA   step/LSB")
+    for code, (weight, sink) in enumerate(zip(weights, sinks)):
+        step = f"{(sink - sinks[code - 1]) / lsb:9.4f}" if code else ""
+        print(f"{code:4d}  {weight:.6f}  {1e6 * sink:8.3f}  {step}")
+    for code in (0, 16, 31):
+        _say(f"code{code}_weight", weights[code])
+    _say("span_pct", 100 * (weights[-1] - weights[0]) / weights[16])
+    _say("reach_below_pct", 100 * (1 - weights[0] / WEIGHT_TARGET))
+    _say("reach_above_pct", 100 * (weights[-1] / WEIGHT_TARGET - 1))
+    _say("code0_sink_ua", 1e6 * sinks[0])
+    _say("lsb_ua", 1e6 * lsb)
+    _say("step_min_lsb", step_min)
+    _say("step_max_lsb", step_max)
+    _say("weight_step_min_lsb", weight_min)
+    _say("weight_step_max_lsb", weight_max)
+    print(f"monotonic: {'yes' if rising and weight_rising else 'no'}")
+    _say("monotonic", int(rising and weight_rising))
+
+
+BENCHES = {"array": array, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop, "dac_reach": dac_reach}
 
 
 def main(argv=None):

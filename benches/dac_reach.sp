@@ -1,4 +1,4 @@
-dac_reach: subcell weights of mixer 1 in slice0 against the outer DAC code, switches frozen
+dac_reach: subcell weights of mixer 1 in slice0 and the outer DAC's sink current at every code, switches frozen
 
 .include ../spice/leaf.spice
 .include fixtures/slice_fixture.spice
@@ -15,30 +15,28 @@ vrfac rfac 0 dc 0 ac 1
 rrfacp rfac rfp 1meg
 
 .control
+* subcell B alone
 alterparam fa=0
 alterparam fb=1
 alterparam code=16
 reset
 ac lin 1 40e6 40e6
 let weight_b = abs(v(if1p) - v(if1n))
+setplot const
+let weight_b = ac1.weight_b
 
+* subcell A alone at each code, with the collector current of every bit of its DAC
 alterparam fa=1
 alterparam fb=0
-alterparam code=0
-reset
-ac lin 1 40e6 40e6
-let ratio_code0 = abs(v(if1p) - v(if1n)) / ac1.weight_b
-
-alterparam code=16
-reset
-ac lin 1 40e6 40e6
-let ratio_code16 = abs(v(if1p) - v(if1n)) / ac1.weight_b
-
-alterparam code=31
-reset
-ac lin 1 40e6 40e6
-let ratio_code31 = abs(v(if1p) - v(if1n)) / ac1.weight_b
-
-let reach_pct = 100 * (ratio_code31 - ac2.ratio_code0) / ac3.ratio_code16
-print ac2.ratio_code0 ac3.ratio_code16 ratio_code31 reach_pct
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  ac lin 1 40e6 40e6
+  let ratio = abs(v(if1p) - v(if1n)) / const.weight_b
+  let sink = @q.xslice.xm1.xtrima.xq0.qnpn13g2[ic] + @q.xslice.xm1.xtrima.xq1.qnpn13g2[ic] + @q.xslice.xm1.xtrima.xq2.qnpn13g2[ic] + @q.xslice.xm1.xtrima.xq3.qnpn13g2[ic] + @q.xslice.xm1.xtrima.xq4.qnpn13g2[ic]
+  echo dac_code $&const.code $&ratio $&sink
+  setplot const
+  let code = code + 1
+end
 .endc
