@@ -27,10 +27,12 @@ The LO reaches the switch bases through cmim coupling and rppd bias to VLOB, bot
 size, so every subcell sees the same LO amplitude and edge.
 
 The weight of each outer subcell is trimmed by a 5-bit binary current DAC on its tail.
-Each bit is an npn13G2 sink switched at its base: a high bit passes VBT through an sg13_hv_nmos, a low bit
-pulls the base to VSS.
-A fixed 284 uA sink on subcell B puts the outer-to-centre weight at 1/sqrt(2) at code 16.
-The bits sink 10.1, 20.2, 40.7, 81.3 and 160.7 uA at typical.
+Each bit is an npn13G2 sink on VBT with an sg13_hv_nmos in its emitter leg, whose gate is the bit's pin.
+A low bit's emitter floats, so the bit sinks nothing and draws no base current.
+Bit k is 2^k copies of the LSB cell, so every bit runs at the same current density and the DAC stays binary
+at every corner.
+The LSB is 11.0 uA at typical and the full scale 340 uA.
+A fixed 284 uA sink on subcell B puts the outer-to-centre weight within 0.7 % of 1/sqrt(2) at code 16.
 
 The bias mirrors IREF into VBT through a beta-helper loop.
 The helper's collector is cascoded by an sg13_hv_nmos whose gate sits at 0.83 VCC, and the helper base has a

@@ -97,3 +97,64 @@ The helper had 0.26 V across it at that corner, and the large RF swing kicks VBT
 capacitance of the 68 unit tails and the DAC bits, so the helper saturated.
 The cascode gate moved from 0.81 to 0.83 VCC, which gives the helper 0.31 V at slow_cold and 1.04 V at
 fast_hot (bias_sweep operating points), still 0.36 V below BVCEO.
+
+Trim DAC switches set the transient time
+----------------------------------------
+
+Each bit of the first trim DAC was switched at its base by an inverter and two pass devices, so a slice
+carried 160 PSP transistors, and they took about half of every slice and array transient.
+Each bit now has one sg13_hv_nmos in its emitter leg with its gate on the bit's pin, which leaves 40 MOS
+devices in a slice.
+An off bit's emitter floats, so the bit sinks nothing and takes no base current from VBT.
+The idle bench at tt, timed with ``/usr/bin/time -v`` on commit 21ce9a0 and on commit 30186ac one after
+the other, took 77.3 s and 54.9 s of user CPU time, and 62.7 s and 46.4 s in a second pair run in the
+opposite order (schematic, four workers sharing the machine), so the new slice costs 0.71 to 0.74 of the
+old.
+The idle transient is short and starts from the operating point, so the saving on the long slice and array
+transients has not been measured.
+
+Bits at one current density
+---------------------------
+
+The first cut's bits used one emitter each and resistors sized for each bit's Vbe, which held the ratios
+only near 27 C (see the section on the outer DAC above).
+Bit k is now 2^k copies of the LSB cell: the npn13G2 has Nx = 2^k (two Nx = 8 devices for the MSB), and
+the switch and the rppd have m = 2^k.
+Every bit therefore runs at the same current density and the code steps do not depend on corner.
+With no mismatch drawn, every step lies within 0.9999 to 1.0001 LSB at tt, slow_cold and fast_hot
+(dac_reach, commit 30186ac).
+
+Equal density has a cost that the first cut did not have.
+A bit runs at 11 uA an emitter, about 1/21 of a unit tail's density, so half of the drop across its
+emitter resistance is Vt ln 21, which is proportional to absolute temperature.
+With an all-rppd emitter resistor and a short switch (1.5 kohm), the full scale fell to 0.89 of its
+typical ratio to a unit tail at slow_cold and rose to 1.12 at fast_hot, from operating points of the
+dac_reach circuit at code 31 (schematic).
+At slow_cold that would have left about 2 % of reach above 1/sqrt(2).
+The switch was therefore made 1 um by 2 um (6.8 kohm at tt), about 40 % of the bit's emitter resistance.
+Its on-resistance rises with temperature and offsets the PTAT part of the drop, so at tt the full scale's
+ratio to a unit tail moves by +1.1 % at -40 C and -1.2 % at 85 C, and by -2.3 % and +1.6 % at 3.0 and
+3.6 V, from the same operating points on commit 30186ac.
+The full scale was raised from 313 to 340 uA (LSB 11.0 uA at tt), so the reach above 1/sqrt(2) is
+3.1 % at slow_cold.
+That is 25 % of an outer subcell's current at mid-code instead of about 24 %.
+Code 16 stays within 0.7 % of 1/sqrt(2) at every corner, so offset_sink is unchanged.
+
+Bias loop margin with the equal-density DAC
+-------------------------------------------
+
+The first version of the new DAC had its switch below the rppd.
+The bias loop's phase margin fell from 71.9 to 57.7 deg at tt, to 62.3 deg at slow_cold and to 51.5 deg at
+fast_hot (code 0 in each case), and VBT settled after a 10 % IREF step in 4.36, 4.38 and 4.19 ns against
+2.73, 3.25 and 2.09 ns before (bias_loop, commit d7fe48d).
+An off bit's base-emitter capacitance sat in series with its floating emitter node, which held the rppd and
+the switch.
+The switch now sits at the emitter with the rppd below it, and the margin is 60.1, 64.7 and 53.8 deg at
+tt, slow_cold and fast_hot, with settling in 4.25, 4.19 and 4.08 ns (bias_loop, commit 30186ac).
+What remains is mostly the base-collector capacitance of 31 emitters.
+One DAC loads VBT with about 70 fF at 160 MHz against 3 fF for a unit tail (AC admittance of one cell at
+VBT, tt, schematic), and a switch from 0.3 to 1 um wide changes that by under 5 fF.
+It is set by the equal-density rule, so the settling stays above the 3 ns that the plan allows for the
+bias network.
+Bringing it back needs the helper-base compensation of the bias cell to be tuned again for the larger
+load at VBT.

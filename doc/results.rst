@@ -187,7 +187,13 @@ the commit that added this section.
      - 0.60 to 1.04 V
      - 224 to 225 uA
 
-.. list-table:: Outer-to-centre weight of mixer 1, switches frozen (dac_reach)
+The dac_reach figures come from ``signoff sim signoff/beam_mixer.toml dac_reach`` at each corner on
+commit 30186ac, the DAC with one switch a bit, which is the command that ``make sweeps`` runs.
+The bench takes subcell A's weight against subcell B's from frozen-LO AC and the DAC's sink current from
+the same operating point, at each of the 32 codes.
+Steps are given in LSB of the sink current, each the step over the mean step from code 0 to code 31.
+
+.. list-table:: Outer-to-centre weight of mixer 1 and the outer DAC's steps, switches frozen (dac_reach)
    :header-rows: 1
 
    * - Corner
@@ -195,26 +201,102 @@ the commit that added this section.
      - Code 16
      - Code 31
      - Span
+     - Reach below and above 1/sqrt(2)
+     - LSB
+     - Smallest and largest step
+     - Monotonic
    * - tt
      - 0.678
-     - 0.707
-     - 0.730
-     - 7.3 %
+     - 0.710
+     - 0.734
+     - 7.8 %
+     - 4.1 %, 3.8 %
+     - 10.96 uA
+     - 0.9999, 1.0001 LSB
+     - yes
    * - slow_cold
      - 0.683
-     - 0.707
-     - 0.726
-     - 6.0 %
+     - 0.709
+     - 0.729
+     - 6.4 %
+     - 3.4 %, 3.1 %
+     - 10.96 uA
+     - 0.9999, 1.0001 LSB
+     - yes
    * - fast_hot
      - 0.673
-     - 0.707
-     - 0.736
-     - 8.9 %
+     - 0.712
+     - 0.742
+     - 9.6 %
+     - 4.8 %, 4.9 %
+     - 11.19 uA
+     - 0.9999, 1.0001 LSB
+     - yes
 
 The target weight is 1/sqrt(2) = 0.7071.
-At slow_cold the DAC reaches from 3.4 % below it to 2.6 % above it.
-That is short of the 3 % budgeted for a 0.3 degree phase error on top of mismatch, and wider than the 1.8 %
-three-sigma weight mismatch that the kit's HBT area spread gives.
+No mismatch is drawn, so the steps show the DAC's design alone.
+The weight itself does not follow the current linearly, because the share of a tail-current change that
+reaches the weight falls as the current rises: its steps run from 0.84 to 1.19 of their mean at every
+corner, and they fall steadily with the code.
+At code 0 the DAC sinks under 0.1 nA.
+The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slow_cold.
+
+DAC redesign runs
+-----------------
+
+The benches that the DAC bears on were run with ``signoff sim`` on commit 30186ac, one corner at a time.
+The other benches were not run again.
+
+.. list-table:: Figures with the new DAC (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current, 3.3 V, 27 C, every DAC at full code (idle)
+     - at most 22 mA
+     - 21.19 mA
+     - 21.22 mA (ss process)
+     - 21.14 mA (ff process)
+   * - Bias loop phase margin, code 0 and code 31 (bias_loop)
+     - at least 45 deg
+     - 60.1, 60.9 deg
+     - 64.7, 65.3 deg
+     - 53.8, 54.6 deg
+   * - Bias loop crossover, code 31
+     -
+     - 166 MHz
+     - 155 MHz
+     - 180 MHz
+   * - VBT settling after a 10 % IREF step, to 2 %
+     -
+     - 4.25 ns
+     - 4.19 ns
+     - 4.08 ns
+   * - Highest HBT Vce, 3.6 V, 85 C (stress)
+     - at most 1.4 V
+     - 1.110 V
+     - not run
+     - not run
+   * - Highest HBT Vcb, 3.6 V, 85 C (stress)
+     - at most 3.8 V
+     - 0.483 V
+     - not run
+     - not run
+   * - Highest reverse HBT Veb, 3.6 V, 85 C (stress)
+     - at most 1.0 V
+     - -0.101 V
+     - not run
+     - not run
+
+In the stress run the highest Vce belongs to the bias mirror's reference HBT (xbias.xq1) and the highest
+Vcb to a switching-quad HBT.
+A DAC bit has at most 0.96 V across it, and no HBT's emitter-base junction is reverse biased: the highest
+Veb, -0.10 V, is that of an off bit whose emitter floats just below its base.
+The margin and the settling are worse than with the first cut's DAC (71.9, 75.4 and 66.5 deg, 2.73, 3.25
+and 2.09 ns), and the design notes give the cause.
 
 Simulation time
 ---------------
@@ -225,3 +307,8 @@ The whole sign-off spent 53 minutes (run A) and 59 minutes (run B) of wall time,
 bench's two transients at each corner.
 On a two-core machine the same run would need about 2.5 hours, more than CI allows, so the array bench must
 become cheaper before CI moves to such a machine.
+
+With one switch a DAC bit, the idle bench at tt takes 0.71 to 0.74 of the first cut's user CPU time (54.9 s
+against 77.3 s, and 46.4 s against 62.7 s in a second pair, commits 30186ac and 21ce9a0, timed with
+``/usr/bin/time -v`` while other runs shared the machine).
+The slice and array transients and the whole sign-off have not been timed again.

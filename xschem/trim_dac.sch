@@ -19,8 +19,8 @@ bit's emitter resistance. its on-resistance
 rises with temperature and cancels the
 PTAT part of the drop (a bit runs at 1/21
 of a unit tail's density), so the full scale
-follows the unit tails within 1 % from
--40 to 85 C} -620 120 0 0 0.3 0.3 {}
+follows the unit tails within 1.2 %
+from -40 to 85 C} -620 120 0 0 0.3 0.3 {}
 T {rppd sets the LSB to 11 uA at tt (full
 scale 340 uA), which leaves 3 % of reach
 above 1/sqrt(2) at slow_cold} -620 260 0 0 0.3 0.3 {}

@@ -43,6 +43,10 @@ doc/results.rst names each run and gives every corner.
 The array carries no mismatch, so its null is limited only by the simulator.
 The rows that are not met or not built stand in signoff/pending with their reasons.
 
+The trim DAC has since been redesigned with one switch a bit, and the whole sign-off has not been run on it.
+With the new DAC, single-bench runs at tt give 21.19 mA of supply current, a highest Vce of 1.110 V and a bias-loop margin of 60.1 deg (53.8 deg at fast_hot).
+The section on the DAC redesign runs in the results gives every corner that was run.
+
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Python 3 with numpy and scipy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`.
