@@ -151,9 +151,11 @@ An off bit's base-emitter capacitance sat in series with its floating emitter no
 the switch.
 The switch now sits at the emitter with the rppd below it, and the margin is 60.1, 64.7 and 53.8 deg at
 tt, slow_cold and fast_hot, with settling in 4.25, 4.19 and 4.08 ns (bias_loop, commit 30186ac).
-What remains is mostly the base-collector capacitance of 31 emitters.
-One DAC loads VBT with about 70 fF at 160 MHz against 3 fF for a unit tail (AC admittance of one cell at
-VBT, tt, schematic), and a switch from 0.3 to 1 um wide changes that by under 5 fF.
+At 160 MHz one DAC at code 0 loaded VBT with 95 fF with the switch below the rppd and loads it with 73 fF
+with the switch at the emitter, against 69 fF at code 31 and 3 fF for a unit tail (AC admittance of one
+cell at VBT, tt, schematic).
+What remains is mostly the base-collector capacitance of 31 emitters, and a switch from 0.3 to 1 um wide
+changes it by under 5 fF.
 It is set by the equal-density rule, so the settling stays above the 3 ns that the plan allows for the
 bias network.
 Bringing it back needs the helper-base compensation of the bias cell to be tuned again for the larger
