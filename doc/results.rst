@@ -275,6 +275,16 @@ The other benches were not run again.
      - 4.25 ns
      - 4.19 ns
      - 4.08 ns
+   * - HR3 before trim, worst mixer, seeds 1 and 2 (trim)
+     - printed
+     - 44.7, 46.5 dBc
+     - not run
+     - not run
+   * - HR5 before trim, worst mixer, seeds 1 and 2 (trim)
+     - printed
+     - 45.1, 47.8 dBc
+     - not run
+     - not run
    * - Highest HBT Vce, 3.6 V, 85 C (stress)
      - at most 1.4 V
      - 1.110 V
@@ -297,6 +307,9 @@ A DAC bit has at most 0.96 V across it, and no HBT's emitter-base junction is re
 Veb, -0.10 V, is that of an off bit whose emitter floats just below its base.
 The margin and the settling are worse than with the first cut's DAC (71.9, 75.4 and 66.5 deg, 2.73, 3.25
 and 2.09 ns), and the design notes give the cause.
+The trim bench's mismatch draws are not those of the first cut, because ngspice draws mismatch per
+instance in netlist order and the DAC's devices changed, so its seeds cannot be compared one by one with
+run B (44.7 and 48.4 dBc for HR3, 45.0 and 49.3 dBc for HR5).
 
 Simulation time
 ---------------
@@ -311,4 +324,6 @@ become cheaper before CI moves to such a machine.
 With one switch a DAC bit, the idle bench at tt takes 0.71 to 0.74 of the first cut's user CPU time (54.9 s
 against 77.3 s, and 46.4 s against 62.7 s in a second pair, commits 30186ac and 21ce9a0, timed with
 ``/usr/bin/time -v`` while other runs shared the machine).
-The slice and array transients and the whole sign-off have not been timed again.
+The same trim run's six 35 ns slice transients, two at a time, took 1,225 s of user CPU time in all, about
+3.4 minutes each against the 5 to 6 minutes above, though not side by side with the first cut.
+The array transients and the whole sign-off have not been timed again.
