@@ -244,7 +244,8 @@ The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slo
 DAC redesign runs
 -----------------
 
-The benches that the DAC bears on were run with ``signoff sim`` on commit 30186ac, one corner at a time.
+The benches that the DAC bears on were run with ``signoff sim`` on commit 30186ac, one corner at a time, and
+the trim bench on commit ac10b2a, which changes only comments and documents.
 The other benches were not run again.
 
 .. list-table:: Figures with the new DAC (schematic)
