@@ -3,7 +3,7 @@ XSCHEM_OUT := build/xschem
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
-SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice
+SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice build/slices/reach_forcing.spice
 PYTHON ?= python3
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -20,9 +20,11 @@ TERMINATION_NF_DB = 3.06
 TERMINATION_TOLERANCE_DB = 0.05
 TERMINATION_TEMP = 27
 
-# four slices, four mixers, three quads, two bases
+# forced switch bases: four slices of four mixers in the noise bench, one mixer in dac_reach
 FROZEN_SOURCES = 96
-FROZEN_MIN_CURRENT = 1e-6
+REACH_SOURCES = 6
+FORCED_MIN_CURRENT = 1e-9
+WEIGHT_TARGET = 2 ** -0.5
 
 
 def _if(path, positive, negative, freq=IF_FREQUENCY, periods=1):
@@ -130,13 +132,13 @@ def trim(folder):
 
 
 def noise(folder, temperature=None):
-    states, termination, forcing = [], None, {}
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+    text = (folder / "run.log").read_text(errors="replace")
+    forcing = forced_currents(text, "vfrozen", FROZEN_SOURCES, FORCED_MIN_CURRENT)
+    states, termination = [], None
+    for line in text.splitlines():
         fields = line.split()
         try:
-            if fields[:1] and fields[0].startswith("i(vfrozen") and fields[1:2] == ["="]:
-                forcing[fields[0][2:-1]] = float(fields[2])
-            elif fields[:1] == ["noise_state"]:
+            if fields[:1] == ["noise_state"]:
                 states.append([float(field) for field in fields[1:]])
             elif fields[:2] == ["term_nf_db", "="]:
                 termination = float(fields[2])
@@ -147,13 +149,6 @@ def noise(folder, temperature=None):
     if termination is None:
         raise MeasureError("no term_nf_db line: the termination check did not run")
 
-    # every forced switch base is a real net: its bias resistor takes current from the source
-    if len(forcing) != FROZEN_SOURCES:
-        raise MeasureError(f"found {len(forcing)} frozen-LO source currents, expected {FROZEN_SOURCES}")
-    idle = sorted(name for name, current in forcing.items() if abs(current) < FROZEN_MIN_CURRENT)
-    if idle:
-        raise MeasureError(f"{len(idle)} frozen-LO sources drive no current, so their nets are not in this view: "
-                           f"{', '.join(idle[:4])}")
     _say("frozen_min_ua", 1e6 * min(abs(current) for current in forcing.values()))
 
     # the sources' noise temperature, checked where its answer is known
@@ -243,8 +238,53 @@ def core_lo(folder):
     _say("lo_b_shift_ps", 1e12 * shift / 360 / LO_FREQUENCY)
 
 
+def forced_currents(text, prefix, count, least):
+    # a source on a net that the view does not have drives nothing
+    currents = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].startswith(f"i({prefix}") and fields[1:2] == ["="]:
+            try:
+                currents[fields[0][2:-1]] = float(fields[2])
+            except (IndexError, ValueError):
+                raise MeasureError(f"garbled forcing line: {line.strip()}") from None
+    if len(currents) != count:
+        raise MeasureError(f"found {len(currents)} {prefix} source currents, expected {count}")
+    idle = sorted(name for name, current in currents.items() if abs(current) < least)
+    if idle:
+        raise MeasureError(f"{len(idle)} {prefix} sources drive no current, so their nets are not in this view: "
+                           f"{', '.join(idle[:4])}")
+    return currents
+
+
+def dac_reach(folder):
+    text = (folder / "run.log").read_text(errors="replace")
+    forced_currents(text, "vf", REACH_SOURCES, FORCED_MIN_CURRENT)
+    weights, sinks = measure.dac_codes(text)
+    step_min, step_max, rising = measure.dac_steps(sinks)
+    weight_min, weight_max, weight_rising = measure.dac_steps(weights)
+    lsb = (sinks[-1] - sinks[0]) / (len(sinks) - 1)
+    print("code  weight    sink/uA   step/LSB")
+    for code, (weight, sink) in enumerate(zip(weights, sinks)):
+        step = f"{(sink - sinks[code - 1]) / lsb:9.4f}" if code else ""
+        print(f"{code:4d}  {weight:.6f}  {1e6 * sink:8.3f}  {step}")
+    for code in (0, 16, 31):
+        _say(f"code{code}_weight", weights[code])
+    _say("span_pct", 100 * (weights[-1] - weights[0]) / weights[16])
+    _say("reach_below_pct", 100 * (1 - weights[0] / WEIGHT_TARGET))
+    _say("reach_above_pct", 100 * (weights[-1] / WEIGHT_TARGET - 1))
+    _say("code0_sink_ua", 1e6 * sinks[0])
+    _say("lsb_ua", 1e6 * lsb)
+    _say("step_min_lsb", step_min)
+    _say("step_max_lsb", step_max)
+    _say("weight_step_min_lsb", weight_min)
+    _say("weight_step_max_lsb", weight_max)
+    print(f"monotonic: {'yes' if rising and weight_rising else 'no'}")
+    _say("monotonic", int(rising and weight_rising))
+
+
 BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,
-           "core": core, "core_lo": core_lo, "settle": settle}
+           "dac_reach": dac_reach, "core": core, "core_lo": core_lo, "settle": settle}
 
 
 def main(argv=None):

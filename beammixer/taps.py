@@ -242,6 +242,26 @@ def write_frozen_lo(table, path, view, array="xarray"):
     return path
 
 
+def write_reach_forcing(path, view, core="xslice.xm1.xcore", vlob="xslice.vlob"):
+    # quad A steered by fa, quad B by fb, quad C balanced, so the IF carries one subcell alone
+    steering = {"a": "fa", "b": "fb", "c": "0"}
+    lines = [
+        "* switch bases of mixer 1 held for the dac_reach bench, written by beammixer.taps (make slices)",
+        f"* for the {view} core, do not edit",
+        "",
+    ]
+    sources = []
+    for cell, drive in steering.items():
+        for side, sign in (("p", ""), ("n", "-")):
+            sources.append(f"vf{cell}{side}")
+            level = "0" if drive == "0" else f"{{{sign}0.25*{drive}}}"
+            lines.append(f"{sources[-1]} {core_net(core, f'xq{cell}.b{side}', view)} {vlob} dc {level}")
+    lines += ["", ".control", "op", *(f"print i({source})" for source in sources), ".endc"]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m beammixer.taps", description="beam LO taps of the four slices")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -263,6 +283,7 @@ def main(argv=None):
         check_table(table)
         paths = write_netlists(table, args.outdir, args.template)
         paths.append(write_frozen_lo(table, args.outdir / "frozen_lo.spice", args.view))
+        paths.append(write_reach_forcing(args.outdir / "reach_forcing.spice", args.view))
         write_table(table, args.outdir / "taps.csv")
     except (TapError, OSError) as error:
         print(f"taps: {error}", file=sys.stderr)

@@ -113,11 +113,11 @@ def test_noise_forcing_on_absent_nets_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     (tmp_path / "run.log").write_text(noise_log(idle=2))
     assert post.main(["noise", str(tmp_path)]) == 1
-    assert "2 frozen-LO sources drive no current" in capsys.readouterr().err
+    assert "2 vfrozen sources drive no current" in capsys.readouterr().err
 
     (tmp_path / "run.log").write_text(noise_log(forced=95))
     assert post.main(["noise", str(tmp_path)]) == 1
-    assert "found 95 frozen-LO source currents" in capsys.readouterr().err
+    assert "found 95 vfrozen source currents" in capsys.readouterr().err
 
 
 def test_settle_time_of_a_known_step():

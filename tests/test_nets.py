@@ -20,3 +20,11 @@ def test_frozen_lo_extracted(tmp_path):
     assert not any(".xqa.b" in line or ".xqb.b" in line or ".xqc.b" in line for line in lines)
     with pytest.raises(ViewError):
         taps.write_frozen_lo(taps.compute_table(), tmp_path / "bad.spice", "gds")
+
+
+def test_reach_forcing_views(tmp_path):
+    for view, base in (("schematic", "xslice.xm1.xcore.xqb.bn"), ("extracted", "xslice.xm1.xcore.xqb_bn")):
+        lines = taps.write_reach_forcing(tmp_path / f"{view}.spice", view).read_text().splitlines()
+        assert f"vfbn {base} xslice.vlob dc {{-0.25*fb}}" in lines
+        assert sum(line.startswith("vf") for line in lines) == 6
+        assert sum(line.startswith("print i(vf") for line in lines) == 6
