@@ -186,3 +186,16 @@ It is set by the equal-density rule, so the settling stays above the 3 ns that t
 bias network.
 Bringing it back needs the helper-base compensation of the bias cell to be tuned again for the larger
 load at VBT.
+
+Antenna resistors noisy at 317 K
+--------------------------------
+
+The first noise bench gave its antenna resistors temp=16.85 to make them noisy at 290 K.
+ngspice here takes a resistor's instance temp as an offset from 300.15 K, not as an absolute temperature,
+so they made noise at 317 K at every corner and the noise figure read 0.39 dB low (11.17 dB).
+The termination alone then read 2.87 dB, which had been put down to rppd noise below 4kTR.
+The antenna and check sources now carry temp=-10.15, which is 290 K whatever the circuit's temperature.
+The termination alone reads 3.058 dB at tt (``signoff sim`` noise on commit f399258), as 50.6 ohm at 300 K
+behind a 50 ohm source at 290 K should, and the noise post fails the run unless it reads within 0.05 dB of
+3.06 dB at 27 C.
+The estimate of four slices rose from 11.17 to 11.53 dB on the first cut's circuit.

@@ -44,9 +44,10 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
    * - 4
      - DAC bits switched in their collectors saturate when off and draw up to 1.66 mA from VBT.
      - medium
-     - Each bit is switched at its base; an off bit's base is pulled to VSS.
-     - idle at full code; bias_loop margins at codes 0 and 31 differ by 5 to 8 degrees; the helper
-       carries 62 to 68 uA (bias_sweep operating points).
+     - Each bit is switched in its emitter leg by one sg13_hv_nmos, so an off bit's emitter floats and it
+       draws no base current (the first cut switched each base with four MOS devices).
+     - idle at full code; bias_loop at codes 0 and 31 at every corner; dac_reach prints a code-0 sink
+       under 0.1 nA.
    * - 5
      - No resistor in the helper's collector keeps its Vce between 0.2 V (3.0 V, -40 C) and 1.2 V
        (3.6 V, 85 C).
@@ -81,9 +82,9 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium
      - Source noise of all four antennas, averaged over the eight frozen LO states.
-     - noise at tt: 11.18 dB (estimate). The termination alone from its own 50 ohm source reads 2.87 dB,
-       so the kit's rppd does make noise in .noise, about 7 % below 4kTR of an ideal resistor.
-       The noise-figure arithmetic has a unit test with four equal synthetic sources.
+     - noise at tt (estimate), see doc/results.rst. The first cut read 11.17 dB with its antenna resistors at
+       317 K; finding 14 corrects it. The noise-figure arithmetic has a unit test with four equal synthetic
+       sources.
    * - 10
      - A 1 degree subcell skew needs 5.2 % of an outer weight; the 0 to 18 % DAC reached only 2.4 to 2.7 %.
      - low
@@ -92,3 +93,83 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        bases: outer-to-centre weight 0.678 to 0.730 at tt, 0.683 to 0.726 at slow_cold and 0.673 to 0.736
        at fast_hot, 0.707 at code 16 everywhere. The 0.3 degree phase-error case waits for the production
        trim.
+
+Review of the first landing
+---------------------------
+
+The first cut was read as netlists and benches and run again in a fresh clone.
+The findings below were taken into the plan and built in the second landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - The whole sign-off took 53 to 59 minutes on eight cores, and the DACs' 160 PSP devices a slice took
+       half of every transient.
+     - high
+     - One MOS device a DAC bit, the IF window from 5 ns in 30 ns records, the bias fault aimed at
+       bias_loop, the layout fault at LVS.
+     - The array bench at tt timed against the first cut's, and the whole sign-off's CPU and wall time, in
+       doc/results.rst (Sign-off time).
+   * - 12
+     - With no mismatch at tt and mid-code, HR3 is 50.2 dBc and HR5 51.0 dBc: a time shift of about
+       0.33 degrees between subcell B and subcells A and C.
+     - high
+     - Removed in the design (design notes), with the subcell-B offset set so that mid-code nulls HR3.
+     - ``make trim-nominal``: the trim bench with no mismatch at every corner (doc/results.rst).
+   * - 13
+     - Frozen-LO weights miss the transistors by 2 % in switching operation.
+     - medium
+     - Calibration runs in switching operation carried by the model.
+     - The trim bench of the model (not built yet, listed in signoff/pending).
+   * - 14
+     - The antenna resistors made noise at 317 K, since ngspice takes a resistor's instance temp as an
+       offset, so the noise figure read 0.39 dB low and the termination 2.87 dB.
+     - medium
+     - The antenna and check sources carry temp=-10.15, which is 290 K at every circuit temperature.
+     - The noise bench's post reads the termination alone from a 290 K source in the same run and fails
+       unless it is within 0.05 dB of 3.06 dB at 27 C (unit test with the 2.87 dB case).
+   * - 15
+     - The array carries no mismatch, so its null measures only the simulator.
+     - medium
+     - A record of the four beams with the kit's mismatch; README gives both figures.
+     - ``make beams``: array_beams with two mismatch draws at tt and its cross-talk matrix.
+   * - 16
+     - The DAC bits hold their ratios only at 27 C.
+     - low
+     - Every bit at one current density, 2^k copies of the LSB cell.
+     - dac_reach at every corner prints all 32 codes, the smallest and largest step and monotonicity.
+   * - 17
+     - signoff's extraction writes every npn13G2 with nx alone, so self-heating returns.
+     - high
+     - The project signs off on its own copy with selft=0 on every npn13G2 (the extracted key).
+     - tests/test_extracted.py on the built copy; the core bench ran at slow_cold first.
+   * - 18
+     - Extraction renames the nets inside mixer_core, so a forcing source on a schematic name drives a new,
+       empty node.
+     - high
+     - beammixer.nets writes every forced or probed net inside the core for the view in use.
+     - The noise and dac_reach benches print the current of every forcing source and fail if one drives
+       none; tests/test_nets.py checks the names of both views.
+   * - 19
+     - The run count comes to 260 to 330 CPU-minutes against 200.
+     - medium
+     - The run-count table with measured costs.
+     - doc/results.rst (Sign-off time).
+   * - 20
+     - core_conv_gain over one mixer's 4 R_L share reads 12 dB high.
+     - medium
+     - The core bench takes a quarter of the IF across 4 R_L.
+     - The core bench in signoff/mixer_core.toml at every corner.
+   * - 21
+     - Equal wiring to the subcells recreates the time shift of finding 12.
+     - medium
+     - Identical per-unit leads joined at each quad in the layout, and the schematic's estimated loads per
+       unit.
+     - doc/layout.rst gives the extracted per-unit loads; ``make trim-nominal`` on the extracted core.
