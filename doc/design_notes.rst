@@ -199,3 +199,27 @@ The termination alone reads 3.058 dB at tt (``signoff sim`` noise on commit f399
 behind a 50 ohm source at 290 K should, and the noise post fails the run unless it reads within 0.05 dB of
 3.06 dB at 27 C.
 The estimate of four slices rose from 11.17 to 11.53 dB on the first cut's circuit.
+
+Resistor bodies floating in the extracted core
+----------------------------------------------
+
+Once the main configuration simulated the extracted core, signoff's extraction of it held 95 nets with
+no DC path, each tied to ground through 1e15 ohm, and the operating points of a slice converged slowly.
+They are no drawn metal.
+Magic gives the body of every rsil and rppd a node of its own that carries the body's capacitance and no
+terminal, and the core holds 95 such resistors (five in each of its 19 slices).
+No change of the layout removes these nodes, and signoff's extraction still writes them.
+The project's copy of the extraction now joins each body to its own resistor and puts half of the body's
+capacitance on each terminal, as the layout manual describes, so the copy holds no Rfloat line.
+
+One operating point of the dac_reach deck (the deck cut after the forcing check's op, tt, extracted core,
+under /work/runs/layout2) took 63.3 s of user CPU time on commit 3f0e192 (op_reach_before) and 5.2 s on
+commit aeb5c8a (op_reach_after), with the same forcing currents to ten digits.
+The whole dac_reach bench at tt did not finish within its 10 minutes on commit 3f0e192 (before_dac_reach,
+8 of its 33 operating points, 601 s of CPU) and took 207 s on commit aeb5c8a (after_dac_reach).
+The idle bench took 99.1 s and 104.6 s (before_idle, after_idle), since its 10 ns transient sets its time
+and its operating point took 4.0 and 4.5 s on either commit.
+The body capacitance raises the tail from 12.5 to 16.3 fF a unit and the switch bases from 21.2 to
+22.5 fF a unit.
+core_conv_gain moved from +2.98, +4.89 and +1.53 dB to +2.99, +4.90 and +1.56 dB at tt, slow_cold and
+fast_hot, and lo_ac_deg at tt from 0.063 to 0.064 degrees (extracted core, commit aeb5c8a).

@@ -36,7 +36,7 @@ Nothing of either is committed.
    * - leaf views for LVS without the estimated wire loads
      - grep over the xschem netlists
      - build/layout/mixer_unit.spice, mixer_quad.spice
-   * - extraction, and a copy with selft=0 on every npn13G2
+   * - extraction, and a copy with selft=0 on every npn13G2 and the resistor bodies on their terminals
      - ``signoff extract``, then ``python3 -m beammixer.extracted``
      - build/layout/mixer_core.extracted.spice
 
@@ -156,6 +156,45 @@ The shared nets carry 84.5 fF (RFP, RFN), 116.8 fF (IFP, IFN), 45.5 fF (VBT) and
 These loads are several times the schematic's estimates (2 fF a unit on each emitter net and on the
 tail, 3 fF a quad on each switch base, 10 fF a quad on each IF output).
 
+Magic gives the body of every rsil and rppd a node of its own, which holds the body's capacitance but no
+terminal.
+A body has 3.6 fF to VSS in an rsil, 2.4 fF in a quad rppd and 0.26 fF in a tail rppd, and a few tenths
+of a femtofarad to its neighbours.
+The simulated copy puts half of each body's capacitance on each terminal of its resistor (see Sign-off),
+so the tails, the switch bases, the input pair's emitters and VLOB carry more there than in the table
+above.
+
+.. list-table:: Wiring per unit in the simulated copy, extracted layout, ``make extracted`` at commit aeb5c8a
+   :header-rows: 1
+
+   * - Net
+     - A
+     - B
+     - C
+   * - emitter net CP
+     - 12.89 fF
+     - 12.83 fF
+     - 12.90 fF
+   * - emitter net CN
+     - 12.89 fF
+     - 12.83 fF
+     - 12.91 fF
+   * - switch base BP
+     - 22.47 fF
+     - 22.33 fF
+     - 22.53 fF
+   * - switch base BN
+     - 22.45 fF
+     - 22.37 fF
+     - 22.60 fF
+   * - tail T
+     - 16.33 fF
+     - 16.27 fF
+     - 16.33 fF
+
+Each input pair emitter (an rsil head) carries 3.61 to 3.63 fF in the copy against 1.74 to 1.76 fF in
+Magic's netlist, and VLOB carries 142.3 fF.
+
 The schematic's estimated wire loads are the kit's cparasitic instances in mixer_unit and mixer_quad.
 signoff's LVS reads cparasitic as an ideal element and stops with "the schematic holds ideal elements,
 which can't be drawn" (run /work/runs/layout/lvs_with_wire_loads), while the kit's own netgen set-up would
@@ -207,6 +246,19 @@ stall transients at -40 C.
 The configuration's ``extracted`` key therefore points at the copy with selft=0 on every npn13G2 line, and
 tests/test_extracted.py fails if any npn13G2 line of that copy lacks it.
 
+signoff ties every node that has no DC path to ground through 1e15 ohm (an Rfloat line).
+In the drawn core these are exactly the 95 resistor bodies, and with them the operating points of a slice
+converged slowly (see the design notes).
+The copy therefore joins each body to its own resistor and splits the body's capacitance equally between
+the resistor's two terminals.
+A body is matched by its couplings, because it couples to both terminal nets of its resistor and more
+strongly than to those of any other.
+Parallel resistors are interchangeable, so a body is matched to a pair of terminal nets, and the copy
+stops with an error when a pair would take more bodies than it has resistors (floating metal beside a
+dummy would do that).
+A loose node that matches no resistor keeps its Rfloat line, and tests/test_dc_path.py fails if the copy
+holds an Rfloat line or any net without a DC path to a port.
+
 The core bench holds one mixer (mixer 1 of slice 0, LO taps 7 and 3, 0 and 4, 1 and 5) with its two trim
 DACs at code 16 and the offset sink, the slice's termination and bias, the LO driver and a 50 ohm antenna
 at -30 dBm and 2.40 GHz.
@@ -215,7 +267,7 @@ by 20 um a side).
 cg_db is a quarter of the 40 MHz amplitude across that load over the terminated input amplitude, which
 is the gain that one element adds to a loaded beam bus in the array.
 
-.. list-table:: ``signoff run signoff/mixer_core.toml -j 2`` at commit c348d85, extracted layout
+.. list-table:: ``signoff run signoff/mixer_core.toml -j 1`` at commit aeb5c8a, extracted layout
    :header-rows: 1
 
    * - Check
@@ -225,21 +277,24 @@ is the gain that one element adds to a loaded beam bus in the array.
    * - LVS
      - 126 devices and 16 ports match
    * - core_conv_gain, tt
-     - +2.98 dB (array schematic +3.09 dB)
+     - +2.99 dB (array schematic +3.09 dB)
    * - core_conv_gain, slow_cold
-     - +4.89 dB (array schematic +5.00 dB)
+     - +4.90 dB (array schematic +5.00 dB)
    * - core_conv_gain, fast_hot
-     - +1.53 dB (array schematic +1.65 dB)
+     - +1.56 dB (array schematic +1.65 dB)
    * - mixer_core.area_um2
      - 58,336 um2
    * - mixer_core.wiring_fF
-     - 2,488 fF
+     - 2,449 fF
    * - layout fault unit_on_wrong_subcell
      - caught by LVS
    * - verdict
-     - SIGNOFF PASS, 178 s wall and 286 s CPU on two cores of a shared machine
+     - SIGNOFF PASS, 283 s wall and 273 s CPU on one core of a shared machine
 
 The array figures beside the core's come from run B of the results.
+wiring_fF counts the copy, in which the capacitance of the dummies' resistor bodies lies between VSS and
+VSS and is dropped, so it is 38 fF below Magic's 2,488 fF.
+At commit c348d85, before the resistor bodies were joined, the run gave +2.98, +4.89 and +1.53 dB.
 A core bench run takes 68 to 73 s of CPU at each corner (``signoff sim`` runs core_slow_cold_1,
 core_tt_1 and core_fast_hot_1 under /work/runs/layout, on the first committed layout).
 
@@ -253,7 +308,7 @@ lo_ac_deg is how far A and C lie from 90 degrees apart, and lo_b_shift_deg is B'
 The one-mixer bench loads the B LO lines with seven units and the others with five, so B lags here as it
 does not in the slice, where every LO line feeds 17 units.
 
-.. list-table:: core_lo runs under /work/runs/layout
+.. list-table:: core_lo runs under /work/runs/layout, and under /work/runs/layout2 for commit aeb5c8a
    :header-rows: 1
 
    * - View
@@ -286,10 +341,17 @@ does not in the slice, where every LO line feeds 17 units.
      - 0.068 (0.080 ps)
      - -2.54
      - 415, 411, 416 mV
+   * - extracted, commit aeb5c8a
+     - tt
+     - core_lo_tt_extracted
+     - 0.064 (0.076 ps)
+     - -2.69
+     - 419, 414, 420 mV
 
 The A and C bases stay within 0.07 degrees of their 90 degrees at every corner, against the 0.3 degrees
 that subcell phase error may take.
 The drawn wiring lowers the LO at the switch bases by 21 % against the schematic at tt, because each base
 carries about 21 fF of wire a unit against its 7 um by 7 um cmim.
+Half of the quad rppd body adds 1.3 fF a unit, which lowers them by another 1 %.
 B's larger shift on the extracted core comes from the 50 ohm LO driver, whose B lines carry seven units
 with their wiring in this bench against five on the others.
