@@ -223,3 +223,16 @@ The body capacitance raises the tail from 12.5 to 16.3 fF a unit and the switch 
 22.5 fF a unit.
 core_conv_gain moved from +2.98, +4.89 and +1.53 dB to +2.99, +4.90 and +1.56 dB at tt, slow_cold and
 fast_hot, and lo_ac_deg at tt from 0.063 to 0.064 degrees (extracted core, commit aeb5c8a).
+
+Array operating point lost with the new DAC
+-------------------------------------------
+
+The first array run on the extracted core with the new DAC stopped in its null-direction operating point:
+dynamic and true gmin stepping and source stepping all failed, with ngspice naming the emitter of an off
+DAC bit (``signoff sim`` array at tt, commit 5177399).
+An off bit's switch leaves its emitter floating by design, so that the bit draws no base current, and the
+array holds 128 such nodes at mid-code.
+The same operating point, cut from that deck, failed after 219 s of CPU as it stood and converged in 17 s
+with ``rshunt=1e12``, which gives every node 1 Tohm to ground (at most 3.6 pA at 3.6 V, far below the
+11 uA LSB).
+Both configurations now set it in their simulator options.
