@@ -6,7 +6,7 @@ NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
 SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice
 PYTHON ?= python3
 
-.PHONY: all netlists slices deps test array signoff sweeps clean
+.PHONY: all netlists slices deps test array signoff sweeps trim-nominal clean
 .DELETE_ON_ERROR:
 
 all: netlists slices
@@ -47,3 +47,8 @@ clean:
 sweeps: deps all
 	signoff sim signoff/beam_mixer.toml bias_sweep --corner tt,slow_cold,fast_hot --out build/signoff/sweeps
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
+
+# record: mid-code HR3 and HR5 of the four mixers with no mismatch drawn, every corner
+JOBS ?= 3
+trim-nominal: deps all
+	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/signoff/trim-nominal

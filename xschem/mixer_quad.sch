@@ -12,7 +12,9 @@ LO divider and edge} -420 250 0 0 0.3 0.3 {}
 T {base bias to VLOB, 10.3 kohm a unit
 N in parallel, 0.76 ns
 with the coupling} -420 380 0 0 0.3 0.3 {}
-T {wire loads} 960 -170 0 0 0.3 0.3 {}
+T {wire loads per unit: 2 fF on each IF lead,
+0.6 fF on each switch base, so no quad
+sees more load per unit than another} 960 -230 0 0 0.3 0.3 {}
 T {N comes from the instance, 5 by default} -420 520 0 0 0.3 0.3 {}
 N 20 -50 20 -30 {}
 N -40 0 -20 0 {}
@@ -160,7 +162,7 @@ sig_type=std_logic
 lab=VLOB}
 C {sg13g2_pr/cap_cpara.sym} 980 -50 0 0 {name=CWIRE_IFP
 model=cparasitic
-C=10f
+C=\{N*2f\}
 spiceprefix=X}
 C {lab_pin.sym} 980 -100 0 0 {name=l21
 sig_type=std_logic
@@ -170,7 +172,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 -50 0 0 {name=CWIRE_IFN
 model=cparasitic
-C=10f
+C=\{N*2f\}
 spiceprefix=X}
 C {lab_pin.sym} 1100 -100 0 0 {name=l23
 sig_type=std_logic
@@ -180,7 +182,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1220 -50 0 0 {name=CWIRE_BP
 model=cparasitic
-C=3f
+C=\{N*0.6f\}
 spiceprefix=X}
 C {lab_pin.sym} 1220 -100 0 0 {name=l25
 sig_type=std_logic
@@ -190,7 +192,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1340 -50 0 0 {name=CWIRE_BN
 model=cparasitic
-C=3f
+C=\{N*0.6f\}
 spiceprefix=X}
 C {lab_pin.sym} 1340 -100 0 0 {name=l27
 sig_type=std_logic

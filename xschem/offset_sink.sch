@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {fixed sink on the subcell B tail, 284 uA:
-about 17 % of seven units, so outer mid-code sits at 1/sqrt(2)} -300 140 0 0 0.3 0.3 {}
-T {a unit tail's device, emitter resistor 25 % smaller} -300 330 0 0 0.3 0.3 {}
+T {fixed sink on the subcell B tail, 309 uA, about 19 % of
+seven units, so that mid-code nulls HR3 in switching operation} -300 140 0 0 0.3 0.3 {}
+T {a unit tail's device on a shorter emitter resistor} -300 330 0 0 0.3 0.3 {}
 N 150 190 150 230 {}
 N 90 260 110 260 {}
 N 150 260 230 260 {}
@@ -28,7 +28,7 @@ sig_type=std_logic
 lab=VSS}
 C {sg13g2_pr/rppd.sym} 150 380 0 0 {name=R1
 w=1u
-l=0.94u
+l=0.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -38,6 +38,22 @@ C {lab_pin.sym} 150 320 0 0 {name=l4
 sig_type=std_logic
 lab=E}
 C {lab_pin.sym} 150 430 0 0 {name=l5
+sig_type=std_logic
+lab=VSS}
+T {tail balance: each unit of subcell B sees the
+capacitance that the trim DAC's 31 collectors put
+on a unit of A (7/5 of 81 fF, less this collector).
+a tail that is lighter per unit shifts B's switching} 360 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 450 260 0 0 {name=C1
+model=cap_cmim
+w=8.5u
+l=8.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 450 230 0 0 {name=l6
+sig_type=std_logic
+lab=OUT}
+C {lab_pin.sym} 450 290 0 0 {name=l7
 sig_type=std_logic
 lab=VSS}
 C {iopin.sym} -260 -40 0 0 {name=p1
