@@ -50,5 +50,6 @@ sweeps: deps all
 
 # record: mid-code HR3 and HR5 of the four mixers with no mismatch drawn, every corner
 JOBS ?= 3
+TRIM_NOMINAL := build/signoff/trim-nominal
 trim-nominal: deps all
-	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/signoff/trim-nominal
+	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_NOMINAL)
