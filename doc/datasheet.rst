@@ -32,7 +32,11 @@ A low bit's emitter floats, so the bit sinks nothing and draws no base current.
 Bit k is 2^k copies of the LSB cell, so every bit runs at the same current density and the DAC stays binary
 at every corner.
 The LSB is 11.0 uA at typical and the full scale 340 uA.
-A fixed 284 uA sink on subcell B puts the outer-to-centre weight within 0.7 % of 1/sqrt(2) at code 16.
+A fixed 309 uA sink on subcell B sets code 16 to the weight that nulls HR3 in switching operation at
+typical.
+A unit of B then carries about 3 % more current than a unit of A or C, so each emitter net of B carries a
+2.2 fF cmim that gives it the switching delay of the outer subcells, and B's tail carries a 110 fF cmim
+that matches the DAC's collector capacitance per unit.
 
 The bias mirrors IREF into VBT through a beta-helper loop.
 The helper's collector is cascoded by an sg13_hv_nmos whose gate sits at 0.83 VCC, and the helper base has a

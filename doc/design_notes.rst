@@ -160,3 +160,80 @@ It is set by the equal-density rule, so the settling stays above the 3 ns that t
 bias network.
 Bringing it back needs the helper-base compensation of the bias cell to be tuned again for the larger
 load at VBT.
+
+Subcell B switched ahead of A and C
+-----------------------------------
+
+With no mismatch drawn, the first cut read HR3 50.2 dBc and HR5 51.0 dBc at mid-code at tt (trim bench
+with ``--samples 0``, commit 21ce9a0, schematic), although its frozen-LO weight was 0.707.
+The residual was split on the slice fixture by feeding the units of some subcells from a second, quiet
+termination instead of the antenna, so that every subcell kept its LO, its load and its operating point.
+With A and C driven in every mixer, and then B alone, the two parts added up to 2.11 % of B's own
+third-harmonic term, against 1.94 % for the whole mixer (diagnostic decks at 7.12 GHz, tt, commit 21ce9a0).
+The residual was almost wholly in quadrature: the weights were right within 0.06 %, and B's output led
+the outer subcells' by 1.2 degrees of the third harmonic, the equivalent of 0.48 ps.
+Frozen-LO AC puts only 0.1 ps of that in the RF path, so the rest comes from switching.
+
+Two ways of splitting the subcells gave wrong answers and should not be used for the model's calibration.
+Holding a quad's bases at fixed levels loads the LO lines through the coupling capacitors, so the LO at the
+bases left running ranged from 0.46 to 0.51 V, against 0.51 V in the slice.
+A slice whose four mixers are driven differently does not cancel what the mixers put back on the RF input
+and the LO lines, and a whole mixer there read its residual anywhere from 0.7 % to 2.2 %.
+Every mixer of the slice must therefore be treated alike.
+
+Changes made in a diagnostic deck, each on its own (7.12 GHz, tt, commit 21ce9a0), moved the residual as
+follows.
+The changes were ideal sources and capacitors, used only to find the cause.
+
+.. list-table:: Third-harmonic residual of mixer 1 against B's own term
+   :header-rows: 1
+
+   * - Change
+     - Quadrature
+     - In phase
+   * - none
+     - 1.94 %
+     - 0.01 %
+   * - 42 uA more on TA and TC, so that every unit carries the same current
+     - 0.28 %
+     - -1.08 %
+   * - 100 fF more on TB
+     - 1.15 %
+     - 0.09 %
+   * - 10 fF more on each emitter net of B
+     - -5.45 %
+     - -0.77 %
+
+The weight of 1/sqrt(2) needs a unit of B to carry about 3 % more current than a unit of A or C, because
+the units are alike.
+The emitter nets dip at every LO crossing, and the charge that their capacitance gives up then moves the
+switching instant by about C dV/I.
+B's nets carry the same capacitance per unit as A's, so B switched early by about 3 % of that delay.
+The delay is large: each fF on B's nets moves B by about 0.17 ps, six times what the net's small-signal pole
+would give.
+The tails add a smaller part of the same sign.
+The first cut's DAC put 18 fF on TA against 3 fF of the offset sink on TB, and the DAC with bits at equal
+current density puts 81 fF there (AC admittance at 4.72 GHz, tt), so a unit of A saw up to 16 fF more on
+its tail than a unit of B.
+The quad's wire loads were fixed at 3 fF on each switch base and 10 fF on each IF lead whatever its size,
+which gave A and C 0.6 fF a unit on their bases and B 0.43 fF.
+
+The fix makes every load per unit alike and then matches the emitter nets' delay to the current:
+
+* The quad's wire loads are 0.6 fF on each switch base and 2 fF on each IF lead for every unit.
+* offset_sink carries a 110 fF cmim (8.5 um square) from TB to VSS, so that a unit of B sees on its tail
+  what the DAC's 31 collectors give a unit of A.
+* Each emitter net of B carries a 2.2 fF cmim (1.16 um square, near the smallest that can be drawn) in
+  mixer_core.
+* The offset sink's emitter resistor is 0.8 um long instead of 0.94 um, which raises the sink from 284 to
+  309 uA with the new DAC's MSB of 175 uA, and puts the in-phase residual at -0.02 %.
+
+Two steps came before, on the merged DAC (trim bench, ``--samples 0``, tt, not committed).
+With the wire loads and the tail balance alone HR3 was 55.9 dBc and HR5 57.1 dBc.
+With 1.3 fF on B's emitter nets and the sink at 309 uA they were 59.2 and 59.5 dBc, because the higher
+sink made B faster again.
+
+The drawn core must keep this balance.
+B's emitter nets must carry 2.2 fF more than 7/5 of A's, within about 0.8 fF for HR3 to stay above
+60 dBc, and the extraction replaces the estimated wire loads, so the mismatch-free trim bench on the
+extracted core is the check.

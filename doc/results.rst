@@ -241,6 +241,42 @@ corner, and they fall steadily with the code.
 At code 0 the DAC sinks under 0.1 nA.
 The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slow_cold.
 
+Mid-code harmonic rejection without mismatch
+--------------------------------------------
+
+``make trim-nominal`` runs the trim bench at every corner with no mismatch drawn (``--samples 0``) and
+the outer DACs at code 16.
+The figures below come from its run on commit 1edc28c (schematic), and the first cut's from the same
+bench on commit 21ce9a0 at tt.
+The four mixers of the slice agree within 0.04 dB at every corner, so the table gives the worst.
+
+.. list-table:: HR3 and HR5 at code 16, no mismatch, worst of four mixers (trim)
+   :header-rows: 1
+
+   * - Corner
+     - HR3
+     - HR5
+     - First cut, HR3 and HR5
+   * - tt
+     - 85.0 dBc
+     - 73.2 dBc
+     - 50.2, 51.0 dBc
+   * - slow_cold
+     - 63.3 dBc
+     - 63.0 dBc
+     - not run
+   * - fast_hot
+     - 60.7 dBc
+     - 63.1 dBc
+     - not run
+
+The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at the extremes.
+The offset sink is set so that code 16 nulls HR3 at tt, so the figure there is the depth of a null.
+Tones 3 and 5 again with a 1 ps step ceiling in place of the bench's 4 ps read HR3 86.8 dBc and HR5
+73.3 dBc at tt, from a copy of the bench's tt deck run by hand on the same commit.
+The idle bench on the same commit reads 21.29 mA at 3.3 V and 27 C with every DAC at full code (limit
+22 mA), against 21.19 mA before the offset sink was raised.
+
 DAC redesign runs
 -----------------
 

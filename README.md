@@ -60,7 +60,7 @@ Two commands do all the set-up, each building what it needs first:
 | `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction, printing the four beams' outputs of both runs |
 | `make test` | netlists every schematic, writes the slices from the tap table and runs the tests |
 
-`make signoff` runs the whole sign-off (53 to 59 minutes on eight cores), and `make sweeps` records the bias supply sweeps and the DAC reach for the datasheet.
+`make signoff` runs the whole sign-off (53 to 59 minutes on eight cores), `make sweeps` records the bias supply sweeps and the DAC reach for the datasheet, and `make trim-nominal` records HR3 and HR5 at mid-code with no mismatch at every corner.
 
 ## Layout of the project
 
