@@ -233,6 +233,15 @@ With the wire loads and the tail balance alone HR3 was 55.9 dBc and HR5 57.1 dBc
 With 1.3 fF on B's emitter nets and the sink at 309 uA they were 59.2 and 59.5 dBc, because the higher
 sink made B faster again.
 
+The balance capacitance is fixed, while the current ratio that the weight needs is not.
+At code 16 a unit of B carries 3.4 % more current than a unit of A at tt, 4.2 % at slow_cold and 2.1 % at
+fast_hot (operating points of the slice fixture, commit 1edc28c).
+B is therefore still about 0.1 ps early at slow_cold and about 0.1 ps late at fast_hot (third-harmonic
+residual in quadrature +0.43 % and -0.48 % of B's own term, diagnostic decks at 7.12 GHz), and at fast_hot
+the outer weights are also 0.32 % heavy.
+These set HR3 and HR5 at the extremes, 60.7 to 63.3 dBc (see Results, Mid-code harmonic rejection
+without mismatch).
+
 The drawn core must keep this balance.
 B's emitter nets must carry 2.2 fF more than 7/5 of A's, within about 0.8 fF for HR3 to stay above
 60 dBc, and the extraction replaces the estimated wire loads, so the mismatch-free trim bench on the
