@@ -20,9 +20,10 @@ xb6 RFP RFN CPB CNB TB VBT VSS mixer_unit
 xb7 RFP RFN CPB CNB TB VBT VSS mixer_unit
 xqb CPB CNB LOBP LOBN IFP IFN VLOB VSS mixer_quad N=7
 
-* at mid-code a unit of B carries 3.4 % more current than a unit of A or C, so B's emitter nets
-* settle faster and B switches about 0.35 ps early. a 2.2 fF cmim, near the smallest that can be drawn, on each
-* of B's emitter nets gives B the delay of A and C. every fF here moves B by about 0.17 ps.
+* at mid-code a unit of B carries 3.4 % more current than a unit of A or C, so B's emitter
+* nets settle faster and B switches about 0.35 ps early. a 2.2 fF cmim on each of B's emitter
+* nets, near the smallest that can be drawn, gives B the delay of A and C. each fF here moves
+* B by about 0.17 ps.
 xbalancep CPB VSS cap_cmim w=1.16u l=1.16u m=1
 xbalancen CNB VSS cap_cmim w=1.16u l=1.16u m=1
 

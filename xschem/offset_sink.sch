@@ -40,10 +40,10 @@ lab=E}
 C {lab_pin.sym} 150 430 0 0 {name=l5
 sig_type=std_logic
 lab=VSS}
-T {tail balance: each unit of subcell B sees the
-capacitance that the trim DAC's 31 collectors put
-on a unit of A (7/5 of 81 fF, less this collector).
-a tail that is lighter per unit shifts B's switching} 360 60 0 0 0.3 0.3 {}
+T {tail balance, 110 fF: a unit of B sees on its tail
+what the trim DAC's 31 collectors (81 fF) put on a
+unit of A. a tail lighter per unit than A's lets B
+switch early} 360 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 450 260 0 0 {name=C1
 model=cap_cmim
 w=8.5u
