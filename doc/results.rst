@@ -274,8 +274,9 @@ The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at 
 The offset sink is set so that code 16 nulls HR3 at tt, so the figure there is the depth of a null.
 Tones 3 and 5 again with a 1 ps step ceiling in place of the bench's 4 ps read HR3 86.8 dBc and HR5
 73.3 dBc at tt, from a copy of the bench's tt deck run by hand on the same commit.
-With the kit's mismatch drawn (seeds 1 and 2, tt, commit 832b46a, whose circuit is that of 1edc28c), the worst
-mixer reads HR3 45.5 and 55.7 dBc and HR5 47.1 and 51.5 dBc, so mismatch now sets the figures before trim.
+With the kit's mismatch drawn (seeds 1 and 2, tt, commit 832b46a, whose circuit is that of 1edc28c), the
+worst mixer reads HR3 45.5 and 55.7 dBc and HR5 47.1 and 51.5 dBc, so mismatch now sets the figures before
+trim.
 The draws are not those of the DAC redesign runs below (44.7 and 46.5 dBc, 45.1 and 47.8 dBc), because the
 balance capacitors changed the netlist order.
 The idle bench on commit 1edc28c reads 21.29 mA at 3.3 V and 27 C with every DAC at full code (limit
