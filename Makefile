@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study
+.PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted
@@ -89,7 +89,7 @@ sweeps: deps all
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
 
 # records for doc/results.rst, outside CI
-records: beams crossed step-study
+records: beams crossed step-study trim-nominal
 
 # the four beams with two mismatch draws at typical
 beams: deps all
@@ -112,3 +112,9 @@ build/study/%.sp: benches/%.sp
 	sed -e 's#tran 5p 30n 0 5p#tran 10p 30n 0 10p#' \
 	    -e 's#\.\./spice/#../../spice/#; s#\.\./build/#../../build/#; s#^\.include fixtures/#.include ../../benches/fixtures/#' $< > $@
 	grep -Eq '^ *tran 10p 30n 0 10p$$' $@
+
+# record: mid-code HR3 and HR5 of the four mixers with no mismatch drawn, every corner
+JOBS ?= 3
+TRIM_NOMINAL ?= build/records/trim-nominal
+trim-nominal: deps all
+	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_NOMINAL)
