@@ -76,22 +76,39 @@ def array(folder):
 
 
 def array_beams(folder):
-    # bus b against direction d; each column is one run
-    buses = np.zeros((len(BEAMS), len(BEAMS)))
-    for column, direction in enumerate(BEAMS):
-        path = folder / f"direction{direction}.txt"
-        for row, beam in enumerate(BEAMS):
-            buses[row, column] = abs(_if(path, f"v(b{beam}p)", f"v(b{beam}n)"))
-            _say(f"direction{direction}_beam{beam}_mv", 1e3 * buses[row, column])
-    crosstalk = {}
-    for row, beam in enumerate(BEAMS):
+    # one run: the four buses for a wave from one beam's direction
+    path = folder / "direction.txt"
+    buses = [abs(_if(path, f"v(b{beam}p)", f"v(b{beam}n)")) for beam in BEAMS]
+    for beam, value in zip(BEAMS, buses):
+        _say(f"bus{beam}_mv", 1e3 * value)
+    _say("bus_max_mv", 1e3 * max(buses))
+
+
+def beams(root):
+    # bus b against direction d for each mismatch sample, from the runs of array_beams
+    samples = sorted({int(path.name.rsplit("_", 1)[1]) for path in root.glob("tt_beam_*_sample_*")})
+    if not samples:
+        raise MeasureError(f"{root}: no array_beams runs (tt_beam_D_sample_S)")
+    worst = {}
+    for sample in samples:
+        buses = np.zeros((len(BEAMS), len(BEAMS)))
         for column, direction in enumerate(BEAMS):
-            if row != column:
-                crosstalk[f"beam{beam}_at_direction{direction}"] = measure.db20(buses[row, row] / buses[row, column])
-    for name, value in crosstalk.items():
-        _say(f"{name}_db", value)
-    _say("null_db", crosstalk["beam1_at_direction2"])
-    name, value = measure.worst(crosstalk, "min")
+            path = root / f"tt_beam_{float(direction)}_sample_{sample}" / "direction.txt"
+            for row, beam in enumerate(BEAMS):
+                buses[row, column] = abs(_if(path, f"v(b{beam}p)", f"v(b{beam}n)"))
+        crosstalk = {}
+        for row, beam in enumerate(BEAMS):
+            print(f"sample {sample} bus {beam} (mV): " + " ".join(f"{1e3 * value:9.4f}" for value in buses[row]))
+            for column, direction in enumerate(BEAMS):
+                if row != column:
+                    crosstalk[f"sample{sample}_beam{beam}_at_direction{direction}"] = \
+                        measure.db20(buses[row, row] / buses[row, column])
+        for name, value in crosstalk.items():
+            _say(f"{name}_db", value)
+        _say(f"sample{sample}_null_db", crosstalk[f"sample{sample}_beam1_at_direction2"])
+        name, value = measure.worst(crosstalk, "min")
+        worst[name] = value
+    name, value = measure.worst(worst, "min")
     print(f"lowest: {name}")
     _say("crosstalk_db", value)
 
@@ -283,7 +300,7 @@ def dac_reach(folder):
     _say("monotonic", int(rising and weight_rising))
 
 
-BENCHES = {"array": array, "array_beams": array_beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,
+BENCHES = {"array": array, "array_beams": array_beams, "beams": beams, "p1db": p1db, "trim": trim, "noise": noise, "bias_loop": bias_loop,
            "dac_reach": dac_reach, "core": core, "core_lo": core_lo, "settle": settle}
 
 

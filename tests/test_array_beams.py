@@ -29,31 +29,46 @@ def test_crosstalk_matrix(tmp_path, capsys):
                       [0.05, 0.02, 50, 0.5],
                       [0.05, 0.05, 0.16, 50]]) * 1e-3
     for direction in range(4):
-        write_run(tmp_path / f"direction{direction + 1}.txt", leaks[:, direction])
-    post.array_beams(tmp_path)
+        folder = tmp_path / f"tt_beam_{direction + 1}.0_sample_1"
+        folder.mkdir()
+        write_run(folder / "direction.txt", leaks[:, direction])
+    post.beams(tmp_path)
     out = capsys.readouterr().out
     values = figures(out)
-    assert values["null_db"] == pytest.approx(38.42, abs=0.01)
-    assert values["beam2_at_direction1_db"] == pytest.approx(53.98, abs=0.01)
-    assert values["beam3_at_direction4_db"] == pytest.approx(40.0, abs=0.01)
+    assert values["sample1_null_db"] == pytest.approx(38.42, abs=0.01)
+    assert values["sample1_beam2_at_direction1_db"] == pytest.approx(53.98, abs=0.01)
+    assert values["sample1_beam3_at_direction4_db"] == pytest.approx(40.0, abs=0.01)
     assert values["crosstalk_db"] == pytest.approx(38.42, abs=0.01)
-    assert values["direction3_beam3_mv"] == pytest.approx(50.0, rel=1e-3)
-    assert "lowest: beam1_at_direction2" in out
+    assert "lowest: sample1_beam1_at_direction2" in out
 
 
 def test_crosstalk_worst_in_both_orders(tmp_path, capsys):
     leaks = np.full((4, 4), 0.05e-3) + np.eye(4) * 50e-3
     leaks[3, 0] = 1e-3
     for direction in range(4):
-        write_run(tmp_path / f"direction{direction + 1}.txt", leaks[:, direction])
-    post.array_beams(tmp_path)
+        folder = tmp_path / f"tt_beam_{direction + 1}.0_sample_1"
+        folder.mkdir()
+        write_run(folder / "direction.txt", leaks[:, direction])
+    post.beams(tmp_path)
     out = capsys.readouterr().out
-    assert "lowest: beam4_at_direction1" in out
+    assert "lowest: sample1_beam4_at_direction1" in out
     assert figures(out)["crosstalk_db"] == pytest.approx(33.98, abs=0.01)
+
+
+def test_one_direction_run(tmp_path, capsys):
+    write_run(tmp_path / "direction.txt", [1e-3, 50e-3, 2e-3, 0.5e-3])
+    assert post.main(["array_beams", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["bus2_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert values["bus_max_mv"] == pytest.approx(50.0, rel=1e-3)
 
 
 def test_missing_direction_fails(tmp_path, capsys):
     for direction in range(3):
-        write_run(tmp_path / f"direction{direction + 1}.txt", [50e-3, 1e-3, 1e-3, 1e-3])
-    assert post.main(["array_beams", str(tmp_path)]) == 1
-    assert "direction4.txt: cannot read" in capsys.readouterr().err
+        folder = tmp_path / f"tt_beam_{direction + 1}.0_sample_1"
+        folder.mkdir()
+        write_run(folder / "direction.txt", [50e-3, 1e-3, 1e-3, 1e-3])
+    assert post.main(["beams", str(tmp_path)]) == 1
+    assert "tt_beam_4.0_sample_1/direction.txt: cannot read" in capsys.readouterr().err
+    assert post.main(["beams", str(tmp_path / "none")]) == 1
+    assert "no array_beams runs" in capsys.readouterr().err
