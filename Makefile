@@ -73,7 +73,7 @@ deps:
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# the main job: beam 1 on four slices at typical, main lobe and null
+# the main job: beam 1 on four slices at typical, main lobe and null, side by side
 array: deps all
 	signoff sim signoff/beam_mixer.toml array --corner tt
 
@@ -102,7 +102,7 @@ crossed: deps all
 
 # the benches' 5 ps step ceiling against a 10 ps one
 STUDY := array p1db
-step-study: deps all $(STUDY:%=build/study/%.sp)
+step-study: deps all build/study/p1db.sp
 	signoff sim records/records.toml $(STUDY) $(STUDY:%=%_coarse) --corner tt --samples 0 -j 4 --out build/records/step
 	for bench in $(STUDY); do \
 	  $(PYTHON) -m beammixer.step_study $$bench build/records/step/spec/$$bench/tt build/records/step/spec/$${bench}_coarse/tt; \

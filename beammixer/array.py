@@ -1,0 +1,66 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import post
+from .measure import MeasureError
+from .stress import run_deck
+
+FIXTURE = "benches/fixtures/array_fixture.spice"
+PROBES = ("v(b1p) v(b1n) v(b2p) v(b2n) v(b3p) v(b3n) v(b4p) v(b4n) "
+          "v(rf0p) v(rf0n) v(rf1p) v(rf1n) v(rf2p) v(rf2n) v(rf3p) v(rf3n)")
+
+# beam 1's main lobe, and its null at the peak of beam 2
+DIRECTIONS = {"main": -0.75, "null": -0.25}
+
+
+def deck(header, netlist, root, run, direction, ceiling="5p"):
+    return "\n".join([
+        f"array {run}: beam 1 on four slices, a wave from u = {direction}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root / FIXTURE}"',
+        ".options klu",
+        f".param u={direction}",
+        f".save {PROBES}",
+        ".control",
+        "set wr_vecnames",
+        f"tran {ceiling} 30n 0 {ceiling}",
+        f"wrdata {run}.txt {PROBES}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(folder, header, netlist, root, ceiling="5p"):
+    # the two runs share nothing, so they go side by side, one thread each
+    with ThreadPoolExecutor(max_workers=len(DIRECTIONS)) as pool:
+        jobs = [pool.submit(run_deck, deck(header, netlist, root, name, direction, ceiling), folder, name)
+                for name, direction in DIRECTIONS.items()]
+        for job in jobs:
+            job.result()
+    post.array(folder)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 or (argv and not argv[0].endswith("p")):
+        print("usage: python3 -m beammixer.array [STEP_CEILING, such as 10p]", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"array: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+    try:
+        run(folder, header, netlist, Path.cwd(), *argv)
+    except (MeasureError, OSError) as error:
+        print(f"array: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
