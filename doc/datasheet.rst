@@ -7,7 +7,8 @@ Its four mixers share one terminated RF input and one bias, and each drives one 
 shares with the same mixer of the other three slices.
 The LO taps of the mixers are the beam phase shifts, so four slices on the shared buses form four fixed
 orthogonal beams.
-Every figure here comes from the schematic.
+Every figure here comes from the schematic of the leaf cells with the extracted layout of mixer_core, unless
+it says otherwise.
 The runs that made them are listed in doc/results.rst.
 
 Operation
@@ -119,8 +120,8 @@ lines.
 Operating points
 ----------------
 
-The operating points come from the bias_sweep bench (``make sweeps``) on the schematic, with the slice on
-its fixture's loads, the LO at rest and no RF.
+The operating points come from the bias_sweep bench (``make sweeps``) on the first cut's schematic, with the
+slice on its fixture's loads, the LO at rest and no RF.
 
 .. list-table:: Operating points of slice0
    :header-rows: 1
@@ -168,5 +169,6 @@ Performance
 The figures at each corner are in doc/results.rst, with the runs that made them.
 The noise figure is an estimate from .noise with the switches frozen in each of the eight LO states, because
 ngspice has no periodic noise analysis.
-Harmonic rejection after the production trim, the Verilog-A model and the drawn core are not built yet and
-stand in signoff/pending.
+Harmonic rejection after the production trim and the Verilog-A model are not built yet and stand in
+signoff/pending.
+The drawn mixer_core is described in the mixer_core layout document.
