@@ -41,9 +41,9 @@ build/slices/view.$(VIEW):
 
 layout: $(DRAWN)
 
-$(LAYOUT)/pcells.gds $(LAYOUT)/sizes.tcl &: layout/pcells.py $(XSCHEM_OUT)/mixer_unit.spice $(XSCHEM_OUT)/mixer_quad.spice
+$(LAYOUT)/pcells.gds $(LAYOUT)/sizes.tcl &: layout/pcells.py $(XSCHEM_OUT)/mixer_unit.spice $(XSCHEM_OUT)/mixer_quad.spice spice/mixer_core.spice
 	@mkdir -p $(LAYOUT)
-	klayout -zz -r layout/pcells.py -rd netlists=$(XSCHEM_OUT) -rd out=$(LAYOUT)
+	klayout -zz -r layout/pcells.py -rd netlists=$(XSCHEM_OUT) -rd core=spice/mixer_core.spice -rd out=$(LAYOUT)
 
 $(LAYOUT)/mixer_core.gds: layout/mixer_core.tcl $(LAYOUT)/pcells.gds $(LAYOUT)/sizes.tcl
 	rm -f $@

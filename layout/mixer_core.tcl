@@ -53,6 +53,7 @@ lassign $size(unit_rsil) rsil_w rsil_l
 lassign $size(unit_rppd) tail_w tail_l
 lassign $size(quad_rppd) bias_w bias_l
 lassign $size(quad_cmim) cmim_w cmim_l
+lassign $size(balance_cmim) balance_w balance_l
 
 # slice columns: input pair and quad halves left and right, tail in the middle
 set pitch 19.0
@@ -309,6 +310,26 @@ foreach net [array names taps] {
     set half [expr {$per_unit * [dict get $units [string index $net end]] / 2.0}]
     set ends($net) [list [expr {$middle - $half}] [expr {$middle + $half}]]
     track metal3 $y($net) $hw {*}$ends($net)
+}
+
+# balance cmims of B's emitter nets, over the dummies at the far ends of the CPB and CNB tracks
+# CNB's is the mirror image of CPB's, and the row is mirror symmetric with P and N swapped, so both nets
+# carry the same extra wire. Only VSS lies under the plates there.
+foreach net {CPB CNB} side {-1 1} {
+    set xs [expr {$side < 0 ? [lindex $ends($net) 0] + 0.25 : [lindex $ends($net) 1] - 0.25}]
+    set yc $y($net)
+    stack {via3 via4 via5} $xs $yc
+    set near [expr {$xs + $side * 1.95}]
+    set far [expr {$near + $side * $balance_w}]
+    place balance_cmim [expr {min($near, $far)}] [expr {$yc - $balance_l / 2.0}]
+    set half [expr {max(0.85, $balance_l / 2.0 + 0.1)}]
+    rect metal6 [expr {min($xs, $far + $side * 0.05)}] [expr {$yc - $half}] [expr {max($xs, $far + $side * 0.05)}] [expr {$yc + $half}]
+
+    # bottom plate out to VSS vias on the neighbouring shields
+    set edge [expr {$far + $side * 0.6}]
+    set xv [expr {$edge + $side * 0.25}]
+    rect metal5 [expr {min($edge, $xv + $side * 0.25)}] [expr {$yc - 1.25}] [expr {max($edge, $xv + $side * 0.25)}] [expr {$yc + 1.25}]
+    foreach dy {-1 1} { stack {via3 via4} $xv [expr {$yc + $dy}] }
 }
 
 # ports, labelled on their metal at the row's ends

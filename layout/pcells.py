@@ -1,4 +1,4 @@
-# run as: klayout -zz -r layout/pcells.py -rd netlists=build/xschem -rd out=build/layout
+# run as: klayout -zz -r layout/pcells.py -rd netlists=build/xschem -rd core=spice/mixer_core.spice -rd out=build/layout
 import os
 import re
 import sys
@@ -28,7 +28,7 @@ def sizes(path, name, model):
     raise SystemExit(f"pcells: {path} has no {name}")
 
 
-netlists, out = netlists, out  # noqa: F821  given with -rd
+netlists, core, out = netlists, core, out  # noqa: F821  given with -rd
 unit = os.path.join(netlists, "mixer_unit.spice")
 quad = os.path.join(netlists, "mixer_quad.spice")
 
@@ -38,6 +38,7 @@ wanted = {
     "unit_rppd": ("rppd", sizes(unit, "XR3", "rppd")),
     "quad_rppd": ("rppd", sizes(quad, "XR1", "rppd"), sizes(quad, "XR2", "rppd")),
     "quad_cmim": ("cmim", sizes(quad, "XC1", "cap_cmim"), sizes(quad, "XC2", "cap_cmim")),
+    "balance_cmim": ("cmim", sizes(core, "xbalancep", "cap_cmim"), sizes(core, "xbalancen", "cap_cmim")),
 }
 
 layout = pya.Layout()
