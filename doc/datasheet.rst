@@ -35,7 +35,7 @@ The LSB is 11.0 uA at typical and the full scale 340 uA.
 A fixed 309 uA sink on subcell B sets code 16 to the weight that nulls HR3 in switching operation at
 typical.
 A unit of B then carries about 3 % more current than a unit of A or C, so each emitter net of B carries a
-2.2 fF cmim that gives it the switching delay of the outer subcells, and B's tail carries a 110 fF cmim
+4.2 fF cmim that gives it the switching delay of the outer subcells, and B's tail carries a 110 fF cmim
 that matches the DAC's collector capacitance per unit.
 
 The bias mirrors IREF into VBT through a beta-helper loop.

@@ -21,11 +21,12 @@ xb7 RFP RFN CPB CNB TB VBT VSS mixer_unit
 xqb CPB CNB LOBP LOBN IFP IFN VLOB VSS mixer_quad N=7
 
 * at mid-code a unit of B carries 3.4 % more current than a unit of A or C, so B's emitter
-* nets settle faster and B switches about 0.35 ps early. a 2.2 fF cmim on each of B's emitter
-* nets, near the smallest that can be drawn, gives B the delay of A and C. each fF here moves
-* B by about 0.17 ps.
-xbalancep CPB VSS cap_cmim w=1.16u l=1.16u m=1
-xbalancen CNB VSS cap_cmim w=1.16u l=1.16u m=1
+* nets settle faster and B switches early. a cmim on each of B's emitter nets gives B the delay
+* of A and C. its size is set on the extracted core, whose emitter nets carry 12.9 fF of wire a
+* unit: 4.2 fF (1.62 um square) there, against 2.2 fF (1.16 um) with the schematic's estimated
+* 2 fF a unit. each fF here moves B by about 0.12 ps on the extracted core.
+xbalancep CPB VSS cap_cmim w=1.62u l=1.62u m=1
+xbalancen CNB VSS cap_cmim w=1.62u l=1.62u m=1
 
 * subcell C, theta + 45
 xc1 RFP RFN CPC CNC TC VBT VSS mixer_unit
