@@ -299,8 +299,8 @@ The fix makes every load per unit alike and then matches the emitter nets' delay
 * The quad's wire loads are 0.6 fF on each switch base and 2 fF on each IF lead for every unit.
 * offset_sink carries a 110 fF cmim (8.5 um square) from TB to VSS, so that a unit of B sees on its tail
   what the DAC's 31 collectors give a unit of A.
-* Each emitter net of B carries a 2.2 fF cmim (1.16 um square, near the smallest that can be drawn) in
-  mixer_core.
+* Each emitter net of B carries a cmim in mixer_core, 2.2 fF (1.16 um square, near the smallest that can
+  be drawn) with the schematic's estimated wire loads.
 * The offset sink's emitter resistor is 0.8 um long instead of 0.94 um, which raises the sink from 284 to
   309 uA with the new DAC's MSB of 175 uA, and puts the in-phase residual at -0.02 %.
 
@@ -318,7 +318,74 @@ the outer weights are also 0.32 % heavy.
 These set HR3 and HR5 at the extremes, 60.7 to 63.3 dBc (see Results, Mid-code harmonic rejection
 without mismatch).
 
-The drawn core must keep this balance.
-B's emitter nets must carry 2.2 fF more than 7/5 of A's, within about 0.8 fF for HR3 to stay above
-60 dBc, and the extraction replaces the estimated wire loads, so the mismatch-free trim bench on the
-extracted core is the check.
+On the schematic, B's emitter nets must carry 2.2 fF more than 7/5 of A's, within about 0.8 fF for HR3 to
+stay above 60 dBc.
+The extraction replaces the estimated wire loads, so the drawn core is balanced with the mismatch-free
+trim bench on the extracted core (next section).
+
+Balance capacitors short on the extracted core
+----------------------------------------------
+
+The balance cmims were first drawn at the schematic's 2.2 fF (commit 7d2696a).
+On the extracted core the mismatch-free trim bench then read HR3 55.8 dBc and HR5 57.6 dBc at tt, so B
+still switched about 0.24 ps ahead of A and C.
+The balance capacitance scales with the whole load of a unit's emitter net, because B's extra current
+must charge B's extra capacitance in the same time.
+The drawn emitter nets carry 12.9 fF of wire a unit against the schematic's estimated 2 fF, which more
+than doubles that load.
+The cmim's via stack and top-plate lead add a further 1.1 fF to each net.
+
+Only the cmim size was changed between the runs, and the layout followed it.
+The sign of B's shift came from the phase of the bench's third-harmonic IF against B's own term (taken
+from the diagnostic deck of commit 21ce9a0 at tt).
+The second size added 1.1 fF, from the part of the first run's residual in quadrature to B's term (0.20 ps)
+at the schematic's 0.17 ps a fF.
+That moved B by less than expected, so the third size took the slope between the first two runs, 0.12 ps a
+fF on the extracted core, and added 0.85 fF.
+
+.. list-table:: Attempts at tt, trim bench with ``--samples 0``, extracted layout, runs under /work/runs/balance
+   :header-rows: 1
+
+   * - Run
+     - cmim
+     - Added on each net, cmim and lead
+     - HR3
+     - HR5
+     - B ahead of A and C
+   * - tt_1
+     - 1.16 um
+     - 2.20 fF and 1.08 fF
+     - 55.8 dBc
+     - 57.6 dBc
+     - 0.24 ps
+   * - tt_2
+     - 1.44 um
+     - 3.34 fF and 1.11 fF
+     - 62.9 dBc
+     - 63.7 dBc
+     - 0.10 ps
+   * - tt_3
+     - 1.62 um
+     - 4.20 fF and 1.16 fF
+     - 74.7 dBc
+     - 75.3 dBc
+     - 0.00 ps
+
+HR3 and HR5 are those of the worst of the four mixers, which agree within 0.6 dB.
+The shift is the part of mixer 1's third-harmonic residual that lies along the line through the three
+runs, at 0.225 ps for each percent of B's own term.
+The part across that line is 0.12 % of B's own term in all three runs.
+It is a weight error, which the cmim does not move, and it sets HR3 near 75 dBc at tt.
+On the extracted core HR3 stays above 60 dBc at tt while the balance lies within about 1.1 fF of 4.2 fF.
+1.62 um (4.20 fF) is kept.
+With it the extremes read HR3 59.3 dBc and HR5 60.7 dBc at slow_cold and HR3 56.8 dBc and HR5
+61.9 dBc at fast_hot (runs slow_cold_1 and fast_hot_1, commit 446d0c7), against at least 55 dBc.
+Their residuals lie mostly along the direction in which the cmim moves the residual at tt, and put B about
+0.15 ps early at slow_cold and 0.2 ps late at fast_hot.
+That is about twice the spread of the schematic (0.1 ps either way), because a fixed capacitance balances
+a current ratio that changes with the corner, and the drawn emitter nets carry more than twice the load.
+
+The schematic's own estimate of the emitter-net wire is still 2 fF a unit, so the schematic view now
+carries about 2 fF more on B than it needs.
+At the schematic's 0.17 ps a fF that would put B about 0.3 ps behind A and C there.
+No trim run has been made on the schematic view with the new size.

@@ -9,6 +9,7 @@ The N slices of a subcell together form its quad of N emitters, so every device 
 by construction.
 Every active slice is drawn from the same procedure, so all units and quad shares are identical in
 geometry and differ only in the tracks that they tap.
+Two more cmims, the balance capacitors on subcell B's emitter nets, sit over the dummies.
 
 .. image:: img/mixer_core.png
 
@@ -27,7 +28,7 @@ Nothing of either is committed.
    * - Step
      - Tool
      - Output
-   * - rsil, rppd and cmim at the schematic's sizes, read from build/xschem
+   * - rsil, rppd and cmim at the schematic's sizes, read from build/xschem and spice/mixer_core.spice
      - KLayout Python with the kit's PCells (layout/pcells.py)
      - build/layout/pcells.gds, sizes.tcl
    * - placement and wiring, with the kit's npn13G2 and ptap1 from sg13g2_pr.gds
@@ -212,6 +213,75 @@ LVS merges parallel devices, and the schematic keeps Nx = N.
 signoff's extraction writes each drawn emitter as its own device with nx=1, and the simulation runs them
 so.
 
+Balance capacitors
+------------------
+
+Each emitter net of subcell B carries a cmim to VSS (xbalancep on CPB, xbalancen on CNB in the core
+netlist), which gives B the switching delay of A and C (see the design notes).
+layout/pcells.py reads their size from spice/mixer_core.spice, so the drawing follows the netlist.
+The CPB track reaches over the left dummy and the CNB track over the right one, and no other track of the
+emitter-net channel comes that far, so each cmim is placed there beside the end of its track, with only
+VSS below it.
+A via stack from the track end up to TopMetal1 joins the top plate, and the Metal5 bottom plate is tied to
+the VSS shields on both sides of the track.
+The CNB cmim and its leads are the mirror image of the CPB ones.
+The emitter-net wiring of the row is mirror symmetric with P and N exchanged, because B's slots are
+symmetric about slot 0, A and C change places in the mirror and every slice has CP on its left and CN on
+its right, so both nets carry the same extra wire.
+
+The stack and the top-plate lead add 1.16 fF to each net besides the cmim's own 4.20 fF at 1.62 um
+(Magic's netlist from ``make extracted`` at commit 446d0c7: CPB 90.94 fF, CNB 90.99 fF, against 89.78 fF
+and 89.83 fF without the cmims at commit c348d85).
+The size was set with the trim bench on the extracted core, with no mismatch and both outer DACs at code
+16 (``signoff sim signoff/beam_mixer.toml trim --samples 0``).
+The runs are under /work/runs/balance, and the design notes give the three attempts at tt.
+
+.. list-table:: Mid-code HR3 and HR5 without mismatch, worst of four mixers, extracted layout
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - cmim
+     - HR3
+     - HR5
+     - Schematic, HR3 and HR5
+   * - tt
+     - tt_1, commit 7d2696a
+     - 1.16 um, 2.20 fF
+     - 55.8 dBc
+     - 57.6 dBc
+     - 85.0, 73.2 dBc
+   * - tt
+     - tt_2, commit 7d2696a with 1.44 um
+     - 1.44 um, 3.34 fF
+     - 62.9 dBc
+     - 63.7 dBc
+     -
+   * - tt
+     - tt_3, commit 446d0c7
+     - 1.62 um, 4.20 fF
+     - 74.7 dBc
+     - 75.3 dBc
+     -
+   * - slow_cold
+     - slow_cold_1, commit 446d0c7
+     - 1.62 um, 4.20 fF
+     - 59.3 dBc
+     - 60.7 dBc
+     - 63.3, 63.0 dBc
+   * - fast_hot
+     - fast_hot_1, commit 446d0c7
+     - 1.62 um, 4.20 fF
+     - 56.8 dBc
+     - 61.9 dBc
+     - 60.7, 63.1 dBc
+
+The schematic figures come from Results (Mid-code harmonic rejection without mismatch), with 2.2 fF and the
+estimated wire loads.
+Before the balance was drawn, the extracted core read HR3 52.0 dBc and HR5 54.5 dBc at tt with the offset
+sink at 284 uA (run /work/runs/main/ext_trim).
+The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at the extremes.
+
 Ports
 -----
 
@@ -267,7 +337,7 @@ by 20 um a side).
 cg_db is a quarter of the 40 MHz amplitude across that load over the terminated input amplitude, which
 is the gain that one element adds to a loaded beam bus in the array.
 
-.. list-table:: ``signoff run signoff/mixer_core.toml -j 1`` at commit aeb5c8a, extracted layout
+.. list-table:: ``signoff run signoff/mixer_core.toml -j 1`` at commit 446d0c7, extracted layout
    :header-rows: 1
 
    * - Check
@@ -275,26 +345,28 @@ is the gain that one element adds to a loaded beam bus in the array.
    * - DRC (kit's KLayout deck)
      - no violation
    * - LVS
-     - 126 devices and 16 ports match
+     - 128 devices and 16 ports match
    * - core_conv_gain, tt
-     - +2.99 dB (array schematic +3.09 dB)
+     - +3.01 dB (array schematic +3.09 dB)
    * - core_conv_gain, slow_cold
-     - +4.90 dB (array schematic +5.00 dB)
+     - +4.92 dB (array schematic +5.00 dB)
    * - core_conv_gain, fast_hot
-     - +1.56 dB (array schematic +1.65 dB)
+     - +1.57 dB (array schematic +1.65 dB)
    * - mixer_core.area_um2
      - 58,336 um2
    * - mixer_core.wiring_fF
-     - 2,449 fF
+     - 2,452 fF
    * - layout fault unit_on_wrong_subcell
      - caught by LVS
    * - verdict
-     - SIGNOFF PASS, 283 s wall and 273 s CPU on one core of a shared machine
+     - SIGNOFF PASS, 211 s wall and 212 s CPU on one core of a shared machine
 
-The array figures beside the core's come from run B of the results.
+The run's report is kept in /work/runs/balance/signoff_core_2, and the array figures beside the core's
+come from run B of the results.
 wiring_fF counts the copy, in which the capacitance of the dummies' resistor bodies lies between VSS and
-VSS and is dropped, so it is 38 fF below Magic's 2,488 fF.
-At commit c348d85, before the resistor bodies were joined, the run gave +2.98, +4.89 and +1.53 dB.
+VSS and is dropped, so it is 38 fF below Magic's 2,490 fF.
+At commit aeb5c8a, before the balance capacitors were drawn, the run gave +2.99, +4.90 and +1.56 dB
+(126 devices), and at commit c348d85, before the resistor bodies were joined, +2.98, +4.89 and +1.53 dB.
 A core bench run takes 68 to 73 s of CPU at each corner (``signoff sim`` runs core_slow_cold_1,
 core_tt_1 and core_fast_hot_1 under /work/runs/layout, on the first committed layout).
 
