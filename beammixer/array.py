@@ -1,11 +1,9 @@
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import post
-from .measure import MeasureError
-from .stress import run_deck
+from .stress import command_bench, run_deck
 
 FIXTURE = "benches/fixtures/array_fixture.spice"
 PROBES = ("v(b1p) v(b1n) v(b2p) v(b2n) v(b3p) v(b3n) v(b4p) v(b4n) "
@@ -48,18 +46,7 @@ def main(argv=None):
     if len(argv) > 1 or (argv and not argv[0].endswith("p")):
         print("usage: python3 -m beammixer.array [STEP_CEILING, such as 10p]", file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"array: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        run(folder, header, netlist, Path.cwd(), *argv)
-    except (MeasureError, OSError) as error:
-        print(f"array: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command_bench("array", run, *argv)
 
 
 if __name__ == "__main__":

@@ -58,19 +58,23 @@ def run(folder, header, netlist, root):
         print(f"{key}_max_v = {value:.6g}")
 
 
-def main():
+def command_bench(name, run, *extra):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
-        print(f"stress: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
+        print(f"{name}: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
         return 2
     try:
-        run(folder, header, netlist, Path.cwd())
+        run(folder, header, netlist, Path.cwd(), *extra)
     except (MeasureError, OSError) as error:
-        print(f"stress: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    return command_bench("stress", run)
 
 
 if __name__ == "__main__":
