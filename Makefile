@@ -98,7 +98,7 @@ beams: deps all
 
 # each block's shortest bench where the specification's ranges cross
 crossed: deps all
-	signoff sim records/records.toml bias_loop dac_reach idle --corner $(CROSSED) --samples 0 -j 4 --out build/records/crossed
+	signoff sim records/records.toml bias_loop dac_reach idle core --corner $(CROSSED) --samples 0 -j 4 --out build/records/crossed
 
 # the benches' 5 ps step ceiling against a 10 ps one
 STUDY := array p1db
