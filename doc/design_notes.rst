@@ -235,7 +235,13 @@ array holds 128 such nodes at mid-code.
 The same operating point, cut from that deck, failed after 219 s of CPU as it stood and converged in 17 s
 with ``rshunt=1e12``, which gives every node 1 Tohm to ground (at most 3.6 pA at 3.6 V, far below the
 11 uA LSB).
-Both configurations now set it in their simulator options.
+Both configurations set it in their simulator options.
+
+With the balance capacitors in, the first whole sign-off of the extracted core (commit 3aafe37) lost the
+array again: the main-lobe transient at tt stopped 0.03 ps after its start with a time step too small in the
+bias mirror's reference HBT, and the operating point at fast_hot failed, while the null run at tt completed.
+Cut from those decks, both started cleanly with ``rshunt=1e9`` and failed or stalled in gmin stepping with
+1e12 (0.4 ns runs of the same decks), so the shunt is now 1 Gohm, at most 3.6 nA a node.
 
 Subcell B switched ahead of A and C
 -----------------------------------

@@ -12,6 +12,7 @@ from beammixer import measure, post  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "img"
 CORNERS = ("slow_cold", "tt", "fast_hot")
+RUN = "sign-off run"
 
 
 def loop_gain(spec):
@@ -27,7 +28,7 @@ def loop_gain(spec):
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=7)
-    top.set_title("bias mirror loop gain, schematic")
+    top.set_title(f"bias mirror loop gain, extracted core ({RUN})", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "bias_loop.png", dpi=80)
 
@@ -40,7 +41,7 @@ def array_if(spec):
         axis.plot(time * 1e9, 1e3 * (data["v(b1p)"] - data["v(b1n)"]), label=f"bus 1, {run} run")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential bus voltage (mV)")
-    axis.set_title("four slices at typical, -30 dBm an antenna, schematic")
+    axis.set_title(f"four slices at typical, -30 dBm an antenna, extracted core ({RUN})", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "array_if.png", dpi=80)
@@ -55,7 +56,7 @@ def compression(spec):
     axis.axhline(-1, color="grey", lw=0.5)
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("gain change (dB)")
-    axis.set_title("in-beam compression of one slice, mixer 1, schematic")
+    axis.set_title(f"in-beam compression of one slice, mixer 1, extracted core ({RUN})", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "p1db.png", dpi=80)
@@ -85,7 +86,10 @@ def main():
         settle(Path(sys.argv[2]), sys.argv[3])
         print("wrote settle")
         return
+    global RUN
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/beam_mixer/spec")
+    if len(sys.argv) > 2:
+        RUN = sys.argv[2]
     for plot in (loop_gain, array_if, compression):
         plot(spec)
         print(f"wrote {plot.__name__}")

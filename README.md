@@ -59,10 +59,12 @@ Two commands do all the set-up, each building what it needs first:
 
 | Command | What it does |
 |---|---|
-| `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction, printing the four beams' outputs of both runs |
-| `make test` | netlists every schematic, writes the slices from the tap table and runs the tests |
+| `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction side by side, printing the four beams' outputs of both runs |
+| `make test` | netlists every schematic, writes the slices from the tap table, draws and extracts mixer_core, and runs the tests |
 
-`make signoff` runs the whole sign-off (53 to 59 minutes on eight cores), `make sweeps` records the bias supply sweeps and the DAC reach for the datasheet, and `make trim-nominal` records HR3 and HR5 at mid-code with no mismatch at every corner.
+`make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
+The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code with no mismatch at every corner), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners) and `make step-study` (the time-step ceiling).
+The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
 
@@ -73,6 +75,7 @@ Two commands do all the set-up, each building what it needs first:
 | beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
 | benches/ | ngspice decks and the slice and array fixtures |
 | layout/ | the Magic Tcl script that draws mixer_core and the KLayout steps beside it |
+| records/ | the records configuration: crossed corners, beams with mismatch, settling and time-step records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
 | doc/ | datasheet, results, design review and design notes |
