@@ -1,29 +1,21 @@
 Results
 =======
 
-Every figure here comes from the schematic: the xschem leaf cells with the kit's estimated wire loads, the
-SPICE levels above them, and the kit's corner models in ngspice.
-The exception is the drawn core at the end, whose figures come from its extracted layout.
+mixer_core is drawn, and every bench of both configurations simulates its extracted layout: the project's
+copy of signoff's extraction, with selft=0 on every npn13G2 and each resistor body's capacitance on its
+resistor's terminals (mixer_core layout document).
+The other blocks are xschem schematics with the kit's estimated wire loads, and the levels above them are
+SPICE.
+Records marked schematic simulate the core's schematic instead.
 The Verilog-A model does not exist yet.
 
-Sign-off runs
--------------
+Sign-off run
+------------
 
-Three sets of runs made the figures below, all on 2026-12-20 on this machine.
-
-* Run A: one ``bash .ci/run`` of commit 2a98549 in a fresh clone with an empty HOME.
-  Its ``signoff run`` ended SIGNOFF OPEN, and the spec check took 3,177 s of wall time on eight cores.
-  The plots come from this run.
-* Run B: the same on commit 9e97230, after the outer DACs were made monotonic and the subcell-B sink raised.
-  It ended SIGNOFF FAIL, in 3,543 s: the p1db run at slow_cold stopped at -3 dBm with a time step too
-  small in the beta helper, which had 0.26 V across it (see the design notes).
-  Every other row was met.
-* Run C: after the cascode gate moved from 0.81 to 0.83 VCC to fix that, ``signoff sim`` of the benches
-  that the change bears on: p1db at slow_cold, stress at fast_hot and bias_loop at each corner.
-  The change moves only the helper's collector, so the other benches were not run again.
-
-The tables give run B, with run C in place of its p1db at slow_cold, its bias_loop and its stress at
-fast_hot.
+The figures of this section come from run D: one ``bash .ci/run`` of commit 92b9aba in a fresh clone
+with an empty HOME on 2026-12-20, on this machine's eight cores.
+The slice's configuration ended SIGNOFF OPEN (lock and faults passed, 10 of 13 spec items passed, the
+other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ended SIGNOFF PASS.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -49,7 +41,7 @@ fast_hot.
      - 85 C
      - bcs
 
-.. list-table:: Rows of the specification
+.. list-table:: Rows of the specification (run D, extracted core)
    :header-rows: 1
 
    * - Row
@@ -57,120 +49,345 @@ fast_hot.
      - tt
      - slow_cold
      - fast_hot
+     - Margin at the worst corner
    * - Conversion gain, terminated input to a loaded beam bus (array)
      - at least 0 dB
-     - +3.09 dB
-     - +5.00 dB
-     - +1.65 dB
-   * - Beam 1 null, interferer at u = -0.25 (array)
+     - +2.99 dB
+     - +4.90 dB
+     - +1.54 dB
+     - 1.54 dB
+   * - Beam 1 null, interferer at u = -0.25, no mismatch (array)
      - at least 20 dB
-     - 168 dB
-     - 138 dB
-     - 172 dB
+     - 105.7 dB
+     - 93.6 dB
+     - 97.9 dB
+     - 73.6 dB
    * - Input P1dB of one slice (p1db)
      - at least -12 dBm
-     - -5.95 dBm
-     - -7.09 dBm
-     - -5.29 dBm
+     - -6.02 dBm
+     - -7.12 dBm
+     - -5.40 dBm
+     - 4.88 dB
    * - DSB noise figure of four slices, estimate (noise)
      - at most 17 dB
-     - 11.17 dB
+     - 11.52 dB
      - not specified
      - not specified
+     - 5.48 dB
    * - Supply current, 3.3 V, 27 C, every DAC at full code (idle)
      - at most 22 mA
-     - 20.96 mA
-     - 21.08 mA (ss process)
-     - 20.82 mA (ff process)
+     - 21.30 mA
+     - 21.34 mA (ss process)
+     - 21.25 mA (ff process)
+     - 0.66 mA
    * - Highest HBT Vce, 3.6 V, 85 C (stress)
      - at most 1.4 V
-     - 1.161 V
-     - 1.109 V (ss process)
-     - 1.196 V (ff process)
+     - 1.107 V
+     - 1.104 V (ss process)
+     - 1.119 V (ff process)
+     - 0.281 V
    * - Highest HBT Vcb, 3.6 V, 85 C (stress)
      - at most 3.8 V
-     - 1.160 V
-     - 1.108 V
-     - 1.195 V
+     - 0.395 V
+     - 0.361 V
+     - 0.468 V
+     - 3.33 V
    * - Highest reverse HBT Veb, 3.6 V, 85 C (stress)
      - at most 1.0 V
-     - 0.001 V
-     - 0.001 V
-     - 0.001 V
+     - 0 V
+     - 0 V
+     - 0 V
+     - 1.0 V
    * - Bias loop phase margin, worse of codes 0 and 31 (bias_loop)
      - at least 45 deg
-     - 71.9 deg
-     - 75.4 deg
-     - 66.5 deg
+     - 58.1 deg
+     - 62.8 deg
+     - 51.8 deg
+     - 6.8 deg
    * - HR3 before trim, worst mixer, seeds 1 and 2 (trim)
      - printed
-     - 44.7, 48.4 dBc
-     - 43.4, 46.9 dBc
-     - 46.3, 49.6 dBc
+     - 48.3, 49.2 dBc
+     - 45.7, 49.5 dBc
+     - 51.9, 46.7 dBc
+     -
    * - HR5 before trim, worst mixer, seeds 1 and 2 (trim)
      - printed
-     - 45.0, 49.3 dBc
-     - 43.0, 47.7 dBc
-     - 46.8, 50.6 dBc
+     - 50.2, 52.1 dBc
+     - 47.7, 51.2 dBc
+     - 53.4, 50.3 dBc
+     -
    * - HR3 and HR5 after trim
      - at least 40 dBc
      - not built
      - not built
      - not built
+     -
    * - Model conversion gain against the transistors
      - within 0.5 dB
      - not built
      - not built
      - not built
+     -
 
-The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna.
-No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy.
-The conversion gain is the bus-1 amplitude over the sum of the four terminated input amplitudes, 10.01 mV
-each.
-At typical the main-lobe run puts 57.17 mV on bus 1 and under 3 nV on buses 2 to 4; the null run puts
-57.17 mV on bus 2 and 0.23 nV on bus 1.
-
-The P1dB is interpolated in dB between -9 and -3 dBm, which bracket it at every corner, against the gain at
--30 dBm.
-Compression grows faster than linearly with level, so the chord reads the point low.
-The four mixers of the slice agree within 0.005 dB.
-
+The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
+side by side.
+No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy; the record
+with mismatch is below.
+The conversion gain is the bus-1 amplitude over the sum of the four terminated input amplitudes.
+The P1dB is interpolated in dB between -9 and -3 dBm against the gain at -30 dBm.
 The noise figure is an estimate from .noise with the switches frozen in each of the eight LO states, since
-ngspice has no periodic noise analysis.
-The source noise is that of all four antennas' resistors at 290 K.
-The termination alone, from its own 50 ohm source, reads 2.87 dB in the same run, against 3.01 dB for an
-ideal 50 ohm at 290 K: the kit's rppd makes noise in .noise, about 7 % below 4kTR.
-
-In every stress run the highest Vce and Vcb belong to an off bit of an outer DAC, whose collector sits on a
-subcell tail with its base at VSS.
-
-.. list-table:: Other figures of the bias_loop runs (run C)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Bias loop crossover, code 31
-     - 178 MHz
-     - 163 MHz
-     - 198 MHz
-   * - VBT settling after a 10 % IREF step, to 2 %, averaged over an LO period
-     - 2.73 ns
-     - 3.25 ns
-     - 2.09 ns
+ngspice has no periodic noise analysis; the antenna resistors make noise at 290 K, and the termination
+alone reads 3.058 dB from a 290 K source in the same run (3.06 dB expected at 27 C).
 
 .. image:: img/bias_loop.png
 .. image:: img/array_if.png
 .. image:: img/p1db.png
 
-The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec`` from the folders of run A.
+The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec "run D, commit 92b9aba"``
+from the folders of run D.
+
+mixer_core configuration
+------------------------
+
+The drawn core is judged alone in signoff/mixer_core.toml, whose core bench holds one mixer with the
+extracted core, its two DACs at code 16, its offset sink, the slice's bias and termination and its 4 R_L
+share of the bus load, and refers the gain to a loaded bus as the array does.
+In run D its DRC found no violation, LVS matched, the layout fault was caught, and the core bench read
++3.01 dB at tt, +4.92 dB at slow_cold and +1.57 dB at fast_hot (at least 0 dB).
+The drawn core measures 58,336 um2 (mixer_core.area_um2).
 
 Records
 -------
 
-``make sweeps`` runs two benches that no row uses; the figures below come from its run on the sources of
-the commit that added this section.
+Records are make targets outside CI.
+The records configuration (records/records.toml) includes the main configuration and adds the crossed
+corners, the array lit from each beam's direction with mismatch, the settling record and the time-step
+candidates.
+
+Mid-code harmonic rejection without mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trim-nominal`` runs the trim bench at every corner with no mismatch drawn and the outer DACs at
+code 16.
+The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at the extremes.
+
+The figures come from the trim bench with ``--samples 0``, worst of the four mixers, which agree within
+0.4 dB: on the extracted core (folders tt_3, slow_cold_1 and fast_hot_1 of the balance runs, commit
+446d0c7, whose circuit is that of the submitted commit), on the schematic (``make trim-nominal`` on commit
+1edc28c, before the balance capacitors were sized for the drawn core), and for the first cut (commit 21ce9a0,
+schematic, tt).
+
+.. list-table:: HR3 and HR5 at code 16, no mismatch, worst of four mixers (trim)
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core
+     - Schematic, balance for the schematic
+     - First cut, schematic
+   * - tt
+     - 74.7, 75.3 dBc
+     - 85.0, 73.2 dBc
+     - 50.2, 51.0 dBc
+   * - slow_cold
+     - 59.3, 60.7 dBc
+     - 63.3, 63.0 dBc
+     - not run
+   * - fast_hot
+     - 56.8, 61.9 dBc
+     - 60.7, 63.1 dBc
+     - not run
+
+On the extracted core, subcell B's timing is nulled at tt, and a weight error of about 0.12 % of B's term
+sets HR3 near 75 dBc.
+At the extremes B is about 0.15 ps early (slow_cold) and 0.2 ps late (fast_hot), because the current ratio
+that the weights need moves with temperature while the balance capacitors are fixed.
+The balance capacitors are sized for the drawn core (4.2 fF), whose emitter nets carry about 12.9 fF a unit
+against the schematic's estimated 2 fF, so a ``--schematic`` run now carries about 2 fF more on B than it
+needs; the schematic column was taken with the 2.2 fF that balanced the schematic.
+With the kit's mismatch drawn the trim rows' pre-trim figures are in the sign-off table above.
+
+Beams with mismatch
+~~~~~~~~~~~~~~~~~~~
+
+``make beams`` lights the four-slice array from each beam's direction in turn, with the kit's mismatch
+drawn (samples 1 and 2, tt), and builds the cross-talk matrix of the four buses.
+The figures below come from its run with ``--schematic`` on commit b6dfa93, before the balance capacitors
+were drawn, so they are schematic figures; the mismatch draws, not the core's parasitics, set them.
+Each row is a bus and each column the direction of the wave, in mV at 40 MHz, for -30 dBm an antenna.
+
+.. list-table:: Bus amplitudes with mismatch, sample 1 (array_beams)
+   :header-rows: 1
+
+   * - Bus
+     - u = -0.75
+     - u = -0.25
+     - u = +0.25
+     - u = +0.75
+   * - 1
+     - 57.524
+     - 0.059
+     - 0.201
+     - 0.109
+   * - 2
+     - 0.094
+     - 57.292
+     - 0.032
+     - 0.262
+   * - 3
+     - 0.251
+     - 0.098
+     - 57.681
+     - 0.151
+   * - 4
+     - 0.223
+     - 0.290
+     - 0.032
+     - 57.738
+
+.. list-table:: Bus amplitudes with mismatch, sample 2 (array_beams)
+   :header-rows: 1
+
+   * - Bus
+     - u = -0.75
+     - u = -0.25
+     - u = +0.25
+     - u = +0.75
+   * - 1
+     - 58.049
+     - 0.371
+     - 0.083
+     - 0.344
+   * - 2
+     - 0.336
+     - 57.220
+     - 0.464
+     - 0.078
+   * - 3
+     - 0.146
+     - 0.296
+     - 57.629
+     - 0.386
+   * - 4
+     - 0.330
+     - 0.187
+     - 0.474
+     - 57.588
+
+Beam 1's null at u = -0.25 is 59.7 dB (sample 1) and 43.9 dB (sample 2), against 20 dB required and 30 dB
+as the stretch row.
+The worst cross-talk among the four beams is 41.7 dB (sample 2, beam 4 for a wave from beam 3's
+direction).
+Without mismatch the array's null is set by the simulator alone (see the rows above).
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossed`` runs each block's shortest bench where the specification's ranges cross: slow and cold at
+the high supply, fast and hot at the low supply, and passives against transistors both ways.
+The figures come from its run with ``--schematic`` on commit b6dfa93.
+idle runs at 3.3 V and 27 C, as its row demands, so its crossings are those of process and passives.
+Nothing failed.
+
+.. list-table:: Crossed corners (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - Supply current, DACs at full code
+     - Bias loop margin, VBT settling
+     - DAC reach below and above 1/sqrt(2), monotonic
+   * - slow_cold_high
+     - ss, 3.6 V, -40 C, wcs
+     - 21.33 mA
+     - 65.4 deg, 4.03 ns
+     - 3.7 %, 2.8 %, yes
+   * - fast_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 21.24 mA
+     - 53.1 deg, 4.15 ns
+     - 5.2 %, 4.1 %, yes
+   * - slow_fast_passives
+     - ss, 3.0 V, -40 C, hbt wcs, res and cap bcs
+     - 20.74 mA
+     - 59.3 deg, 3.39 ns
+     - 4.5 %, 3.5 %, yes
+   * - fast_slow_passives
+     - ff, 3.6 V, 85 C, hbt bcs, res and cap wcs
+     - 21.81 mA
+     - 59.0 deg, 5.26 ns
+     - 4.2 %, 3.3 %, yes
+
+The supply current at fast_slow_passives, 21.81 mA, has the least margin against the 22 mA of the supply
+current row, which is judged at the locked corners only.
+The slow passives also give the slowest VBT settling, 5.26 ns after a 10 % IREF step, against the 3 ns
+that the architecture's time constants aim at; no row judges it.
+
+IF window and time step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every Fourier figure is taken over one IF period after the settling time.
+The settle record (``signoff sim records/records.toml settle``, tt, commit 21ce9a0, the first cut's
+circuit) follows the switch emitter nets, the tails, VBT and VLOB from the start of the LO.
+The emitter nets follow VLOB, whose decoupling settles with a time constant of about 3 ns, and are still
+19 mV from their final level at 5 ns.
+That drift is common to both sides of every quad, so it does not reach the IF: the trim and p1db figures of
+35 ns runs, read over 5 to 30 ns instead of 10 to 35 ns, moved by at most 0.003 dB (HR3), 0.002 dB (HR5)
+and 0.0000 dB (P1dB), and the array's gain by 0.0001 dB.
+Every record is therefore 30 ns long with the window from 5 ns.
+
+.. image:: img/settle.png
+
+The time-step study compares each bench's step ceiling with a coarser one at tt, over the same window, on
+the first cut's circuit (runs ref_* and cand_* of the step study, commits 12dc049 and 7286ab5).
+
+.. list-table:: Time-step study at tt
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Ceiling kept
+     - Coarser ceiling
+     - Change
+     - User CPU, kept and coarser
+   * - array
+     - conversion gain
+     - 5 ps: +3.0937 dB
+     - 10 ps: +3.0977 dB
+     - +0.004 dB
+     - 2,042 s (35 ns), 1,832 s (30 ns)
+   * - array
+     - beam 1 null, no mismatch
+     - 5 ps: 167.0 dB
+     - 10 ps: 154.8 dB
+     - -12.1 dB
+     -
+   * - p1db
+     - input P1dB
+     - 5 ps: -5.944 dBm
+     - 10 ps: -5.954 dBm
+     - -0.010 dB
+     - 742 s (35 ns), 660 s (30 ns)
+   * - trim
+     - HR3, HR5 at mid-code
+     - 4 ps: 50.23, 51.04 dBc
+     - 8 ps: 50.49 to 51.31, 51.72 to 51.75 dBc
+     - up to +1.08 dB
+     - 756 s (35 ns), 605 s (30 ns)
+
+Coarser ceiling and shorter record together took 0.80 to 0.90 of the CPU time, little more than the
+shorter record alone (30 over 35 ns is 0.86), because ngspice's truncation-error control, not the
+ceiling, sets the step on the LO edges.
+The 8 ps ceiling moves HR3 by more than the 0.5 dB allowed, and the 10 ps ceiling moves the array's null,
+a figure of the simulator's floor, by 12 dB, so every bench keeps its first-cut ceiling (5 ps, and 4 ps for
+the harmonic tones).
+``make step-study`` repeats the array and p1db comparison on the current design.
+
+Supply sweeps and DAC reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` runs two benches that no row uses.
+The bias_sweep figures come from the first cut (commit 12dc049, schematic); the DAC's change of VBT load
+moves them little, but they were not taken again.
 
 .. list-table:: Bias against VCC from 3.0 to 3.6 V (bias_sweep)
    :header-rows: 1
@@ -189,7 +406,8 @@ the commit that added this section.
      - 224 to 225 uA
 
 The dac_reach figures come from ``signoff sim signoff/beam_mixer.toml dac_reach`` at each corner on
-commit 30186ac, the DAC with one switch a bit, which is the command that ``make sweeps`` runs.
+commit 30186ac (schematic core), the DAC with one switch a bit, before the subcell-B sink was raised to
+309 uA, which is the command that ``make sweeps`` runs.
 The bench takes subcell A's weight against subcell B's from frozen-LO AC and the DAC's sink current from
 the same operating point, at each of the 32 codes.
 Steps are given in LSB of the sink current, each the step over the mean step from code 0 to code 31.
@@ -242,157 +460,63 @@ corner, and they fall steadily with the code.
 At code 0 the DAC sinks under 0.1 nA.
 The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slow_cold.
 
-Mid-code harmonic rejection without mismatch
---------------------------------------------
 
-``make trim-nominal`` runs the trim bench at every corner with no mismatch drawn (``--samples 0``) and
-the outer DACs at code 16.
-The figures below come from its run on commit 1edc28c (schematic), and the first cut's from the same
-bench on commit 21ce9a0 at tt.
-The four mixers of the slice agree within 0.04 dB at every corner, so the table gives the worst.
+Sign-off time
+-------------
 
-.. list-table:: HR3 and HR5 at code 16, no mismatch, worst of four mixers (trim)
+Run D, the whole ``.ci/run`` of both configurations, took 330 CPU-minutes (user time, children
+included) and 48.3 minutes of wall time on eight cores, against a budget of 200 CPU-minutes and
+30 minutes.
+Both are missed and stand in signoff/pending.
+The array's six transients on the extracted core (about 115 CPU-minutes, 20 minutes of wall time a pair)
+and the trim bench's 18 slice transients (about 86 CPU-minutes) set the cost; on a two-core machine the
+run would take about 2.8 hours, past CI's 120 minutes.
+
+The CPU time of one run of each kind was measured with ``/usr/bin/time -v`` on ``signoff sim`` of one
+bench at tt, while other runs shared the machine, so each figure may be 10 to 20 % high.
+
+.. list-table:: Runs of a whole sign-off and their cost
    :header-rows: 1
 
-   * - Corner
-     - HR3
-     - HR5
-     - First cut, HR3 and HR5
-   * - tt
-     - 85.0 dBc
-     - 73.2 dBc
-     - 50.2, 51.0 dBc
-   * - slow_cold
-     - 63.3 dBc
-     - 63.0 dBc
-     - not run
-   * - fast_hot
-     - 60.7 dBc
-     - 63.1 dBc
-     - not run
+   * - Bench
+     - Runs in the sign-off
+     - CPU a run
+     - Measured on
+   * - array
+     - 2 array transients x 3 corners, the pair side by side
+     - 1,150 s (extracted core), 683 s (schematic core)
+     - commit 33bca71 (run new_array3), commit 0930f10 (run cmd_array)
+   * - trim
+     - 3 slice transients x 3 corners x 2 seeds
+     - 288 s
+     - commit c485064 (run ext_trim)
+   * - p1db
+     - 3 slice transients x 3 corners
+     - about 290 s, as trim
+     - not measured alone
+   * - stress
+     - 2 passes x 3 corners
+     - 286 s for both passes
+     - commit cb775be (run new_stress)
+   * - noise
+     - 9 .noise sweeps, tt
+     - 360 s
+     - commit c485064 (run ext_noise2)
+   * - idle, bias_loop
+     - 3 each, and bias_loop 3 more under its fault
+     - about 100 s
+     - runs of the layout clean-up
+   * - core (mixer_core)
+     - 3, with DRC, LVS and extraction
+     - 68 to 73 s
+     - the layout's sign-off runs
 
-The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at the extremes.
-The offset sink is set so that code 16 nulls HR3 at tt, so the figure there is the depth of a null.
-Tones 3 and 5 again with a 1 ps step ceiling in place of the bench's 4 ps read HR3 86.8 dBc and HR5
-73.3 dBc at tt, from a copy of the bench's tt deck run by hand on the same commit.
-With the kit's mismatch drawn (seeds 1 and 2, tt, commit 832b46a, whose circuit is that of 1edc28c), the
-worst mixer reads HR3 45.5 and 55.7 dBc and HR5 47.1 and 51.5 dBc, so mismatch now sets the figures before
-trim.
-The draws are not those of the DAC redesign runs below (44.7 and 46.5 dBc, 45.1 and 47.8 dBc), because the
-balance capacitors changed the netlist order.
-The idle bench on commit 1edc28c reads 21.29 mA at 3.3 V and 27 C with every DAC at full code (limit
-22 mA), against 21.19 mA before the offset sink was raised.
-
-DAC redesign runs
------------------
-
-The benches that the DAC bears on were run with ``signoff sim`` on commit 30186ac, one corner at a time, and
-the trim bench on commit ac10b2a, which changes only comments and documents.
-The other benches were not run again.
-
-.. list-table:: Figures with the new DAC (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Supply current, 3.3 V, 27 C, every DAC at full code (idle)
-     - at most 22 mA
-     - 21.19 mA
-     - 21.22 mA (ss process)
-     - 21.14 mA (ff process)
-   * - Bias loop phase margin, code 0 and code 31 (bias_loop)
-     - at least 45 deg
-     - 60.1, 60.9 deg
-     - 64.7, 65.3 deg
-     - 53.8, 54.6 deg
-   * - Bias loop crossover, code 31
-     -
-     - 166 MHz
-     - 155 MHz
-     - 180 MHz
-   * - VBT settling after a 10 % IREF step, to 2 %
-     -
-     - 4.25 ns
-     - 4.19 ns
-     - 4.08 ns
-   * - HR3 before trim, worst mixer, seeds 1 and 2 (trim)
-     - printed
-     - 44.7, 46.5 dBc
-     - not run
-     - not run
-   * - HR5 before trim, worst mixer, seeds 1 and 2 (trim)
-     - printed
-     - 45.1, 47.8 dBc
-     - not run
-     - not run
-   * - Highest HBT Vce, 3.6 V, 85 C (stress)
-     - at most 1.4 V
-     - 1.110 V
-     - not run
-     - not run
-   * - Highest HBT Vcb, 3.6 V, 85 C (stress)
-     - at most 3.8 V
-     - 0.483 V
-     - not run
-     - not run
-   * - Highest reverse HBT Veb, 3.6 V, 85 C (stress)
-     - at most 1.0 V
-     - -0.101 V
-     - not run
-     - not run
-
-In the stress run the highest Vce belongs to the bias mirror's reference HBT (xbias.xq1) and the highest
-Vcb to a switching-quad HBT.
-A DAC bit has at most 0.96 V across it, and no HBT's emitter-base junction is reverse biased: the highest
-Veb, -0.10 V, is that of an off bit whose emitter floats just below its base.
-The margin and the settling are worse than with the first cut's DAC (71.9, 75.4 and 66.5 deg, 2.73, 3.25
-and 2.09 ns), and the design notes give the cause.
-The trim bench's mismatch draws are not those of the first cut, because ngspice draws mismatch per
-instance in netlist order and the DAC's devices changed, so its seeds cannot be compared one by one with
-run B (44.7 and 48.4 dBc for HR3, 45.0 and 49.3 dBc for HR5).
-
-Simulation time
----------------
-
-Measured on this machine with one thread a run and KLU, while other runs shared its eight cores: a 35 ns
-slice transient takes 5 to 6 minutes and a 35 ns array transient about 20 to 23 minutes.
-The whole sign-off spent 53 minutes (run A) and 59 minutes (run B) of wall time, set by the array
-bench's two transients at each corner.
-On a two-core machine the same run would need about 2.5 hours, more than CI allows, so the array bench must
-become cheaper before CI moves to such a machine.
-
-Drawn core
-----------
-
-mixer_core is drawn and judged in its own configuration, whose core bench holds one mixer with the
-extracted core (the mixer_core layout document describes the drawing and the bench).
-The figures come from ``signoff run signoff/mixer_core.toml -j 2`` at commit c348d85, which ended
-SIGNOFF PASS in 178 s of wall time, with DRC clean and LVS matched.
-The benches of the main configuration still simulate the core's schematic.
-
-.. list-table:: core_conv_gain, extracted core
-   :header-rows: 1
-
-   * - Corner
-     - Extracted core (core bench)
-     - Schematic (array, run B)
-   * - tt
-     - +2.98 dB
-     - +3.09 dB
-   * - slow_cold
-     - +4.89 dB
-     - +5.00 dB
-   * - fast_hot
-     - +1.53 dB
-     - +1.65 dB
-
-The drawn core measures 58,336 um2 (mixer_core.area_um2) and carries 2,488 fF of extracted wiring.
-With one switch a DAC bit, the idle bench at tt takes 0.71 to 0.74 of the first cut's user CPU time (54.9 s
-against 77.3 s, and 46.4 s against 62.7 s in a second pair, commits 30186ac and 21ce9a0, timed with
-``/usr/bin/time -v`` while other runs shared the machine).
-The same trim run's six 35 ns slice transients, two at a time, took 1,225 s of user CPU time in all, about
-3.4 minutes each against the 5 to 6 minutes above, though not side by side with the first cut.
-The array transients and the whole sign-off have not been timed again.
+Against the first cut (commit 12dc049), one array transient takes 1.13 times its CPU time (1,150 s for
+30 ns against 1,021 s for 35 ns, runs new_array3 and baseline_array, one after the other on this machine),
+not the third that was aimed at.
+With the core's schematic the same transient takes 683 s (0.67), so the DAC with one MOS a bit and the
+shorter record saved a third, and the extracted core, with about 860 coupling capacitors in each of the
+array's 16 cores, more than undid it.
+The idle bench took 0.71 to 0.74 of the first cut's time with the new DAC alone (design notes).
+The first cut's whole sign-off took 53 to 59 minutes of wall time on eight cores (runs A and B of that
+landing).

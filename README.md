@@ -19,35 +19,32 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, SPICE above them, the kit's estimated wire loads), simulated in ngspice with the kit's corner models, except the last two rows.
-Those come from the drawn mixer_core, signed off with its extracted layout in its own configuration at commit c348d85.
-The figures come from the whole sign-off of commit 9e97230 in a fresh clone on 2026-12-20, except the P1dB at slow_cold, the bias loop and the stress at fast_hot, which come from `signoff sim` runs after the cascode-gate fix that the slow_cold P1dB run called for.
+mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
+The figures come from run D, the whole sign-off of commit 92b9aba (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-20).
 doc/results.rst names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +3.09 dB | +1.65 dB (fast_hot) |
-| Beam 1 null, interferer at u = -0.25 against the main lobe | at least 20 dB | 168 dB | 138 dB (slow_cold) |
-| Input P1dB of one slice | at least -12 dBm | -5.95 dBm | -7.09 dBm (slow_cold) |
-| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.17 dB | typical only |
-| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 20.96 mA | 21.08 mA (ss) |
-| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.161 V | 1.196 V (ff) |
-| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 1.160 V | 1.195 V (ff) |
-| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | 0.001 V | 0.001 V |
-| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 71.9 deg | 66.5 deg (fast_hot) |
-| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 44.7 dBc | 43.4 dBc (slow_cold) |
-| HR5 before trim, same conditions | printed | 45.0 dBc | 43.0 dBc (slow_cold) |
+| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) |
+| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.6 dB (slow_cold) |
+| Beam 1 null with the kit's mismatch, two draws (`make beams`, schematic core) | stretch 30 dB | 59.7 and 43.9 dB | tt only |
+| Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) |
+| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only |
+| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) |
+| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) |
+| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) |
+| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | 0 V | 0 V |
+| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) |
+| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 48.3, 49.2 dBc | 45.7 dBc (slow_cold) |
+| HR5 before trim, same conditions | printed | 50.2, 52.1 dBc | 47.7 dBc (slow_cold) |
+| HR3 and HR5 at mid-code with no mismatch (`make trim-nominal`, extracted core) | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.3 dBc | 56.8 dBc HR3 (fast_hot) |
 | HR3 and HR5 after trim | at least 40 dBc | not built | |
 | Model conversion gain against the transistors | within 0.5 dB | not built | |
-| Conversion gain of one mixer with the extracted core, referred to a loaded bus | at least 0 dB | +2.98 dB | +1.53 dB (fast_hot) |
+| Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) |
 | Area of the drawn mixer_core | reported | 58,336 um2 | |
 
-The array carries no mismatch, so its null is limited only by the simulator.
+The sign-off's array carries no mismatch, so its null measures only the simulator; the record with the kit's mismatch is the one to quote for the IP.
 The rows that are not met or not built stand in signoff/pending with their reasons.
-
-The trim DAC has since been redesigned with one switch a bit, and the whole sign-off has not been run on it.
-With the new DAC, single-bench runs at tt give 21.19 mA of supply current, a highest Vce of 1.110 V and a bias-loop margin of 60.1 deg (53.8 deg at fast_hot).
-The section on the DAC redesign runs in the results gives every corner that was run.
 
 ## Using it
 
