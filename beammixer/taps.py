@@ -215,6 +215,14 @@ def write_netlists(table, outdir, template=DEFAULT_TEMPLATE):
     return paths
 
 
+def _write_forcing(path, lines, sources):
+    # a source on a net that the view does not have drives nothing, so the bench checks each one's current
+    lines = [*lines, "", ".control", "op", *(f"print i({source})" for source in sources), ".endc"]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_frozen_lo(table, path, view, array="xarray"):
     # line p is low at the middle of state s when (s - p) mod 8 < 4, as the bench's driver makes it
     lines = [
@@ -235,11 +243,7 @@ def write_frozen_lo(table, path, view, array="xarray"):
                 sources.append(f"vfrozen{tap.slice}{tap.mixer}{cell.lower()}{side}")
                 lines.append(f"{sources[-1]} {base} {prefix}.vlob dc {{frozen(state, {index})}}")
 
-    # a source on a net that the view does not have drives nothing, so the bench checks each one's current
-    lines += ["", ".control", "op", *(f"print i({source})" for source in sources), ".endc"]
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return _write_forcing(path, lines, sources)
 
 
 def write_reach_forcing(path, view, core="xslice.xm1.xcore", vlob="xslice.vlob"):
@@ -256,10 +260,7 @@ def write_reach_forcing(path, view, core="xslice.xm1.xcore", vlob="xslice.vlob")
             sources.append(f"vf{cell}{side}")
             level = "0" if drive == "0" else f"{{{sign}0.25*{drive}}}"
             lines.append(f"{sources[-1]} {core_net(core, f'xq{cell}.b{side}', view)} {vlob} dc {level}")
-    lines += ["", ".control", "op", *(f"print i({source})" for source in sources), ".endc"]
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return _write_forcing(path, lines, sources)
 
 
 def main(argv=None):
