@@ -23,6 +23,7 @@ def deck(header, netlist, root, run, direction, ceiling="5p"):
         f".param u={direction}",
         f".save {PROBES}",
         ".control",
+        "set num_threads=1",
         "set wr_vecnames",
         f"tran {ceiling} 30n 0 {ceiling}",
         f"wrdata {run}.txt {PROBES}",

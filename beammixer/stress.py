@@ -33,7 +33,7 @@ def run(folder, header, netlist, root):
                ".options klu", ".param pin=-12"]
 
     # expand once to find every HBT and its terminals
-    listing = run_deck("\n".join(["stress expansion", *circuit, ".control", "listing e", "op", ".endc", ".end"]), folder, "expand")
+    listing = run_deck("\n".join(["stress expansion", *circuit, ".control", "set num_threads=1", "listing e", "op", ".endc", ".end"]), folder, "expand")
     terminals = measure.hbt_terminals(listing)
     names = sorted(terminals)
 
@@ -44,7 +44,7 @@ def run(folder, header, netlist, root):
         collector, base, emitter = map(_voltage, terminals[name])
         for key, plus, minus in (("vce", collector, emitter), ("vcb", collector, base), ("veb", emitter, base)):
             measures += [f"let {key}{index} = vecmax({plus} - {minus})", f"print {key}{index}"]
-    log = run_deck("\n".join(["stress at -12 dBm in-beam", *circuit, *saves, ".control", RECORD, *measures, ".endc", ".end"]),
+    log = run_deck("\n".join(["stress at -12 dBm in-beam", *circuit, *saves, ".control", "set num_threads=1", RECORD, *measures, ".endc", ".end"]),
                folder, "record")
 
     values = {}

@@ -217,7 +217,7 @@ def write_netlists(table, outdir, template=DEFAULT_TEMPLATE):
 
 def _write_forcing(path, lines, sources):
     # a source on a net that the view does not have drives nothing, so the bench checks each one's current
-    lines = [*lines, "", ".control", "op", *(f"print i({source})" for source in sources), ".endc"]
+    lines = [*lines, "", ".control", "set num_threads=1", "op", *(f"print i({source})" for source in sources), ".endc"]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -6,6 +6,7 @@ bias_sweep: operating point of slice0 at the corner, and the helper's Vce and on
 .save all @q.xslice.xm1.xcore.xa1.xq3.qnpn13g2[ic] @q.xslice.xbias.xq2.qnpn13g2[ic]
 
 .control
+set num_threads=1
 op
 let vbt = v(xslice.vbt)
 let vlob = v(xslice.vlob)

@@ -35,6 +35,7 @@ xcapn ifn 0 cap_cmim w=20u l=20u m=1
 .save v(ifp) v(ifn) v(rfp) v(rfn)
 
 .control
+set num_threads=1
 set wr_vecnames
 tran 5p 30n 0 5p
 wrdata core.txt v(ifp) v(ifn) v(rfp) v(rfn)

@@ -29,6 +29,7 @@ xcapn ifn 0 cap_cmim w=20u l=20u m=1
 .save v(xcore.xqa.bp) v(xcore.xqa.bn) v(xcore.xqb.bp) v(xcore.xqb.bn) v(xcore.xqc.bp) v(xcore.xqc.bn)
 
 .control
+set num_threads=1
 set wr_vecnames
 tran 2p 20n 0 4p
 wrdata core_lo.txt v(xcore.xqa.bp) v(xcore.xqa.bn) v(xcore.xqb.bp) v(xcore.xqb.bn) v(xcore.xqc.bp) v(xcore.xqc.bn)

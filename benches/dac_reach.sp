@@ -9,6 +9,7 @@ vrfac rfac 0 dc 0 ac 1
 rrfacp rfac rfp 1meg
 
 .control
+set num_threads=1
 * subcell B alone
 alterparam fa=0
 alterparam fb=1

@@ -13,6 +13,7 @@ rtermp sp tp 25 temp=-10.15
 rtermn sn tn 25 temp=-10.15
 
 .control
+set num_threads=1
 noise v(tp,tn) vterm lin 1 40e6 40e6 1
 print onoise_spectrum onoise_rtermp onoise_rtermn
 let term_total = onoise_spectrum^2

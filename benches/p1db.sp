@@ -7,6 +7,7 @@ p1db: in-beam compression of one slice, three input levels
 .save v(if1p) v(if1n) v(if2p) v(if2n) v(if3p) v(if3n) v(if4p) v(if4n) v(rfp) v(rfn)
 
 .control
+set num_threads=1
 set wr_vecnames
 
 * small-signal reference

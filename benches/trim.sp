@@ -8,6 +8,7 @@ trim: harmonic rejection of the four mixers of one slice at mid-code, one tone a
 .save v(if1p) v(if1n) v(if2p) v(if2n) v(if3p) v(if3n) v(if4p) v(if4n) v(rfp) v(rfn)
 
 .control
+set num_threads=1
 set wr_vecnames
 
 * wanted tone, 2.40 GHz

@@ -39,7 +39,7 @@ def deck(files, view, steer):
     for cell, level in levels.items():
         for side, sign in (("p", 1), ("n", -1)):
             lines.append(f"vf{cell}{side} {core_net('xcore', f'xq{cell}.b{side}', view)} vlob dc {sign * level}")
-    lines += [".control", "op", "print v(ifp)-v(ifn)",
+    lines += [".control", "set num_threads=1", "op", "print v(ifp)-v(ifn)",
               *(f"print i(vf{cell}{side})" for cell in levels for side in "pn"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
