@@ -3,7 +3,7 @@ XSCHEM_OUT := build/xschem
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
-SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice build/slices/reach_forcing.spice
+SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice build/slices/reach_forcing.spice build/slices/weight_forcing.spice
 PYTHON ?= python3
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal
+.PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted
@@ -89,7 +89,7 @@ sweeps: deps all
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
 
 # records for doc/results.rst, outside CI
-records: beams crossed step-study trim-nominal
+records: beams crossed step-study trim-nominal trim-slope
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
@@ -114,8 +114,14 @@ build/study/%.sp: benches/%.sp
 	    -e 's#\.\./spice/#../../spice/#; s#\.\./build/#../../build/#; s#^\.include fixtures/#.include ../../benches/fixtures/#' $< > $@
 	grep -Eq '^ *tran 10p 30n 0 10p$$' $@
 
-# record: mid-code HR3 and HR5 of the four mixers with no mismatch drawn, every corner
+# record: mid-code HR3 and HR5 and the HR3 null codes of the four mixers with no mismatch drawn, every corner
 JOBS ?= 3
 TRIM_NOMINAL ?= build/records/trim-nominal
 trim-nominal: deps all
 	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_NOMINAL)
+
+# record: the trim bench's predicted HR3 steps against transistor runs one code up on A and on C, tt
+TRIM_SLOPE ?= build/records/trim-slope
+trim-slope: deps all
+	signoff sim signoff/beam_mixer.toml trim --corner tt --samples 0 --out $(TRIM_SLOPE)
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(abspath $(TRIM_SLOPE))/spice $(PYTHON) -m beammixer.trim slope $(TRIM_SLOPE)/spec/trim/tt

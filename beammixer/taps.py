@@ -246,21 +246,39 @@ def write_frozen_lo(table, path, view, array="xarray"):
     return _write_forcing(path, lines, sources)
 
 
-def write_reach_forcing(path, view, core="xslice.xm1.xcore", vlob="xslice.vlob"):
+def _steered(view, mixers, steering, prefix, slice_="xslice"):
+    lines, sources = [], []
+    for mixer in mixers:
+        core = f"{slice_}.xm{mixer}.xcore"
+        for cell, drive in steering.items():
+            for side, sign in (("p", ""), ("n", "-")):
+                sources.append(f"{prefix}{mixer if len(mixers) > 1 else ''}{cell}{side}")
+                level = "0" if drive == "0" else f"{{{sign}0.25*{drive}}}"
+                lines.append(f"{sources[-1]} {core_net(core, f'xq{cell}.b{side}', view)} {slice_}.vlob dc {level}")
+    return lines, sources
+
+
+def write_reach_forcing(path, view):
     # quad A steered by fa, quad B by fb, quad C balanced, so the IF carries one subcell alone
-    steering = {"a": "fa", "b": "fb", "c": "0"}
-    lines = [
+    lines, sources = _steered(view, (1,), {"a": "fa", "b": "fb", "c": "0"}, "vf")
+    header = [
         "* switch bases of mixer 1 held for the dac_reach bench, written by beammixer.taps (make slices)",
         f"* for the {view} core, do not edit",
         "",
     ]
-    sources = []
-    for cell, drive in steering.items():
-        for side, sign in (("p", ""), ("n", "-")):
-            sources.append(f"vf{cell}{side}")
-            level = "0" if drive == "0" else f"{{{sign}0.25*{drive}}}"
-            lines.append(f"{sources[-1]} {core_net(core, f'xq{cell}.b{side}', view)} {vlob} dc {level}")
-    return _write_forcing(path, lines, sources)
+    return _write_forcing(path, header + lines, sources)
+
+
+def write_weight_forcing(path, view):
+    # each quad of the four mixers steered by its subcell's selector, so each bus carries one subcell alone
+    lines, sources = _steered(view, (1, 2, 3, 4), {"a": "fa", "b": "fb", "c": "fc"}, "vw")
+    header = [
+        "* switch bases of slice0's four mixers held for the trim bench's frozen-LO weights, written by",
+        f"* beammixer.taps (make slices) for the {view} core, do not edit",
+        "",
+        ".param fa=0 fb=0 fc=0",
+    ]
+    return _write_forcing(path, header + lines, sources)
 
 
 def main(argv=None):
@@ -285,6 +303,7 @@ def main(argv=None):
         paths = write_netlists(table, args.outdir, args.template)
         paths.append(write_frozen_lo(table, args.outdir / "frozen_lo.spice", args.view))
         paths.append(write_reach_forcing(args.outdir / "reach_forcing.spice", args.view))
+        paths.append(write_weight_forcing(args.outdir / "weight_forcing.spice", args.view))
         write_table(table, args.outdir / "taps.csv")
     except (TapError, OSError) as error:
         print(f"taps: {error}", file=sys.stderr)

@@ -28,3 +28,11 @@ def test_reach_forcing_views(tmp_path):
         assert f"vfbn {base} xslice.vlob dc {{-0.25*fb}}" in lines
         assert sum(line.startswith("vf") for line in lines) == 6
         assert sum(line.startswith("print i(vf") for line in lines) == 6
+
+
+def test_weight_forcing_views(tmp_path):
+    for view, base in (("schematic", "xslice.xm3.xcore.xqc.bp"), ("extracted", "xslice.xm3.xcore.xqc_bp")):
+        lines = taps.write_weight_forcing(tmp_path / f"{view}.spice", view).read_text().splitlines()
+        assert f"vw3cp {base} xslice.vlob dc {{0.25*fc}}" in lines
+        assert sum(line.startswith("vw") for line in lines) == 24
+        assert sum(line.startswith("print i(vw") for line in lines) == 24

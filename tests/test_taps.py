@@ -84,7 +84,7 @@ def test_write_netlists(tmp_path):
     assert status == 0
     files = sorted(path.name for path in (tmp_path / "out").iterdir())
     assert files == ["frozen_lo.spice", "reach_forcing.spice", "slice0.spice", "slice1.spice", "slice2.spice", "slice3.spice",
-                     "taps.csv"]
+                     "taps.csv", "weight_forcing.spice"]
     frozen = (tmp_path / "out" / "frozen_lo.spice").read_text().splitlines()
     assert sum(line.startswith("vfrozen") for line in frozen) == 96
     assert "vfrozen11ap xarray.xs1.xm1.xcore.xqa.bp xarray.xs1.vlob dc {frozen(state, 4)}" in frozen

@@ -1,0 +1,98 @@
+import cmath
+import math
+
+import pytest
+
+from beammixer import trim
+from beammixer.measure import MeasureError
+
+SQRT2 = math.sqrt(2)
+
+
+def mixer(phi, code_a, code_c, offset_a, offset_c, step=0.0025):
+    # subcells at phi - 45, phi and phi + 45 degrees; A and C reach 1/sqrt(2) of B at their null codes
+    weight_a = 1 + offset_a + step * (code_a - trim.CODE)
+    weight_c = 1 + offset_c + step * (code_c - trim.CODE)
+    phases = (phi - math.pi / 4, phi, phi + math.pi / 4)
+    weights = (weight_a, SQRT2, weight_c)
+    wanted = sum(w * cmath.exp(1j * p) for w, p in zip(weights, phases))
+    third = sum(w * cmath.exp(3j * p) for w, p in zip(weights, phases)) / 3
+    return wanted, third
+
+
+def gains(offset_a, offset_c, step=0.0025):
+    return {("a", 0): 1 + offset_a, ("a", 1): 1 + offset_a + step, ("b", 0): SQRT2,
+            ("c", 0): 1 + offset_c, ("c", 1): 1 + offset_c + step}
+
+
+@pytest.mark.parametrize("phi", [0.3, 2.0, -1.2])
+@pytest.mark.parametrize("offsets", [(0.01, -0.02), (-0.02, 0.01), (0.0, 0.03)])
+def test_null_codes_known_answer(phi, offsets):
+    offset_a, offset_c = offsets
+    wanted, third = mixer(phi, trim.CODE, trim.CODE, offset_a, offset_c)
+    code_a, code_c = trim.null_codes(wanted, third, gains(offset_a, offset_c))
+    assert code_a == pytest.approx(trim.CODE - offset_a / 0.0025, abs=0.1)
+    assert code_c == pytest.approx(trim.CODE - offset_c / 0.0025, abs=0.1)
+
+
+def test_null_codes_null_the_model():
+    wanted, third = mixer(0.7, trim.CODE, trim.CODE, 0.012, -0.007)
+    code_a, code_c = trim.null_codes(wanted, third, gains(0.012, -0.007))
+    _, residual = mixer(0.7, code_a, code_c, 0.012, -0.007)
+    assert abs(residual) < 0.02 * abs(third)
+
+
+def test_null_codes_need_a_wanted_output():
+    with pytest.raises(MeasureError, match="no wanted"):
+        trim.null_codes(0j, 1e-3, gains(0, 0))
+
+
+def weight_log(skip=None, value="3.9e-05"):
+    lines = []
+    for cell, step in (("b", 0), ("a", 0), ("a", 1), ("c", 0), ("c", 1)):
+        for number in trim.MIXERS:
+            if (cell, step, number) != skip:
+                lines.append(f"weight_{cell}{step}_{number} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_weights_from_the_log():
+    found = trim.weights(weight_log())
+    assert sorted(found) == [("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1)]
+    assert found["a", 1] == [3.9e-05] * 4
+
+
+def test_weights_missing_or_garbled_fail():
+    with pytest.raises(MeasureError, match="weight runs"):
+        trim.weights(weight_log(skip=("c", 1, 3)))
+    with pytest.raises(MeasureError, match="garbled"):
+        trim.weights(weight_log(value="3.9e-0x5"))
+    with pytest.raises(MeasureError, match="not positive"):
+        trim.weights(weight_log(value="0"))
+
+
+def bits(scale=1.0, skip=None):
+    return {name: 1.75e-4 * scale for name in trim.DAC_BITS if name != skip}
+
+
+def test_same_draws():
+    assert trim.same_draws({"one": bits(), "two": bits(1.0002)}) == pytest.approx(2e-4, rel=1e-2)
+    with pytest.raises(MeasureError, match="same mismatch"):
+        trim.same_draws({"one": bits(), "two": bits(1.05)})
+    with pytest.raises(MeasureError, match="same mismatch"):
+        trim.same_draws({"one": bits(1.05), "two": bits()})
+
+
+def test_dac_bits_from_the_log():
+    text = "\n".join(f"dac_bit_{name} = 1.753130000e-04" for name in trim.DAC_BITS)
+    assert trim.dac_bits(text, "run.log") == bits(1.0017885714285715)
+    with pytest.raises(MeasureError, match="DAC bits"):
+        trim.dac_bits(text.replace("dac_bit_3c", "dac_bit_3x"), "run.log")
+
+
+def test_trim_needs_its_bench(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim.main([]) == 2
+    assert trim.main(["slope"]) == 2
+    assert trim.main(["slope", "/nonexistent"]) == 1
+    assert "missing" in capsys.readouterr().err
