@@ -165,6 +165,53 @@ def without_dc_path(text):
     return sorted(net for net in nets if root(net) not in grounded)
 
 
+def without_shorted_devices(text):
+    """Every subcircuit device and resistor with all its terminals on one net dropped, the end dummies among them.
+
+    Capacitors are left to with_capacitors_merged.
+    """
+    lines = []
+    for line in _joined(text):
+        element = _element(line)
+        if element and line[:1] in "xXrR" and len(set(element[1])) == 1:
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def with_capacitors_merged(text):
+    """One capacitor for each pair of nets, carrying the sum and the name and place of the group's first member.
+
+    A capacitor with both ends on one net is dropped. Groups do not reach across .subckt blocks.
+    """
+    lines = _joined(text)
+    scope = 0
+    groups = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] and words[0].lower() in (".subckt", ".ends"):
+            scope += 1
+        if not _is_capacitor(line):
+            continue
+        if len(words) != 4:
+            raise ExtractedError(f"cannot merge the capacitor '{line}'")
+        farads = _farads(line)
+        if words[1] == words[2]:
+            continue
+        groups.setdefault((scope, frozenset(words[1:3])), []).append((index, farads))
+
+    merged = {}
+    for members in groups.values():
+        first = members[0][0]
+        if len(members) == 1:
+            merged[first] = lines[first]
+        else:
+            name, a, b = lines[first].split()[:3]
+            merged[first] = f"{name} {a} {b} {sum(farads for _, farads in members):.10g}"
+    kept = [merged.get(index, line) for index, line in enumerate(lines) if not _is_capacitor(line) or index in merged]
+    return "\n".join(kept) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -173,10 +220,12 @@ def main(argv=None):
     source, copy = map(Path, argv)
     try:
         text = with_bodies_joined(without_self_heating(source.read_text()))
+        text = with_capacitors_merged(without_shorted_devices(text))
     except (ExtractedError, OSError) as error:
         print(f"extracted: {source}: {error}", file=sys.stderr)
         return 1
-    copy.write_text(f"* {source.name} with selft=0 on every npn13G2 and the resistor bodies on their terminals, "
+    copy.write_text(f"* {source.name} with selft=0 on every npn13G2, the resistor bodies on their terminals, "
+                    f"parallel capacitors merged and devices with every pin on one net dropped, "
                     f"written by beammixer.extracted\n{text}")
     return 0
 
