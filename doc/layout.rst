@@ -37,7 +37,8 @@ Nothing of either is committed.
    * - leaf views for LVS without the estimated wire loads
      - grep over the xschem netlists
      - build/layout/mixer_unit.spice, mixer_quad.spice
-   * - extraction, and a copy with selft=0 on every npn13G2 and the resistor bodies on their terminals
+   * - extraction, and a copy with selft=0 on every npn13G2, the resistor bodies on their terminals, one
+       capacitor for each pair of nets and no dummy devices
      - ``signoff extract``, then ``python3 -m beammixer.extracted``
      - build/layout/mixer_core.extracted.spice
 
@@ -329,6 +330,48 @@ dummy would do that).
 A loose node that matches no resistor keeps its Rfloat line, and tests/test_dc_path.py fails if the copy
 holds an Rfloat line or any net without a DC path to a port.
 
+Two last steps make the copy smaller without changing what it simulates.
+Every group of capacitors between the same two nets, in either order, becomes one capacitor with their
+sum and the name of the group's first member, and a capacitor with both ends on one net is dropped.
+Every device with all its pins on one net is dropped too, which removes the 14 npn13G2 of the end
+dummies and the 10 dummy rppd and rsil, all on VSS.
+Parallel HBTs are kept apart, because one instance with m=k would share a single mismatch draw among k
+emitters.
+ngspice draws mismatch per instance in netlist order, so without the dummies every later device gets
+another draw and a figure of one seed changes, while the figures without mismatch do not.
+
+.. list-table:: The copy before and after the two steps, core bench at tt, extracted layout
+   :header-rows: 1
+
+   * - Copy
+     - Capacitors
+     - Devices
+     - Circuit equations
+     - cg_db
+     - ngspice CPU time
+   * - commit 94d2f2b (run core_before)
+     - 1,185 on 566 net pairs
+     - 264
+     - 2,202
+     - +3.010141690 dB
+     - 47.4 to 57.2 s, median 55.8 s
+   * - commit ae2f384 (run core_after)
+     - 566
+     - 240
+     - 2,026
+     - +3.010141690 dB
+     - 40.1 to 56.3 s, median 44.9 s
+
+The two runs are ``signoff sim signoff/mixer_core.toml core --corner tt`` under /work/runs/ext, and cg_db
+is beammixer.post's figure printed to nine decimals.
+Their waveforms agree to the 0.1 nV that wrdata prints, and both take 9,915 accepted and 281 rejected
+time steps.
+The CPU time is the user time of ngspice alone on each run's deck with ``set num_threads=1``, five runs of
+each in alternation on a shared machine (timing_before and timing_after).
+The idle bench at tt (runs idle_before and idle_after) reads 21.299 mA with either copy, and all
+2,125 node voltages and branch currents of the slice's operating point that both copies share agree to
+the six digits that ngspice prints.
+
 The core bench holds one mixer (mixer 1 of slice 0, LO taps 7 and 3, 0 and 4, 1 and 5) with its two trim
 DACs at code 16 and the offset sink, the slice's termination and bias, the LO driver and a 50 ohm antenna
 at -30 dBm and 2.40 GHz.
@@ -365,6 +408,9 @@ The run's report is kept in /work/runs/balance/signoff_core_2, and the array fig
 come from run B of the results.
 wiring_fF counts the copy, in which the capacitance of the dummies' resistor bodies lies between VSS and
 VSS and is dropped, so it is 38 fF below Magic's 2,490 fF.
+With the parallel capacitors merged and the dummies dropped (commit ae2f384, run
+/work/runs/ext/signoff_core), the same run passes with the same three gains and 2,452 fF of wiring, in
+170 s of user time.
 At commit aeb5c8a, before the balance capacitors were drawn, the run gave +2.99, +4.90 and +1.56 dB
 (126 devices), and at commit c348d85, before the resistor bodies were joined, +2.98, +4.89 and +1.53 dB.
 A core bench run takes 68 to 73 s of CPU at each corner (``signoff sim`` runs core_slow_cold_1,
