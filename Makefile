@@ -120,8 +120,8 @@ TRIM_NOMINAL ?= build/records/trim-nominal
 trim-nominal: deps all
 	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_NOMINAL)
 
-# record: the trim bench's predicted HR3 steps against transistor runs one code up on A and on C, tt
+# record: HR3 steps per code in switching operation, every corner, into the table that the trim bench reads
 TRIM_SLOPE ?= build/records/trim-slope
 trim-slope: deps all
-	signoff sim signoff/beam_mixer.toml trim --corner tt --samples 0 --out $(TRIM_SLOPE)
-	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(abspath $(TRIM_SLOPE))/spice $(PYTHON) -m beammixer.trim slope $(TRIM_SLOPE)/spec/trim/tt
+	signoff sim records/records.toml trim_slope --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_SLOPE)
+	$(PYTHON) -m beammixer.trim table records/trim_steps.csv $(foreach corner,tt slow_cold fast_hot,$(TRIM_SLOPE)/spec/trim_slope/$(corner))

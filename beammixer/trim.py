@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +16,7 @@ MIXERS = (1, 2, 3, 4)
 CODE = 16
 CODE_RANGE = (2, 29)
 WEIGHTS = "build/slices/weight_forcing.spice"
+STEP_TABLE = "records/trim_steps.csv"
 WEIGHT_SOURCES = 24
 DRAW_TOLERANCE = 1e-3
 BUSES = " ".join(f"v(if{k}p) v(if{k}n)" for k in MIXERS) + " v(rfp) v(rfn)"
@@ -126,27 +128,29 @@ def weights(text, source="weights.log"):
     return {key: [gains[mixer] for mixer in MIXERS] for key, gains in found.items()}
 
 
-def steps(fundamental, gains):
+def steps(fundamental, gains, correction=(1, 1)):
     """Change of the third-harmonic response over the wanted one, for one code up on A and on C.
 
     With the LO at phase phi the third LO harmonic converts with phase 3 phi and a third of the
     fundamental's amplitude, so subcell B's share lies at three times B's wanted phase, A's at
     135 degrees behind it and C's at 135 degrees ahead. B's wanted phase is the wanted output's,
-    less the turn that unequal A and C weights give the sum.
+    less the turn that unequal A and C weights give the sum. A code also moves its subcell's
+    switching time, which the frozen-LO weights miss, so each step is scaled and turned by the
+    correction that runs in switching operation measured (make trim-slope).
     """
     a0, a1, b, c0, c1 = (gains[key] for key in (("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1)))
     wanted = b + a0 * np.exp(-0.25j * math.pi) + c0 * np.exp(0.25j * math.pi)
     reference = 3 * (np.angle(fundamental) - np.angle(wanted))
     step_a = (a1 - a0) / (3 * abs(wanted)) * np.exp(1j * (reference - 0.75 * math.pi))
     step_c = (c1 - c0) / (3 * abs(wanted)) * np.exp(1j * (reference + 0.75 * math.pi))
-    return complex(step_a), complex(step_c)
+    return complex(step_a * correction[0]), complex(step_c * correction[1])
 
 
-def null_codes(fundamental, third, gains):
+def null_codes(fundamental, third, gains, correction=(1, 1)):
     """Codes of A and C that null the third-harmonic response, from the mid-code phasors and weight steps."""
     if abs(fundamental) <= 0:
         raise MeasureError("no wanted output")
-    step_a, step_c = steps(fundamental, gains)
+    step_a, step_c = steps(fundamental, gains, correction)
     residual = third / abs(fundamental)
     matrix = np.array([[step_a.real, step_c.real], [step_a.imag, step_c.imag]])
     if abs(np.linalg.det(matrix)) < 1e-3 * abs(step_a) * abs(step_c):
@@ -159,6 +163,38 @@ def _phasors(folder, name, mixer):
     return post._if(folder / f"{name}.txt", f"v(if{mixer}p)", f"v(if{mixer}n)")
 
 
+def read_corrections(path, corner):
+    """(A, C) step corrections of one corner from the table that make trim-slope writes."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror}), run make trim-slope") from None
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        fields = [field.strip() for field in line.split(",")]
+        if not line.strip() or line.startswith("#") or fields[0] == "corner":
+            continue
+        try:
+            name, cell, ratio, angle = fields
+            found[name, cell] = float(ratio) * np.exp(1j * math.radians(float(angle)))
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: expected corner,subcell,ratio,angle_deg: {line}") from None
+    missing = [cell for cell in "ac" if (corner, cell) not in found]
+    if missing:
+        raise MeasureError(f"{path}: no step correction for subcell {', '.join(missing)} at {corner}, run make trim-slope")
+    return complex(found[corner, "a"]), complex(found[corner, "c"])
+
+
+def write_corrections(path, table):
+    lines = ["# HR3 step per code in switching operation over the frozen-LO weight step, mean of the four mixers,",
+             "# no mismatch; written by make trim-slope (python3 -m beammixer.trim table), do not edit",
+             "corner,subcell,ratio,angle_deg"]
+    for corner, pair in table.items():
+        for cell, value in zip("ac", pair):
+            lines.append(f"{corner},{cell},{abs(value):.4f},{math.degrees(np.angle(value)):.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def run(folder, header, netlist, root):
     decks = {tone_name(order): tone_deck(header, netlist, root, order) for order in TONES}
     decks["weights"] = weight_deck(header, netlist, root)
@@ -168,21 +204,24 @@ def run(folder, header, netlist, root):
         jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
         for job in jobs.values():
             job.result()
-    report(folder)
+    report(folder, os.environ.get("SIGNOFF_CORNER", ""), root / STEP_TABLE)
 
 
-def report(folder):
+def report(folder, corner, table):
     logs = {name: (folder / f"{name}.log").read_text(errors="replace") for name in [*map(tone_name, TONES), "weights"]}
     post.trim(folder)
     post.forced_currents(logs["weights"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
     spread = same_draws({name: dac_bits(log, f"{name}.log") for name, log in logs.items()})
     post._say("draw_spread_pct", 100 * spread)
 
+    correction = read_corrections(table, corner)
+    for cell, value in zip("AC", correction):
+        print(f"step correction {cell} at {corner}: {abs(value):.3f} at {math.degrees(np.angle(value)):+.1f} deg")
     gains = weights(logs["weights"])
     codes = {}
     for index, mixer in enumerate(MIXERS):
         mine = {key: values[index] for key, values in gains.items()}
-        codes[mixer] = null_codes(_phasors(folder, "tone1", mixer), _phasors(folder, "tone3", mixer), mine)
+        codes[mixer] = null_codes(_phasors(folder, "tone1", mixer), _phasors(folder, "tone3", mixer), mine, correction)
         post._say(f"mixer{mixer}_weight_step_a_pct", 100 * (mine["a", 1] / mine["a", 0] - 1))
         post._say(f"mixer{mixer}_weight_step_c_pct", 100 * (mine["c", 1] / mine["c", 0] - 1))
         post._say(f"mixer{mixer}_hr3_null_code_a", codes[mixer][0])
@@ -194,20 +233,19 @@ def report(folder):
     print(f"hr3 null codes inside {CODE_RANGE[0]} to {CODE_RANGE[1]}: {'yes' if inside else 'no'}")
 
 
-def slope(folder, root):
-    """Checks the predicted steps against transistor runs one code up on A and on C, from a finished trim run."""
-    header, netlist = folder / "header.spice", folder / "cells.spice"
-    for path in (header, netlist, folder / "tone1.txt", folder / "tone3.txt", folder / "weights.log"):
-        if not path.exists():
-            raise MeasureError(f"{path}: missing, run the trim bench into this folder first")
-    decks = {tone_name(3, *step): tone_deck(header, netlist, root, 3, *step) for step in ((1, 0), (0, 1))}
+def slope(folder, header, netlist, root):
+    """HR3 step per code in switching operation against the frozen-LO prediction, runs one code up on A and on C."""
+    decks = {tone_name(order): tone_deck(header, netlist, root, order) for order in (1, 3)}
+    decks.update({tone_name(3, *step): tone_deck(header, netlist, root, 3, *step) for step in ((1, 0), (0, 1))})
+    decks["weights"] = weight_deck(header, netlist, root)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        for job in [pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()]:
-            job.result()
+        jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+    post._say("draw_spread_pct", 100 * same_draws({name: dac_bits(log, f"{name}.log") for name, log in logs.items()}))
 
-    gains = weights((folder / "weights.log").read_text(errors="replace"))
-    print("mixer  subcell  predicted |step|  measured |step|  ratio  angle error/deg")
-    ratios, angles = [], []
+    gains = weights(logs["weights"])
+    print("mixer  subcell  predicted |step|  measured |step|  ratio  angle/deg")
+    corrections = {"a": [], "c": []}
     for index, mixer in enumerate(MIXERS):
         mine = {key: values[index] for key, values in gains.items()}
         fundamental = _phasors(folder, "tone1", mixer)
@@ -215,28 +253,50 @@ def slope(folder, root):
         for cell, predicted in zip("ac", steps(fundamental, mine)):
             name = tone_name(3, *((1, 0) if cell == "a" else (0, 1)))
             measured = _phasors(folder, name, mixer) / abs(fundamental) - middle
-            ratio = abs(measured) / abs(predicted)
-            angle = math.degrees(np.angle(measured / predicted))
-            ratios.append(ratio)
-            angles.append(angle)
+            corrections[cell].append(measured / predicted)
+            ratio, angle = abs(measured / predicted), math.degrees(np.angle(measured / predicted))
             print(f"{mixer:5d}  {cell:7s}  {abs(predicted):16.4e}  {abs(measured):15.4e}  {ratio:5.3f}  {angle:+7.1f}")
-    post._say("step_ratio_min", min(ratios))
-    post._say("step_ratio_max", max(ratios))
-    post._say("step_angle_worst_deg", max(angles, key=abs))
+    lines = []
+    for cell, values in corrections.items():
+        mean = complex(np.mean(values))
+        post._say(f"step_ratio_{cell}", abs(mean))
+        post._say(f"step_angle_{cell}_deg", math.degrees(np.angle(mean)))
+        post._say(f"step_spread_{cell}_pct", 100 * max(abs(value / mean - 1) for value in values))
+        lines.append(f"{cell},{mean.real:.6g},{mean.imag:.6g}")
+    (folder / "steps.csv").write_text("\n".join(lines) + "\n")
+
+
+def collect(table, folders):
+    """Writes the step table from the trim_slope runs, one folder a corner named after it."""
+    found = {}
+    for folder in map(Path, folders):
+        values = {}
+        try:
+            for line in (folder / "steps.csv").read_text().splitlines():
+                cell, real, imag = line.split(",")
+                values[cell] = complex(float(real), float(imag))
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{folder / 'steps.csv'}: {error}") from None
+        if sorted(values) != ["a", "c"]:
+            raise MeasureError(f"{folder / 'steps.csv'}: expected subcells a and c")
+        found[folder.name] = (values["a"], values["c"])
+    write_corrections(table, found)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
         return command_bench("trim", run)
-    if len(argv) == 2 and argv[0] == "slope":
+    if argv == ["slope"]:
+        return command_bench("trim slope", slope)
+    if len(argv) >= 3 and argv[0] == "table":
         try:
-            slope(Path(argv[1]), Path.cwd())
+            collect(argv[1], argv[2:])
         except (MeasureError, OSError) as error:
-            print(f"trim slope: {error}", file=sys.stderr)
+            print(f"trim table: {error}", file=sys.stderr)
             return 1
         return 0
-    print("usage: python3 -m beammixer.trim [slope FOLDER]", file=sys.stderr)
+    print("usage: python3 -m beammixer.trim [slope | table TABLE FOLDER...]", file=sys.stderr)
     return 2
 
 

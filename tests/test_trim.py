@@ -1,5 +1,6 @@
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
@@ -90,9 +91,51 @@ def test_dac_bits_from_the_log():
         trim.dac_bits(text.replace("dac_bit_3c", "dac_bit_3x"), "run.log")
 
 
+def test_null_codes_with_a_correction():
+    # the model's steps are 2.7 times the weights' and turned by 73 degrees, as the switching time adds
+    correction = 2.7 * cmath.exp(1j * math.radians(73))
+    offset_a, offset_c = 0.01, -0.02
+    wanted, third = mixer(0.4, trim.CODE, trim.CODE, offset_a, offset_c)
+    shifted = correction * third
+    code_a, code_c = trim.null_codes(wanted, shifted, gains(offset_a, offset_c), (correction, correction))
+    assert code_a == pytest.approx(trim.CODE - offset_a / 0.0025, abs=0.1)
+    assert code_c == pytest.approx(trim.CODE - offset_c / 0.0025, abs=0.1)
+    uncorrected = trim.null_codes(wanted, shifted, gains(offset_a, offset_c))
+    assert abs(uncorrected[0] - code_a) > 1
+
+
+def test_corrections_round_trip(tmp_path):
+    table = tmp_path / "steps.csv"
+    trim.write_corrections(table, {"tt": (2.7 * cmath.exp(1.27j), 2.72 * cmath.exp(1.28j)), "slow_cold": (2.0, 1.9j)})
+    a, c = trim.read_corrections(table, "tt")
+    assert abs(a) == pytest.approx(2.7, rel=1e-4) and cmath.phase(a) == pytest.approx(1.27, abs=1e-3)
+    assert abs(c) == pytest.approx(2.72, rel=1e-4) and cmath.phase(c) == pytest.approx(1.28, abs=1e-3)
+    assert trim.read_corrections(table, "slow_cold")[1] == pytest.approx(1.9j, abs=1e-3)
+    with pytest.raises(MeasureError, match="no step correction"):
+        trim.read_corrections(table, "fast_hot")
+    with pytest.raises(MeasureError, match="run make trim-slope"):
+        trim.read_corrections(tmp_path / "missing.csv", "tt")
+    table.write_text(table.read_text() + "tt,a,2.7\n")
+    with pytest.raises(MeasureError, match="expected corner"):
+        trim.read_corrections(table, "tt")
+
+
+def test_collect_from_the_slope_runs(tmp_path):
+    for corner, value in (("tt", "2.5,0.5"), ("fast_hot", "1.5,-0.5")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "steps.csv").write_text(f"a,{value}\nc,{value}\n")
+    table = tmp_path / "table.csv"
+    trim.collect(table, [tmp_path / "tt", tmp_path / "fast_hot"])
+    assert trim.read_corrections(table, "fast_hot")[0] == pytest.approx(1.5 - 0.5j, abs=1e-3)
+    (tmp_path / "tt" / "steps.csv").write_text("a,2.5\n")
+    with pytest.raises(MeasureError):
+        trim.collect(table, [tmp_path / "tt"])
+
+
 def test_trim_needs_its_bench(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trim.main([]) == 2
     assert trim.main(["slope"]) == 2
-    assert trim.main(["slope", "/nonexistent"]) == 1
-    assert "missing" in capsys.readouterr().err
+    assert trim.main(["slope", "extra"]) == 2
+    assert trim.main(["table", str(Path("/nonexistent/table.csv")), "/nonexistent"]) == 1
+    assert "steps.csv" in capsys.readouterr().err
