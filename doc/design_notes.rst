@@ -395,3 +395,18 @@ The schematic's own estimate of the emitter-net wire is still 2 fF a unit, so th
 carries about 2 fF more on B than it needs.
 At the schematic's 0.17 ps a fF that would put B about 0.3 ps behind A and C there.
 No trim run has been made on the schematic view with the new size.
+
+HR3 step per code larger than the DAC's weight step
+---------------------------------------------------
+
+The trim bench first took each outer DAC's HR3 step per code from its frozen-LO weight step alone (0.249 %
+of the subcell's weight a code at tt, an HR3 step of 2.9e-4 of the wanted output).
+Runs one code up on A and on C in switching operation (``make trim-slope``, tt, no mismatch) moved HR3 by
+7.9e-4, 2.71 times as far, and 73 degrees from the direction that the weight alone gives.
+The extra current of a code also speeds up the subcell's emitter nets, so the subcell switches earlier by
+about 0.1 ps a code, and a time shift moves the third-harmonic term across the weight's direction.
+Frozen-LO AC at 7.12 GHz caught only part of it (1.35 times at 33 degrees), because the switching instant
+itself moves.
+With the uncorrected step, the null codes of tt's first seed spread from 1.9 to 29.5.
+The trim bench now scales and turns each step by the ratio that the switching runs measured at its corner
+(records/trim_steps.csv, 2.2 to 3.6 times at 66 to 81 degrees), and the four mixers agree within 0.05 %.

@@ -126,8 +126,11 @@ The findings below were taken into the plan and built in the second landing.
    * - 13
      - Frozen-LO weights miss the transistors by 2 % in switching operation.
      - medium
-     - Calibration runs in switching operation carried by the model.
-     - The trim bench of the model (not built yet, listed in signoff/pending).
+     - Calibration runs in switching operation carried by the model. The trim range check takes its
+       HR3 step per code from runs in switching operation, because the frozen-LO step missed by 2.2 to
+       3.6 times (design notes).
+     - ``make trim-slope`` for the step per code at every corner. The model's trim bench is not built yet
+       (signoff/pending).
    * - 14
      - The antenna resistors made noise at 317 K, since ngspice takes a resistor's instance temp as an
        offset, so the noise figure read 0.39 dB low and the termination 2.87 dB.

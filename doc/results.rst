@@ -172,10 +172,9 @@ code 16.
 The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at the extremes.
 
 The figures come from the trim bench with ``--samples 0``, worst of the four mixers, which agree within
-0.4 dB: on the extracted core (folders tt_3, slow_cold_1 and fast_hot_1 of the balance runs, commit
-446d0c7, whose circuit is that of the submitted commit), on the schematic (``make trim-nominal`` on commit
-1edc28c, before the balance capacitors were sized for the drawn core), and for the first cut (commit 21ce9a0,
-schematic, tt).
+0.4 dB: on the extracted core (``make trim-nominal`` on commit b733cd4, run trim_nominal), on the
+schematic (``make trim-nominal`` on commit 1edc28c, before the balance capacitors were sized for the drawn
+core), and for the first cut (commit 21ce9a0, schematic, tt).
 
 .. list-table:: HR3 and HR5 at code 16, no mismatch, worst of four mixers (trim)
    :header-rows: 1
@@ -185,7 +184,7 @@ schematic, tt).
      - Schematic, balance for the schematic
      - First cut, schematic
    * - tt
-     - 74.7, 75.3 dBc
+     - 74.7, 75.4 dBc
      - 85.0, 73.2 dBc
      - 50.2, 51.0 dBc
    * - slow_cold
@@ -205,6 +204,63 @@ The balance capacitors are sized for the drawn core (4.2 fF), whose emitter nets
 against the schematic's estimated 2 fF, so a ``--schematic`` run now carries about 2 fF more on B than it
 needs; the schematic column was taken with the 2.2 fF that balanced the schematic.
 With the kit's mismatch drawn the trim rows' pre-trim figures are in the sign-off table above.
+
+Trim range
+~~~~~~~~~~
+
+The trim bench prints, for every mixer, the codes of the outer DACs that null its HR3, from its own
+mid-code runs.
+The residual is the third-harmonic IF of the 7.12 GHz run over the wanted IF of the 2.40 GHz run, as a
+phasor.
+One code on A or C moves it by a step whose size comes from that DAC's frozen-LO weight a code up (an AC
+run with the switches held, on the same netlist and seed), and whose direction lies 135 degrees behind or
+ahead of subcell B's third-harmonic term.
+The code also moves the subcell's switching time, which the frozen-LO weight misses, so each step is scaled
+and turned by the ratio that runs in switching operation measured at the corner (design notes).
+``make trim-slope`` measures that ratio with the 7.12 GHz run repeated one code up on A and on C, with no
+mismatch, and writes records/trim_steps.csv, which the trim bench reads.
+The bench checks that its runs drew the same mismatch by comparing every DAC's bit current across them.
+
+.. list-table:: HR3 step per code in switching operation over the frozen-LO prediction (make trim-slope on the tree of commit b733cd4, run trim_slope3, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Subcell A
+     - Subcell C
+   * - tt
+     - 2.71 at +73.1 deg
+     - 2.72 at +73.4 deg
+   * - slow_cold
+     - 3.53 at +80.3 deg
+     - 3.56 at +80.6 deg
+   * - fast_hot
+     - 2.20 at +66.3 deg
+     - 2.21 at +66.6 deg
+
+The four mixers agree within 0.05 % at each corner.
+With the ratio applied, the null codes of every mixer lie between 9.4 and 22.2, inside the 2 to 29 that
+the specification's trim range must cover, with no mismatch and with both seeds at every corner.
+The largest distance from code 16, 6.6 codes, is less than half of the DAC's reach either side.
+
+.. list-table:: HR3 null codes of the four mixers, least and greatest of both DACs (trim bench, commit b733cd4, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - No mismatch (run trim_nominal)
+     - Seed 1 (run trim_seeds2)
+     - Seed 2 (run trim_seeds2)
+   * - tt
+     - 15.8 to 16.1
+     - 10.3 to 21.4
+     - 12.6 to 18.6
+   * - slow_cold
+     - 16.5 to 17.1
+     - 11.0 to 22.2
+     - 13.6 to 19.5
+   * - fast_hot
+     - 14.7 to 14.7
+     - 9.4 to 20.2
+     - 11.2 to 17.3
 
 Beams with mismatch
 ~~~~~~~~~~~~~~~~~~~

@@ -22,17 +22,13 @@ def test_frozen_lo_extracted(tmp_path):
         taps.write_frozen_lo(taps.compute_table(), tmp_path / "bad.spice", "gds")
 
 
-def test_reach_forcing_views(tmp_path):
-    for view, base in (("schematic", "xslice.xm1.xcore.xqb.bn"), ("extracted", "xslice.xm1.xcore.xqb_bn")):
-        lines = taps.write_reach_forcing(tmp_path / f"{view}.spice", view).read_text().splitlines()
-        assert f"vfbn {base} xslice.vlob dc {{-0.25*fb}}" in lines
-        assert sum(line.startswith("vf") for line in lines) == 6
-        assert sum(line.startswith("print i(vf") for line in lines) == 6
-
-
-def test_weight_forcing_views(tmp_path):
-    for view, base in (("schematic", "xslice.xm3.xcore.xqc.bp"), ("extracted", "xslice.xm3.xcore.xqc_bp")):
-        lines = taps.write_weight_forcing(tmp_path / f"{view}.spice", view).read_text().splitlines()
-        assert f"vw3cp {base} xslice.vlob dc {{0.25*fc}}" in lines
-        assert sum(line.startswith("vw") for line in lines) == 24
-        assert sum(line.startswith("print i(vw") for line in lines) == 24
+@pytest.mark.parametrize("writer, prefix, count, inner, line", [
+    (taps.write_reach_forcing, "vf", 6, "xm1.xcore.xqb{}bn", "vfbn {} xslice.vlob dc {{-0.25*fb}}"),
+    (taps.write_weight_forcing, "vw", 24, "xm3.xcore.xqc{}bp", "vw3cp {} xslice.vlob dc {{0.25*fc}}"),
+])
+def test_forcing_views(tmp_path, writer, prefix, count, inner, line):
+    for view, separator in (("schematic", "."), ("extracted", "_")):
+        lines = writer(tmp_path / f"{view}.spice", view).read_text().splitlines()
+        assert line.format(f"xslice.{inner.format(separator)}") in lines
+        assert sum(text.startswith(prefix) for text in lines) == count
+        assert sum(text.startswith(f"print i({prefix}") for text in lines) == count
