@@ -204,6 +204,28 @@ The balance capacitors are sized for the drawn core (4.2 fF), whose emitter nets
 against the schematic's estimated 2 fF, so a ``--schematic`` run now carries about 2 fF more on B than it
 needs; the schematic column was taken with the 2.2 fF that balanced the schematic.
 With the kit's mismatch drawn the trim rows' pre-trim figures are in the sign-off table above.
+At tt the two seeds give the following on either view (trim bench, commit b733cd4, runs trim_seeds2 and
+trim_seeds_schem, the latter with ``--schematic`` and the balance capacitors sized for the drawn core).
+
+.. list-table:: HR3 and HR5 at code 16 with the kit's mismatch, tt, worst of four mixers (trim)
+   :header-rows: 1
+
+   * - Seed
+     - Extracted core
+     - Schematic
+   * - 1
+     - 46.9, 50.8 dBc
+     - 48.9, 49.8 dBc
+   * - 2
+     - 51.6, 54.6 dBc
+     - 51.1, 49.5 dBc
+
+Mismatch sets these figures on both views, 20 to 25 dB below the mismatch-free ones.
+The seeds do not draw the same devices on the two views, because the extracted core holds each quad
+transistor as one device a unit where the schematic has one device a quad, and the kit draws an HBT's area
+once for each instance.
+So the layout's own part is the mismatch-free difference above, and with mismatch the two views agree to
+within the spread of two draws.
 
 Trim range
 ~~~~~~~~~~

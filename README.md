@@ -38,6 +38,7 @@ doc/results.rst names each run and gives every corner.
 | HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 48.3, 49.2 dBc | 45.7 dBc (slow_cold) |
 | HR5 before trim, same conditions | printed | 50.2, 52.1 dBc | 47.7 dBc (slow_cold) |
 | HR3 and HR5 at mid-code with no mismatch (`make trim-nominal`, extracted core) | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.3 dBc | 56.8 dBc HR3 (fast_hot) |
+| Codes that null each mixer's HR3 at mid-code, both DACs, no mismatch and two seeds (trim range, `make trim-nominal` and trim bench) | inside 2 to 29 | 10.3 to 21.4 | 9.4 to 22.2 (all corners) |
 | HR3 and HR5 after trim | at least 40 dBc | not built | |
 | Model conversion gain against the transistors | within 0.5 dB | not built | |
 | Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) |
@@ -60,7 +61,7 @@ Two commands do all the set-up, each building what it needs first:
 | `make test` | netlists every schematic, writes the slices from the tap table, draws and extracts mixer_core, and runs the tests |
 
 `make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
-The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code with no mismatch at every corner), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners) and `make step-study` (the time-step ceiling).
+The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners) and `make step-study` (the time-step ceiling).
 The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
