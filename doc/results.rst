@@ -12,8 +12,13 @@ The Verilog-A model does not exist yet.
 Sign-off run
 ------------
 
-The figures of this section come from run D: one ``bash .ci/run`` of commit 92b9aba in a fresh clone
-with an empty HOME on 2026-12-20, on this machine's eight cores.
+The figures of this section come from run E: one ``bash .ci/run`` of commit 4531e70 in a fresh clone
+with an empty HOME on 2026-12-21, on this machine's eight cores.
+Every figure without mismatch equals that of run D (commit 92b9aba) to the digits given, except the
+nulls, which are figures of the simulator's floor (slow_cold moved from 93.6 to 93.3 dB), and the reverse
+Veb, which the dropped dummies held at 0 V.
+The seeds' figures changed, because the extracted copy no longer holds the dummies and so draws mismatch
+in another order.
 The slice's configuration ended SIGNOFF OPEN (lock and faults passed, 10 of 13 spec items passed, the
 other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ended SIGNOFF PASS.
 
@@ -41,7 +46,7 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 85 C
      - bcs
 
-.. list-table:: Rows of the specification (run D, extracted core)
+.. list-table:: Rows of the specification (run E, extracted core)
    :header-rows: 1
 
    * - Row
@@ -59,9 +64,9 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
    * - Beam 1 null, interferer at u = -0.25, no mismatch (array)
      - at least 20 dB
      - 105.7 dB
-     - 93.6 dB
-     - 97.9 dB
-     - 73.6 dB
+     - 93.3 dB
+     - 98.0 dB
+     - 73.3 dB
    * - Input P1dB of one slice (p1db)
      - at least -12 dBm
      - -6.02 dBm
@@ -94,10 +99,10 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 3.33 V
    * - Highest reverse HBT Veb, 3.6 V, 85 C (stress)
      - at most 1.0 V
-     - 0 V
-     - 0 V
-     - 0 V
-     - 1.0 V
+     - -0.298 V
+     - -0.308 V
+     - -0.290 V
+     - 1.29 V
    * - Bias loop phase margin, worse of codes 0 and 31 (bias_loop)
      - at least 45 deg
      - 58.1 deg
@@ -106,16 +111,22 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 6.8 deg
    * - HR3 before trim, worst mixer, seeds 1 and 2 (trim)
      - printed
-     - 48.3, 49.2 dBc
-     - 45.7, 49.5 dBc
-     - 51.9, 46.7 dBc
+     - 46.9, 51.6 dBc
+     - 45.0, 49.6 dBc
+     - 45.5, 49.1 dBc
      -
    * - HR5 before trim, worst mixer, seeds 1 and 2 (trim)
      - printed
-     - 50.2, 52.1 dBc
-     - 47.7, 51.2 dBc
-     - 53.4, 50.3 dBc
+     - 50.8, 54.6 dBc
+     - 48.4, 51.8 dBc
+     - 49.2, 54.9 dBc
      -
+   * - HR3 null codes, both DACs of every mixer, seeds 1 and 2 (trim)
+     - inside 2 to 29
+     - 10.3 to 21.4
+     - 11.0 to 22.2
+     - 9.4 to 20.2
+     - 6.8 codes
    * - HR3 and HR5 after trim
      - at least 40 dBc
      - not built
@@ -143,8 +154,8 @@ alone reads 3.058 dB from a 290 K source in the same run (3.06 dB expected at 27
 .. image:: img/array_if.png
 .. image:: img/p1db.png
 
-The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec "run D, commit 92b9aba"``
-from the folders of run D.
+The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec "run E, commit 4531e70"``
+from the folders of run E.
 
 mixer_core configuration
 ------------------------
@@ -152,7 +163,7 @@ mixer_core configuration
 The drawn core is judged alone in signoff/mixer_core.toml, whose core bench holds one mixer with the
 extracted core, its two DACs at code 16, its offset sink, the slice's bias and termination and its 4 R_L
 share of the bus load, and refers the gain to a loaded bus as the array does.
-In run D its DRC found no violation, LVS matched, the layout fault was caught, and the core bench read
+In run E its DRC found no violation, LVS matched, the layout fault was caught, and the core bench read
 +3.01 dB at tt, +4.92 dB at slow_cold and +1.57 dB at fast_hot (at least 0 dB).
 The drawn core measures 58,336 um2 (mixer_core.area_um2).
 
@@ -542,16 +553,13 @@ The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slo
 Sign-off time
 -------------
 
-Run D, the whole ``.ci/run`` of both configurations, took 330 CPU-minutes (user time, children
-included) and 48.3 minutes of wall time on eight cores, against a budget of 200 CPU-minutes and
+Run E, the whole ``.ci/run`` of both configurations, took 291 CPU-minutes (user time, children
+included) and 41.5 minutes of wall time on eight cores, against a budget of 200 CPU-minutes and
 30 minutes.
 Both are missed and stand in signoff/pending.
-The array's six transients on the extracted core (about 115 CPU-minutes, 20 minutes of wall time a pair)
-and the trim bench's 18 slice transients (about 86 CPU-minutes) set the cost; on a two-core machine the
-run would take about 2.8 hours, past CI's 120 minutes.
-
-The CPU time of one run of each kind was measured with ``/usr/bin/time -v`` on ``signoff sim`` of one
-bench at tt, while other runs shared the machine, so each figure may be 10 to 20 % high.
+The array's six transients on the extracted core (about 94 CPU-minutes) and the trim bench's 18 tone
+transients with their frozen-LO weight runs (about 87 CPU-minutes) set the cost.
+On a two-core machine the run would take about 2.4 hours, past CI's 120 minutes.
 
 .. list-table:: Runs of a whole sign-off and their cost
    :header-rows: 1
@@ -562,16 +570,16 @@ bench at tt, while other runs shared the machine, so each figure may be 10 to 20
      - Measured on
    * - array
      - 2 array transients x 3 corners, the pair side by side
-     - 1,150 s (extracted core), 683 s (schematic core)
-     - commit 33bca71 (run new_array3), commit 0930f10 (run cmd_array)
+     - 938 s a transient
+     - commit b733cd4 (run array_e)
    * - trim
-     - 3 slice transients x 3 corners x 2 seeds
-     - 288 s
-     - commit c485064 (run ext_trim)
+     - (3 tone transients and one weight run, side by side) x 3 corners x 2 seeds
+     - 865 s for the four
+     - commit 4531e70 (run trim_e)
    * - p1db
      - 3 slice transients x 3 corners
-     - about 290 s, as trim
-     - not measured alone
+     - 240 s a transient
+     - commit 4531e70 (run p1db_e)
    * - stress
      - 2 passes x 3 corners
      - 286 s for both passes
@@ -586,15 +594,46 @@ bench at tt, while other runs shared the machine, so each figure may be 10 to 20
      - runs of the layout clean-up
    * - core (mixer_core)
      - 3, with DRC, LVS and extraction
-     - 68 to 73 s
-     - the layout's sign-off runs
+     - 45 to 56 s
+     - commit ae2f384 (runs core_before and core_after)
 
-Against the first cut (commit 12dc049), one array transient takes 1.13 times its CPU time (1,150 s for
-30 ns against 1,021 s for 35 ns, runs new_array3 and baseline_array, one after the other on this machine),
-not the third that was aimed at.
-With the core's schematic the same transient takes 683 s (0.67), so the DAC with one MOS a bit and the
-shorter record saved a third, and the extracted core, with about 860 coupling capacitors in each of the
-array's 16 cores, more than undid it.
-The idle bench took 0.71 to 0.74 of the first cut's time with the new DAC alone (design notes).
+The trim and p1db figures were taken side by side, and the older figures while other runs shared the
+machine, so they may be 10 to 20 % high.
+
+Three changes were timed against the design before them, one run after the other on this machine.
+
+.. list-table:: Changes timed for the sign-off
+   :header-rows: 1
+
+   * - Change
+     - Run timed
+     - Before
+     - After
+   * - One MOS device a DAC bit and 30 ns records (previous landing)
+     - array transient at tt, schematic core
+     - 1,021 s, first cut, 35 ns (baseline_array)
+     - 683 s (cmd_array)
+   * - One thread a ngspice run (``set num_threads=1`` in every deck)
+     - ngspice on the core bench's deck at tt
+     - 120.9 s, commit 94d2f2b
+     - 46.1 s, commit e1bcef8, same waveforms
+   * - The extracted copy with parallel capacitors merged and the dummies dropped
+     - array transient at tt, extracted core
+     - 1,214 s, commit 94d2f2b (array_prev)
+     - 938 s, commit b733cd4 (array_e)
+
+Of the decks timed, only the core bench's ran a second OpenMP thread by default, which spun while it
+waited.
+A 3 ns slice transient took 27.3 s with one thread and 26.9 s with the default, so the slice and array
+benches gained nothing from the thread setting, and run E took 0.88 of run D's CPU time.
+Against the first cut (commit 12dc049), one array transient now takes 0.92 of its CPU time (938 s for
+30 ns against 1,021 s for 35 ns), not the third that was aimed at.
+
+What sets the cost is the number of HBTs in the extracted core: 119 against the schematic's 63, because
+each quad transistor is drawn as one device a unit, 68 devices where the schematic has 12.
+Merging each quad transistor's devices into one instance with m set to its unit count would be exact
+without mismatch and would take about a third off the runs that draw none.
+The kit draws an HBT's area once an instance, so a merged quad transistor would carry the mismatch of one
+device instead of the average of five or seven, and the copy keeps them apart.
 The first cut's whole sign-off took 53 to 59 minutes of wall time on eight cores (runs A and B of that
-landing).
+landing), and run D of the previous landing 330 CPU-minutes and 48.3 minutes.

@@ -20,25 +20,25 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 ## Results
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
-The figures come from run D, the whole sign-off of commit 92b9aba (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-20).
+The figures come from run E, the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), except where a row names its record.
 doc/results.rst names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) |
-| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.6 dB (slow_cold) |
+| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) |
 | Beam 1 null with the kit's mismatch, two draws (`make beams`, schematic core) | stretch 30 dB | 59.7 and 43.9 dB | tt only |
 | Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) |
 | DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only |
 | Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) |
 | Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) |
 | Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) |
-| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | 0 V | 0 V |
+| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) |
 | Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) |
-| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 48.3, 49.2 dBc | 45.7 dBc (slow_cold) |
-| HR5 before trim, same conditions | printed | 50.2, 52.1 dBc | 47.7 dBc (slow_cold) |
+| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 46.9, 51.6 dBc | 45.0 dBc (slow_cold) |
+| HR5 before trim, same conditions | printed | 50.8, 54.6 dBc | 48.4 dBc (slow_cold) |
 | HR3 and HR5 at mid-code with no mismatch (`make trim-nominal`, extracted core) | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.3 dBc | 56.8 dBc HR3 (fast_hot) |
-| Codes that null each mixer's HR3 at mid-code, both DACs, no mismatch and two seeds (trim range, `make trim-nominal` and trim bench) | inside 2 to 29 | 10.3 to 21.4 | 9.4 to 22.2 (all corners) |
+| Codes that null each mixer's HR3, both DACs, two seeds (trim bench; no mismatch: `make trim-nominal`) | inside 2 to 29 | 10.3 to 21.4 | 9.4 to 22.2 (all corners) |
 | HR3 and HR5 after trim | at least 40 dBc | not built | |
 | Model conversion gain against the transistors | within 0.5 dB | not built | |
 | Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) |
@@ -73,7 +73,7 @@ The benches force and probe nets inside mixer_core by their extracted names; for
 | beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
 | benches/ | ngspice decks and the slice and array fixtures |
 | layout/ | the Magic Tcl script that draws mixer_core and the KLayout steps beside it |
-| records/ | the records configuration: crossed corners, beams with mismatch, settling and time-step records |
+| records/ | the records configuration (crossed corners, beams with mismatch, settling, time-step and trim-step records) and the trim bench's step table, written by `make trim-slope` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
 | doc/ | datasheet, results, design review and design notes |
