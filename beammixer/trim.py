@@ -21,7 +21,7 @@ WEIGHT_SOURCES = 24
 DRAW_TOLERANCE = 1e-3
 BUSES = " ".join(f"v(if{k}p) v(if{k}n)" for k in MIXERS) + " v(rfp) v(rfn)"
 
-# the fourth bit of every outer DAC, the only one on at mid-code
+# the top bit of every outer DAC, the only one on at mid-code
 DAC_BITS = {f"{mixer}{cell}": f"@q.xslice.xm{mixer}.xtrim{cell}.xq4.qnpn13g2[ic]" for mixer in MIXERS for cell in "ac"}
 
 
