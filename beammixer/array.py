@@ -1,9 +1,8 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import post
-from .stress import command_bench, run_deck
+from .stress import command_bench, run_decks
 
 FIXTURE = "benches/fixtures/array_fixture.spice"
 PROBES = ("v(b1p) v(b1n) v(b2p) v(b2n) v(b3p) v(b3n) v(b4p) v(b4n) "
@@ -33,12 +32,8 @@ def deck(header, netlist, root, run, direction, ceiling="5p"):
 
 
 def run(folder, header, netlist, root, ceiling="5p"):
-    # the two runs share nothing, so they go side by side, one thread each
-    with ThreadPoolExecutor(max_workers=len(DIRECTIONS)) as pool:
-        jobs = [pool.submit(run_deck, deck(header, netlist, root, name, direction, ceiling), folder, name)
-                for name, direction in DIRECTIONS.items()]
-        for job in jobs:
-            job.result()
+    run_decks({name: deck(header, netlist, root, name, direction, ceiling) for name, direction in DIRECTIONS.items()},
+              folder)
     post.array(folder)
 
 

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure
@@ -22,6 +23,13 @@ def run_deck(deck, folder, name):
         found = ERRORS.search(log)
         raise MeasureError(f"ngspice failed in {name}.sp: {found[0].strip() if found else f'exit {done.returncode}'}")
     return log
+
+
+def run_decks(decks, folder):
+    """{name: log} of decks that share nothing but their netlist, run side by side, one thread each."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
+        return {name: job.result() for name, job in jobs.items()}
 
 
 def _voltage(node):

@@ -2,14 +2,13 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import post
 from .measure import MeasureError
-from .stress import FIXTURE, command_bench, run_deck
+from .stress import FIXTURE, command_bench, run_decks
 
 TONES = {1: 2.40e9, 3: 7.12e9, 5: 11.84e9}
 MIXERS = (1, 2, 3, 4)
@@ -199,20 +198,17 @@ def run(folder, header, netlist, root):
     decks = {tone_name(order): tone_deck(header, netlist, root, order) for order in TONES}
     decks["weights"] = weight_deck(header, netlist, root)
 
-    # the runs share nothing but the netlist and its seed, so they go side by side, one thread each
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
-        for job in jobs.values():
-            job.result()
-    report(folder, os.environ.get("SIGNOFF_CORNER", ""), root / STEP_TABLE)
+    report(folder, run_decks(decks, folder), os.environ.get("SIGNOFF_CORNER", ""), root / STEP_TABLE)
 
 
-def report(folder, corner, table):
-    logs = {name: (folder / f"{name}.log").read_text(errors="replace") for name in [*map(tone_name, TONES), "weights"]}
+def _draw_spread(logs):
+    post._say("draw_spread_pct", 100 * same_draws({name: dac_bits(log, f"{name}.log") for name, log in logs.items()}))
+
+
+def report(folder, logs, corner, table):
     post.trim(folder)
     post.forced_currents(logs["weights"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
-    spread = same_draws({name: dac_bits(log, f"{name}.log") for name, log in logs.items()})
-    post._say("draw_spread_pct", 100 * spread)
+    _draw_spread(logs)
 
     correction = read_corrections(table, corner)
     for cell, value in zip("AC", correction):
@@ -238,10 +234,8 @@ def slope(folder, header, netlist, root):
     decks = {tone_name(order): tone_deck(header, netlist, root, order) for order in (1, 3)}
     decks.update({tone_name(3, *step): tone_deck(header, netlist, root, 3, *step) for step in ((1, 0), (0, 1))})
     decks["weights"] = weight_deck(header, netlist, root)
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
-        logs = {name: job.result() for name, job in jobs.items()}
-    post._say("draw_spread_pct", 100 * same_draws({name: dac_bits(log, f"{name}.log") for name, log in logs.items()}))
+    logs = run_decks(decks, folder)
+    _draw_spread(logs)
 
     gains = weights(logs["weights"])
     print("mixer  subcell  predicted |step|  measured |step|  ratio  angle/deg")
