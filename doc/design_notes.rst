@@ -410,3 +410,14 @@ itself moves.
 With the uncorrected step, the null codes of tt's first seed spread from 1.9 to 29.5.
 The trim bench now scales and turns each step by the ratio that the switching runs measured at its corner
 (records/trim_steps.csv, 2.2 to 3.6 times at 66 to 81 degrees), and the four mixers agree within 0.05 %.
+
+Idle bench figure lost in a control block
+-----------------------------------------
+
+To set one thread a run, the idle bench's transient moved into a control block, first with ``run`` ahead of
+the deck's ``.meas`` lines.
+The average supply current was then measured, but the derived ``icc_ma`` read ``failed``, because a
+``.meas ... param=`` line is not evaluated after ``run`` from a control block, so the row had no value
+(``signoff sim`` of idle at tt).
+The bench now runs ``tran``, ``meas`` and ``let icc_ma`` inside the control block and prints it, and reads
+21.299 mA at tt as before.
