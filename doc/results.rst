@@ -556,6 +556,11 @@ Sign-off time
 Run E, the whole ``.ci/run`` of both configurations, took 291 CPU-minutes (user time, children
 included) and 41.5 minutes of wall time on eight cores, against a budget of 200 CPU-minutes and
 30 minutes.
+Run F, the same of commit 97eb0eb (the array and trim benches sharing one runner, documents), in a fresh
+clone made in an empty folder outside the checkout with an empty HOME, took 291 CPU-minutes and
+41.7 minutes, and printed the same table of rows as run E.
+No ../shared/lock lay beside that clone, so its lock check was not applicable; the lock was compared in
+run E.
 Both are missed and stand in signoff/pending.
 The array's six transients on the extracted core (about 94 CPU-minutes) and the trim bench's 18 tone
 transients with their frozen-LO weight runs (about 87 CPU-minutes) set the cost.
