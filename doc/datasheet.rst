@@ -1,15 +1,315 @@
 fathom-beam-mixer datasheet
 ===========================
 
-The slice is a harmonic-rejection downconverter for one antenna of a four-antenna 2.4 GHz receiver in IHP
-SG13G2.
-Its four mixers share one terminated RF input and one bias, and each drives one of four beam buses that it
-shares with the same mixer of the other three slices.
-The LO taps of the mixers are the beam phase shifts, so four slices on the shared buses form four fixed
-orthogonal beams.
-Every figure here comes from the schematic of the leaf cells with the extracted layout of mixer_core, unless
-it says otherwise.
-The runs that made them are listed in doc/results.rst.
+fathom-beam-mixer is one antenna slice of a four-antenna 2.4 GHz receiver in IHP SG13G2.
+It downconverts the antenna's 2.40 GHz signal to a 40 MHz IF in four harmonic-rejection Gilbert mixers,
+one for each of four fixed beams.
+The LO tap of each mixer is also the antenna's phase shift in that beam, so the IF currents of four slices
+on four shared beam buses form four orthogonal beams at u = -0.75, -0.25, +0.25 and +0.75.
+Each mixer rejects the third and fifth LO harmonics with three subcells weighted 5:7:5, and the weight of
+each outer subcell is trimmed by a 5-bit current DAC.
+The slice runs from a 3.0 to 3.6 V supply over -40 to 85 C.
+
+Most figures here come from run E, the whole sign-off of commit 4531e70 (``bash .ci/run`` in a fresh
+clone), and every other figure names its own run.
+An extracted core is the leaf cells' schematics with the extracted layout of mixer_core, and a schematic
+core is the same with the schematic of mixer_core and its estimated wire loads.
+The drawn mixer_core is described in the mixer_core layout document.
+
+Block diagram
+-------------
+
+.. image:: img/block_diagram.png
+
+The slice contains the RF termination (rf_term), the bias (bias), the four mixers with their trim DACs
+and the fixed sinks on subcell B (offset_sink).
+The beam bus loads (bus_load) lie outside the slice, and each is shared by the same mixer of all four
+slices.
+The diagram is drawn by ``python3 doc/diagram.py``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFP, RFN
+     - input
+     - differential RF input from a 50 ohm source, terminated on chip
+   * - LO0 to LO7
+     - input
+     - eight CML LO phases at 2.36 GHz, high level VCC, 0.5 V swing, line p lagging LO0 by p times
+       45 degrees
+   * - IREF
+     - input
+     - 100 uA bias reference current into the slice
+   * - IF1P, IF1N to IF4P, IF4N
+     - output
+     - IF current of mixer m into beam bus m, from the collectors of its switching quads, which take their
+       DC current from the bus load
+   * - T1A0 to T4C4
+     - input
+     - static trim codes, T<m>A<k> and T<m>C<k> setting bit k of the DAC on subcell A or C of
+       mixer m, bit 0 the LSB, high at VCC
+   * - VCC
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - supply
+     - ground
+
+The slice subcircuits slice0 to slice3 have 61 ports in this order: RFP, RFN, LO0 to LO7, IREF, IF1P to
+IF4N, the trim pins of mixers 1 to 4 (T<m>A0 to T<m>A4 followed by T<m>C0 to T<m>C4), VCC
+and VSS.
+The four subcircuits differ only in their LO wiring (see LO taps).
+
+Absolute maximum ratings
+------------------------
+
+The ratings below are the ones that have a source.
+The slice has been simulated only inside its operating conditions, so no rating is given for a supply
+above 3.6 V or a temperature outside -40 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rating
+     - Source
+     - Highest in the slice at 3.6 V and 85 C
+   * - Collector-emitter voltage of any npn13G2
+     - 1.4 V
+     - BVCEO minimum, SG13G2 Process Specification, section 3.1
+     - 1.119 V (ff)
+   * - Collector-base voltage of any npn13G2
+     - 3.8 V
+     - BVCBO minimum, SG13G2 Process Specification, section 3.1
+     - 0.468 V (ff)
+   * - Reverse emitter-base voltage of any npn13G2
+     - 1.0 V
+     - BVEBO minimum, SG13G2 Process Specification, section 3.1
+     - none reversed, highest Veb -0.290 V (ff)
+   * - Supply voltage VCC
+     - 3.6 V, highest operating supply
+     - fathom-beam-mixer specification, introduction
+     -
+   * - Temperature
+     - -40 to 85 C, operating
+     - fathom-beam-mixer specification, introduction
+     -
+
+The specification requires every HBT to stay below its breakdown at 3.6 V and 85 C, and the sign-off holds
+every npn13G2 of the slice to the three junction ratings (rows hbt_vce, hbt_vcb and hbt_veb).
+The process specification gives them as minima, measured on an emitter of 0.07 um by 0.9 um.
+The highest voltages come from the stress bench of run E on the extracted core, with an in-beam signal of
+-12 dBm on the slice fixture at 3.6 V and 85 C, for each of the tt, ss and ff processes with its corner's
+passives.
+The process that gives each figure is in parentheses.
+
+Operating conditions
+--------------------
+
+The slice is characterised under these conditions, which are those of the sign-off's fixtures.
+It has not been characterised at other LO levels, edges or source impedances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Notes
+   * - Supply voltage VCC
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+     -
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+     -
+   * - Reference current IREF
+     -
+     - 100 uA
+     -
+     - constant over temperature, 1 Mohm across the source
+   * - LO frequency
+     -
+     - 2.36 GHz
+     -
+     -
+   * - LO levels
+     -
+     - high level VCC, low level VCC - 0.5 V
+     -
+     - CML, 50 ohm a line, 30 ps edges
+   * - RF frequency
+     -
+     - 2.40 GHz
+     -
+     - wanted signal, -30 dBm an antenna for the gain
+   * - RF source
+     -
+     - 50 ohm
+     -
+     - differential
+   * - IF
+     -
+     - 40 MHz
+     -
+     -
+   * - IF load
+     -
+     - one bus_load a beam bus, shared by four slices
+     -
+     - 100 ohm rppd to VCC and 2.4 pF cmim to VSS on each side
+   * - Trim pin levels
+     -
+     - VSS for a low bit, VCC for a high bit
+     -
+     - static, tied through 1 kohm in the fixtures
+
+Electrical characteristics
+--------------------------
+
+Typical figures are at tt (typical devices, passives and HBTs, 3.3 V, 27 C).
+Minimum and maximum are the least and greatest figures over the three sign-off corners, tt, slow_cold
+(ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 85 C, best-case
+resistors, capacitors and HBTs), and over the kit's mismatch samples 1 and 2 where the row draws mismatch.
+The corner or sample of each extreme is given in parentheses.
+The trim codes are 16 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Specification
+     - Source
+   * - Conversion gain, terminated input to a loaded beam bus
+     - four slices, beam 1 at u = -0.75, -30 dBm an antenna
+     - +1.54 dB (fast_hot)
+     - +2.99 dB
+     - +4.90 dB (slow_cold)
+     - at least 0 dB
+     - array, run E, extracted core
+   * - Conversion gain of one mixer, referred to a loaded bus
+     - one mixer on its share (4 R_L) of the bus load
+     - +1.57 dB (fast_hot)
+     - +3.01 dB
+     - +4.92 dB (slow_cold)
+     - at least 0 dB
+     - core, run E of the mixer_core configuration, extracted core
+   * - Beam 1 null, no mismatch
+     - interferer at u = -0.25, equal power, in a separate run
+     - 93.3 dB (slow_cold)
+     - 105.7 dB
+     - 105.7 dB (tt)
+     - at least 20 dB, stretch 30 dB
+     - array, run E, extracted core
+   * - Beam 1 null with the kit's mismatch
+     - as above, tt only
+     - 43.9 dB (sample 2)
+     -
+     - 59.7 dB (sample 1)
+     - at least 20 dB, stretch 30 dB
+     - array_beams (``make beams``), commit b6dfa93, schematic core
+   * - Cross-talk between beams with the kit's mismatch, worst of the four beams
+     - tt only
+     - 41.7 dB (sample 2)
+     -
+     -
+     - none
+     - array_beams (``make beams``), commit b6dfa93, schematic core
+   * - Input P1dB of one slice
+     - in-beam, available power from 50 ohm, worst of four mixers
+     - -7.12 dBm (slow_cold)
+     - -6.02 dBm
+     - -5.40 dBm (fast_hot)
+     - at least -12 dBm
+     - p1db, run E, extracted core
+   * - DSB noise figure at a beam output, estimate
+     - four slices, .noise with the switches frozen in each of the eight LO states, tt only
+     -
+     - 11.52 dB
+     -
+     - at most 17 dB at typical
+     - noise, run E, extracted core
+   * - Supply current of one slice
+     - 3.3 V, 27 C, LO on, no RF, every DAC at full code
+     - 21.25 mA (ff)
+     - 21.30 mA
+     - 21.34 mA (ss)
+     - at most 22 mA
+     - idle, run E, extracted core
+   * - Bias loop phase margin
+     - loop broken at the helper, worse of codes 0 and 31
+     - 51.8 deg (fast_hot)
+     - 58.1 deg
+     - 62.8 deg (slow_cold)
+     - at least 45 deg
+     - bias_loop, run E, extracted core
+   * - HR3 before trim, worst of four mixers
+     - samples 1 and 2
+     - 45.0 dBc (slow_cold, sample 1)
+     - 46.9 and 51.6 dBc (samples 1 and 2)
+     - 51.6 dBc (tt, sample 2)
+     - printed
+     - trim, run E, extracted core
+   * - HR5 before trim, worst of four mixers
+     - samples 1 and 2
+     - 48.4 dBc (slow_cold, sample 1)
+     - 50.8 and 54.6 dBc (samples 1 and 2)
+     - 54.9 dBc (fast_hot, sample 2)
+     - printed
+     - trim, run E, extracted core
+   * - HR3 without mismatch, worst of four mixers
+     - no mismatch drawn
+     - 56.8 dBc (fast_hot)
+     - 74.7 dBc
+     - 74.7 dBc (tt)
+     - none
+     - trim (``make trim-nominal``), commit b733cd4, run trim_nominal, extracted core
+   * - HR5 without mismatch, worst of four mixers
+     - no mismatch drawn
+     - 60.7 dBc (slow_cold)
+     - 75.4 dBc
+     - 75.4 dBc (tt)
+     - none
+     - trim (``make trim-nominal``), commit b733cd4, run trim_nominal, extracted core
+   * - Codes that null HR3, both outer DACs of every mixer
+     - samples 1 and 2, and no mismatch
+     - 9.4 (fast_hot, sample 1)
+     - 15.8 to 16.1 (no mismatch)
+     - 22.2 (slow_cold, sample 1)
+     - trim range covers weight quantization and 3-sigma mismatch
+     - trim, run E (samples) and run trim_nominal (no mismatch), extracted core
+   * - Area of the drawn mixer_core
+     - bounding box, 361.0 um by 159.6 um
+     -
+     - 58,336 um2
+     -
+     - reported
+     - run E of the mixer_core configuration, drawn layout
+
+Without mismatch the array's null is set by the simulator's accuracy, not by the circuit, so the figures
+with the kit's mismatch are the ones to design with.
+The supply current row is judged at 3.3 V and 27 C at each process.
+With ff transistors and HBTs and worst-case resistors and capacitors it reaches 21.81 mA (crossed-corner
+record, commit b6dfa93, schematic core).
+The 60 dBc at tt and 55 dBc at the extremes that HR3 and HR5 should reach without mismatch, and the 2 to 29
+window for the null codes, are targets of the architecture (Budgets section), not limits of the
+specification.
+Trimmed harmonic rejection (HR3 and HR5 after trim, at least 40 dBc at every corner with the kit's
+mismatch) is listed in signoff/pending until the production trim is built.
 
 Operation
 ---------
@@ -45,35 +345,6 @@ port of its own (HB), which the slice ties to IREF.
 VLOB, the switch-base bias, is an emitter follower from an rppd divider at 0.967 VCC, about VCC - 0.9 V.
 
 Each beam bus is loaded by 100 ohm rppd to VCC on each side and 2.4 pF cmim to VSS on each side.
-
-Pins of a slice
----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Description
-   * - RFP, RFN
-     - input
-     - differential RF input, 50 ohm, terminated on chip
-   * - LO0 to LO7
-     - input
-     - eight CML LO phases at 2.36 GHz, high level VCC, 0.5 V swing; line p lags LO0 by p times 45 degrees
-   * - IREF
-     - input
-     - 100 uA bias reference current into the slice
-   * - IF1P, IF1N to IF4P, IF4N
-     - output
-     - IF currents into beam buses 1 to 4
-   * - T1A0 to T4C4
-     - input
-     - static trim codes: five bits for subcell A and five for subcell C of each mixer, bit 0 the LSB,
-       high at VCC
-   * - VCC, VSS
-     - supply
-     - 3.0 to 3.6 V
 
 LO taps
 -------
@@ -117,11 +388,65 @@ of every slice carries exactly 17 units.
 A tap of 180 degrees or more uses the tap less 180 degrees with LOP and LON crossed, which selects the same
 lines.
 
+Trim procedure
+--------------
+
+Each mixer has two trim DACs, one on the tail of subcell A and one on the tail of subcell C, set by the
+static pins T<m>A0 to T<m>A4 and T<m>C0 to T<m>C4.
+A code runs from 0 to 31, and every pin is high at VCC and low at VSS.
+The slice holds no register and no pull-up or pull-down on these pins, so the code is the one that the
+pins are tied to.
+Until a trimmed code is known the pins are tied to code 16 (bit 4 high, bits 0 to 3 low), which is
+therefore also the code at power-on.
+At code 16 the sink on subcell B puts the outer-to-centre weight where HR3 is nulled in switching
+operation at typical with no mismatch, so an untrimmed slice sits at the centre of both DACs' range.
+
+One code adds one LSB to the outer subcell's tail current and raises its weight against subcell B.
+The added current also makes the subcell switch earlier, by about 0.1 ps a code at tt, so a code moves the third-harmonic
+residual further than the weight step alone predicts, and at an angle to it.
+Both effects are given below at each corner, with no mismatch drawn.
+
+.. list-table:: What one code moves
+   :header-rows: 1
+
+   * - Corner
+     - LSB
+     - Weight span, codes 0 to 31, of the weight at code 16
+     - HR3 step per code, A and C
+     - Ratio to the frozen-LO step
+   * - tt
+     - 10.96 uA
+     - 7.8 %
+     - 7.9e-4 and 8.0e-4
+     - 2.71 and 2.72 at +73 deg
+   * - slow_cold
+     - 10.96 uA
+     - 6.4 %
+     - 8.5e-4 and 8.6e-4
+     - 3.53 and 3.56 at +80 deg
+   * - fast_hot
+     - 11.19 uA
+     - 9.6 %
+     - 7.9e-4 and 7.9e-4
+     - 2.20 and 2.21 at +66 deg
+
+The LSB and the span of subcell A's frozen-LO weight against subcell B come from the dac_reach bench on
+commit 30186ac (schematic core), before the subcell-B sink was raised to 309 uA.
+The HR3 step is the move of the third-harmonic IF of a 7.12 GHz input, as a fraction of the wanted IF of
+a 2.40 GHz input, for one code up on the A or C DAC of every mixer, and the last column is its ratio to
+the step that frozen-LO AC predicts and the angle between them.
+Both come from ``make trim-slope`` on commit b733cd4 (run trim_slope3, extracted core), and the four mixers
+agree within 0.05 %.
+
+With the kit's mismatch (samples 1 and 2) and without it, the codes that null HR3 lie between 9.4 and
+22.2 at every corner (see Electrical characteristics), at most 6.6 codes from code 16.
+
 Operating points
 ----------------
 
-The operating points come from the bias_sweep bench (``make sweeps``) on the first cut's schematic, with the
-slice on its fixture's loads, the LO at rest and no RF.
+The operating points come from the bias_sweep bench (``make sweeps``) on the first cut's schematic
+(commit 12dc049), with the slice on its fixture's loads, the LO at rest and no RF.
+They were not taken again after the trim DAC and the subcell-B sink were changed.
 
 .. list-table:: Operating points of slice0
    :header-rows: 1
@@ -162,13 +487,3 @@ slice on its fixture's loads, the LO at rest and no RF.
      - 67 uA
      - 68 uA
      - 62 uA
-
-Performance
------------
-
-The figures at each corner are in doc/results.rst, with the runs that made them.
-The noise figure is an estimate from .noise with the switches frozen in each of the eight LO states, because
-ngspice has no periodic noise analysis.
-Harmonic rejection after the production trim and the Verilog-A model are not built yet and stand in
-signoff/pending.
-The drawn mixer_core is described in the mixer_core layout document.
