@@ -20,29 +20,29 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 ## Results
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
-The figures come from run E, the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), except where a row names its record.
+Run E is the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), and each row names its run and whether it simulated the extracted core or the schematic of mixer_core.
 doc/results.rst names each run and gives every corner.
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) |
-| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) |
-| Beam 1 null with the kit's mismatch, two draws (`make beams`, schematic core) | stretch 30 dB | 59.7 and 43.9 dB | tt only |
-| Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) |
-| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only |
-| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) |
-| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) |
-| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) |
-| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) |
-| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) |
-| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 46.9, 51.6 dBc | 45.0 dBc (slow_cold) |
-| HR5 before trim, same conditions | printed | 50.8, 54.6 dBc | 48.4 dBc (slow_cold) |
-| HR3 and HR5 at mid-code with no mismatch (`make trim-nominal`, extracted core) | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.3 dBc | 56.8 dBc HR3 (fast_hot) |
-| Codes that null each mixer's HR3, both DACs, two seeds (trim bench; no mismatch: `make trim-nominal`) | inside 2 to 29 | 10.3 to 21.4 | 9.4 to 22.2 (all corners) |
-| HR3 and HR5 after trim | at least 40 dBc | not built | |
-| Model conversion gain against the transistors | within 0.5 dB | not built | |
-| Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) |
-| Area of the drawn mixer_core | reported | 58,336 um2 | |
+| Row | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) | array, run E, extracted core |
+| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) | array, run E, extracted core |
+| Beam 1 null with the kit's mismatch, two draws | stretch 30 dB | 59.7 and 43.9 dB | tt only | `make beams` on commit b6dfa93, schematic core |
+| Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) | p1db, run E, extracted core |
+| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only | noise, run E, extracted core |
+| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) | idle, run E, extracted core |
+| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) | stress, run E, extracted core |
+| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) | stress, run E, extracted core |
+| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) | stress, run E, extracted core |
+| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) | bias_loop, run E, extracted core |
+| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 46.9, 51.6 dBc | 45.0 dBc (slow_cold) | trim, run E, extracted core |
+| HR5 before trim, same conditions | printed | 50.8, 54.6 dBc | 48.4 dBc (slow_cold) | trim, run E, extracted core |
+| HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.4 dBc | 56.8 dBc HR3 (fast_hot) | `make trim-nominal` on commit b733cd4 (run trim_nominal), extracted core |
+| Codes that null each mixer's HR3, both DACs, two seeds | inside 2 to 29 | 10.3 to 21.4 | 9.4 to 22.2 (all corners) | trim, run E, extracted core, and 14.7 to 17.1 with no mismatch (run trim_nominal) |
+| HR3 and HR5 after trim | at least 40 dBc | not built | | |
+| Model conversion gain against the transistors | within 0.5 dB | not built | | |
+| Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) | core, run E, extracted core |
+| Area of the drawn mixer_core | reported | 58,336 um2 | | run E, drawn layout |
 
 The sign-off's array carries no mismatch, so its null measures only the simulator; the record with the kit's mismatch is the one to quote for the IP.
 The rows that are not met or not built stand in signoff/pending with their reasons.
@@ -76,4 +76,4 @@ The benches force and probe nets inside mixer_core by their extracted names; for
 | records/ | the records configuration (crossed corners, beams with mismatch, settling, time-step and trim-step records) and the trim bench's step table, written by `make trim-slope` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
-| doc/ | datasheet, results, design review and design notes |
+| doc/ | datasheet, results, design review and design notes, and the scripts that draw their figures (plots.py, diagram.py) |
