@@ -3,7 +3,7 @@ XSCHEM_OUT := build/xschem
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
-SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice) build/slices/frozen_lo.spice build/slices/reach_forcing.spice build/slices/weight_forcing.spice
+SLICES := $(foreach k,0 1 2 3,build/slices/slice$(k).spice build/slices/model_slice$(k).spice) build/slices/frozen_lo.spice build/slices/reach_forcing.spice build/slices/weight_forcing.spice
 PYTHON ?= python3
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,10 +13,17 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope
+.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope
 .DELETE_ON_ERROR:
 
-all: netlists slices layout extracted
+all: netlists slices layout extracted model
+
+# the mixer's Verilog-A model, loaded through [spice] osdi
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: model/mixer.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 netlists: $(NETLISTS)
 
@@ -31,7 +38,7 @@ $(XSCHEM_OUT)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 slices: $(SLICES)
 
-$(SLICES) &: beammixer/taps.py beammixer/nets.py spice/slice_template.spice build/slices/view.$(VIEW)
+$(SLICES) &: beammixer/taps.py beammixer/nets.py spice/slice_template.spice spice/model_slice_template.spice build/slices/view.$(VIEW)
 	$(PYTHON) -m beammixer.taps write build/slices --view $(VIEW)
 
 build/slices/view.$(VIEW):
@@ -122,6 +129,8 @@ trim-nominal: deps all
 
 # record: HR3 steps per code in switching operation, every corner, into the table that the trim bench reads
 TRIM_SLOPE ?= build/records/trim-slope
+COMMA := ,
+SLOPE_CORNERS ?= tt,slow_cold,fast_hot,slow_cold_27,fast_hot_27
 trim-slope: deps all
-	signoff sim records/records.toml trim_slope --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_SLOPE)
-	$(PYTHON) -m beammixer.trim table records/trim_steps.csv $(foreach corner,tt slow_cold fast_hot,$(TRIM_SLOPE)/spec/trim_slope/$(corner))
+	signoff sim records/records.toml trim_slope --corner $(SLOPE_CORNERS) --samples 0 -j $(JOBS) --out $(TRIM_SLOPE)
+	$(PYTHON) -m beammixer.trim table records/trim_steps.csv $(foreach corner,$(subst $(COMMA), ,$(SLOPE_CORNERS)),$(TRIM_SLOPE)/spec/trim_slope/$(corner))

@@ -17,6 +17,7 @@ SUBCELLS = (("A", -45, 5), ("B", 0, 7), ("C", 45, 5))
 LINE_UNITS = 17
 COLUMNS = ("slice", "mixer", "bus", "theta_deg")
 DEFAULT_TEMPLATE = Path("spice/slice_template.spice")
+MODEL_TEMPLATE = Path("spice/model_slice_template.spice")
 TOLERANCE = 1e-9
 
 
@@ -194,7 +195,17 @@ def mixer_lines(tap):
     return f"* beam {tap.bus}: tap {tap.theta} deg\nxm{tap.mixer} {' '.join(ports)} mixer"
 
 
-def write_netlists(table, outdir, template=DEFAULT_TEMPLATE):
+def model_card(slice_index, mixer):
+    return f"mixer_s{slice_index}m{mixer}"
+
+
+def model_lines(tap):
+    lo_ports = [f"LO{line}" for _, offset, _ in SUBCELLS for line in line_indices(tap.theta + offset)]
+    ports = ["RFP", "RFN", *lo_ports, f"IF{tap.mixer}P", f"IF{tap.mixer}N", "VSS"]
+    return f"* beam {tap.bus}: tap {tap.theta} deg\nnm{tap.mixer} {' '.join(ports)} {model_card(tap.slice, tap.mixer)}"
+
+
+def _template(template):
     template = Path(template)
     try:
         text = template.read_text()
@@ -203,15 +214,23 @@ def write_netlists(table, outdir, template=DEFAULT_TEMPLATE):
     for placeholder in ("{name}", "{mixers}"):
         if placeholder not in text:
             raise TapError(f"{template}: no {placeholder} placeholder")
+    return text
+
+
+def write_netlists(table, outdir, template=DEFAULT_TEMPLATE, model_template=MODEL_TEMPLATE):
+    text = _template(template)
+    model = _template(model_template)
 
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     paths = []
     for k in range(SLICES):
-        mixers = "\n".join(mixer_lines(tap) for tap in sorted(table) if tap.slice == k)
-        path = outdir / f"slice{k}.spice"
-        path.write_text(text.replace("{name}", f"slice{k}").replace("{mixers}", mixers))
-        paths.append(path)
+        taps = [tap for tap in sorted(table) if tap.slice == k]
+        for name, lines, source in ((f"slice{k}", mixer_lines, text), (f"model_slice{k}", model_lines, model)):
+            path = outdir / f"{name}.spice"
+            mixers = "\n".join(lines(tap) for tap in taps)
+            path.write_text(source.replace("{name}", name).replace("{mixers}", mixers))
+            paths.append(path)
     return paths
 
 

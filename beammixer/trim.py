@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post
+from . import model, post, search
 from .measure import MeasureError
 from .stress import FIXTURE, command_bench, run_decks
 
@@ -186,7 +186,8 @@ def read_corrections(path, corner):
 
 def write_corrections(path, table):
     lines = ["# HR3 step per code in switching operation over the frozen-LO weight step, mean of the four mixers,",
-             "# no mismatch; written by make trim-slope (python3 -m beammixer.trim table), do not edit",
+             "# no mismatch; written by make trim-slope (python3 -m beammixer.trim table), do not edit; the",
+             "# _27 rows are the extremes' process at 27 C and 3.3 V, where the trim's search set is taken",
              "corner,subcell,ratio,angle_deg"]
     for corner, pair in table.items():
         for cell, value in zip("ac", pair):
@@ -194,39 +195,116 @@ def write_corrections(path, table):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def _key(corner, own):
+    return corner if own else f"{corner}_27"
+
+
+def _slope_targets(gains, fundamental, correction):
+    return {mixer: steps(fundamental[mixer], {key: values[mixer] for key, values in gains.items()}, correction)
+            for mixer in MIXERS}
+
+
+def _gains(characterised):
+    return {key: {mixer: found["gain"][key] for mixer, found in characterised.items()}
+            for key in (("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1))}
+
+
+def _worst(name, responses, label):
+    """Worst rejection in dBc over the mixers, printed with every mixer's."""
+    values = {mixer: search.hr_db(response) for mixer, response in responses.items()}
+    for mixer, value in values.items():
+        post._say(f"mixer{mixer}_{name}", value)
+    worst = min(values, key=values.get)
+    print(f"{name}: {label}, worst mixer {worst}")
+    post._say(name, values[worst])
+    return values
+
+
+def _model_set(folder, header, netlist, root, label, logs, tone_path, table, key):
+    """Model cards of one set of conditions from its characterisation and a tone run's switch-base crossings,
+    with the code slopes of switching operation."""
+    characterised = model.read_characterisation(logs[f"char_{label}"], folder / f"char_{label}_sweep.txt",
+                                                f"char_{label}.log")
+    impedance = model.load_impedance(logs[f"load_{label}"], f"load_{label}.log")
+    shifts = model.relative_shifts(model.switch_delays(tone_path, model.view(root)))
+    cards = model.parameters(characterised, shifts, impedance)
+    runner = model.Runner(folder, header, netlist, root, label)
+    return characterised, cards, runner, read_corrections(table, key)
+
+
 def run(folder, header, netlist, root):
-    decks = {tone_name(order): tone_deck(header, netlist, root, order) for order in TONES}
-    decks["weights"] = weight_deck(header, netlist, root)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temp, vdd = model._environment_float("SIGNOFF_TEMP"), model._environment_float("SIGNOFF_VDD")
+    own = (temp, vdd) == (model.SEARCH_TEMP, model.SEARCH_VDD)
+    search_header = Path(header) if own else model.at_conditions(header, folder, model.SEARCH_TEMP, model.SEARCH_VDD,
+                                                                   "header_search")
+    nodes, _ = model.base_nodes(model.view(root))
+    bases = [node for pair in nodes.values() for node in pair]
+    table = root / STEP_TABLE
 
-    report(folder, run_decks(decks, folder), os.environ.get("SIGNOFF_CORNER", ""), root / STEP_TABLE)
+    # calibration at 27 C and 3.3 V, characterisation of both sets
+    decks = {"cal1": model.tone_deck(search_header, netlist, root, 1, "cal1", bases=bases),
+             "cal3": model.tone_deck(search_header, netlist, root, 3, "cal3"),
+             "char_search": model.characterisation_deck(search_header, netlist, root, "char_search"),
+             "load_search": model.load_deck(search_header, "load_search")}
+    if not own:
+        decks["char_corner"] = model.characterisation_deck(header, netlist, root, "char_corner")
+        decks["load_corner"] = model.load_deck(header, "load_corner")
+    logs = run_decks(decks, folder)
+    post.forced_currents(logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
+    post._say("draw_spread_search_pct", 100 * model.same_draws({name: logs[name] for name in ("cal1", "cal3", "char_search")}))
 
+    # search set: residual and code slopes of the 27 C runs
+    characterised, cards, runner, correction = _model_set(folder, search_header, netlist, root, "search", logs,
+                                                          folder / "cal1.txt", table, _key(corner, own))
+    fundamental, _ = model.bus_phasors(folder / "cal1.txt")
+    third = model.relative(model.bus_phasors(folder / "cal3.txt")[0], fundamental)
+    _worst("hr3_pre_27c_transistor_db", third, "transistors at mid-code, 27 C and 3.3 V")
+    cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
+                                  fundamental)
+    cards, _ = model.fit_residuals(runner, cards, {3: third})
 
-def _draw_spread(logs):
-    post._say("draw_spread_pct", 100 * same_draws({name: dac_bits(log, f"{name}.log") for name, log in logs.items()}))
+    # search on the model at 7.12 GHz
+    middle = runner.phasors([(cards, 1, None)])[0]
 
+    def evaluate_many(batch):
+        return [model.relative(found, middle) for found in runner.phasors([(cards, 3, codes) for codes in batch])]
 
-def report(folder, logs, corner, table):
-    post.trim(folder)
-    post.forced_currents(logs["weights"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
-    _draw_spread(logs)
+    codes, record = search.search_codes(lambda codes: evaluate_many([codes])[0], evaluate_many=evaluate_many)
+    search.report(codes, record)
+    if record.unsettled:
+        raise MeasureError(f"the search did not settle for mixers {', '.join(map(str, record.unsettled))}")
+    held_model = {row.mixer: row.phasor for row in record.evaluations if row.codes == codes[row.mixer]}
 
-    correction = read_corrections(table, corner)
-    for cell, value in zip("AC", correction):
-        print(f"step correction {cell} at {corner}: {abs(value):.3f} at {math.degrees(np.angle(value)):+.1f} deg")
-    gains = weights(logs["weights"])
-    codes = {}
-    for index, mixer in enumerate(MIXERS):
-        mine = {key: values[index] for key, values in gains.items()}
-        codes[mixer] = null_codes(_phasors(folder, "tone1", mixer), _phasors(folder, "tone3", mixer), mine, correction)
-        post._say(f"mixer{mixer}_weight_step_a_pct", 100 * (mine["a", 1] / mine["a", 0] - 1))
-        post._say(f"mixer{mixer}_weight_step_c_pct", 100 * (mine["c", 1] / mine["c", 0] - 1))
-        post._say(f"mixer{mixer}_hr3_null_code_a", codes[mixer][0])
-        post._say(f"mixer{mixer}_hr3_null_code_c", codes[mixer][1])
-    every = [code for pair in codes.values() for code in pair]
-    post._say("hr3_null_code_min", min(every))
-    post._say("hr3_null_code_max", max(every))
-    inside = CODE_RANGE[0] <= min(every) and max(every) <= CODE_RANGE[1]
-    print(f"hr3 null codes inside {CODE_RANGE[0]} to {CODE_RANGE[1]}: {'yes' if inside else 'no'}")
+    # held codes on transistors at the corner's own supply and temperature
+    verification = {f"ver{order}": model.tone_deck(header, netlist, root, order, f"ver{order}", codes=codes,
+                                                   bases=bases if order == 1 else ()) for order in (1, 3, 5)}
+    logs.update(run_decks(verification, folder))
+    reference = ["char_search"] if own else ["char_corner"]
+    post._say("draw_spread_corner_pct", 100 * model.same_draws({name: logs[name] for name in [*verification, *reference]}))
+    held = model.bus_phasors(folder / "ver1.txt")[0]
+    responses = {order: model.relative(model.bus_phasors(folder / f"ver{order}.txt")[0], held) for order in (3, 5)}
+    print("held codes on transistors at the corner's own supply and temperature")
+    _worst("hr3_db", responses[3], "transistors at the held codes")
+    _worst("hr5_db", responses[5], "transistors at the held codes")
+    for mixer in MIXERS:
+        post._say(f"mixer{mixer}_search_model_hr3_db", search.hr_db(held_model[mixer]))
+
+    # corner set: its residuals from the held codes, then mid-code for the pre-trim figures
+    label = "search" if own else "corner"
+    characterised, cards, runner, correction = _model_set(folder, header, netlist, root, f"{label}", logs,
+                                                          folder / "ver1.txt", table, corner)
+    runner.label = "corner"
+    cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), held, correction), held)
+    cards, before = model.fit_residuals(runner, cards, responses, codes,
+                                        ("weight_a", "weight_c", "time_b", "time_ac"))
+    for mixer in MIXERS:
+        post._say(f"mixer{mixer}_corner_model_hr3_unfitted_db", search.hr_db(before[3][mixer]))
+    found = runner.phasors([(cards, order, None) for order in (1, 3, 5)])
+    print("pre-trim figures from the model at mid-code, at the corner's own supply and temperature")
+    _worst("hr3_pre_db", model.relative(found[1], found[0]), "model at mid-code")
+    _worst("hr5_pre_db", model.relative(found[2], found[0]), "model at mid-code")
+    post._say("model_runs", runner.count + 0)
 
 
 def slope(folder, header, netlist, root):
@@ -260,9 +338,22 @@ def slope(folder, header, netlist, root):
     (folder / "steps.csv").write_text("\n".join(lines) + "\n")
 
 
+def _table_rows(path):
+    rows = {}
+    if not Path(path).exists():
+        return rows
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(",")
+        if line.startswith("#") or fields[0] == "corner" or not line.strip():
+            continue
+        rows.setdefault(fields[0], {})[fields[1]] = float(fields[2]) * np.exp(1j * math.radians(float(fields[3])))
+    return {corner: (cells["a"], cells["c"]) for corner, cells in rows.items()}
+
+
 def collect(table, folders):
-    """Writes the step table from the trim_slope runs, one folder a corner named after it."""
-    found = {}
+    """Writes the trim_slope runs into the step table, one folder a corner named after it; rows of other
+    corners already in the table stay."""
+    found = _table_rows(table)
     for folder in map(Path, folders):
         values = {}
         try:

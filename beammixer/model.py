@@ -1,0 +1,564 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import measure, nets, post, taps
+from .measure import MeasureError
+from .stress import FIXTURE, command_bench, run_decks
+
+MIXERS = (1, 2, 3, 4)
+SUBCELLS = "abc"
+MID = 16
+BITS = 5
+TONES = {1: 2.40e9, 3: 7.12e9, 5: 11.84e9}
+SEARCH_TEMP, SEARCH_VDD = 27.0, 3.3
+MODEL_FIXTURE = "benches/fixtures/model_fixture.spice"
+WEIGHTS = "build/slices/weight_forcing.spice"
+WEIGHT_SOURCES = 24
+BUSES = [f"v(if{mixer}{side})" for mixer in MIXERS for side in "pn"] + ["v(rfp)", "v(rfn)"]
+SWEEP = (-0.5, 0.5, 0.025)
+LO_PERIOD = 1 / post.LO_FREQUENCY
+TRANSISTOR_RUN = "tran 2p 30n 0 4p"
+MODEL_RUN = "tran 2p 30n 0 2p"
+
+# each bit alone and two mixes, where the DAC's current must be the sum of its full-code bits
+CHECK_CODES = (1, 2, 4, 8, 16, 10, 21)
+DAC_TOLERANCE_LSB = 0.25
+
+# collector current probes of every DAC bit
+BIT_PROBES = {(mixer, cell, bit): f"@q.xslice.xm{mixer}.xtrim{cell}.xq{bit}.qnpn13g2[ic]"
+              for mixer in MIXERS for cell in "ac" for bit in range(BITS)}
+
+
+def view(root):
+    """View of mixer_core that build/slices was written for (make slices VIEW=...)."""
+    found = [path.suffix[1:] for path in (Path(root) / "build/slices").glob("view.*")]
+    if len(found) != 1 or found[0] not in nets.VIEWS:
+        raise MeasureError(f"build/slices holds view markers {found or 'none'}, expected one of {', '.join(nets.VIEWS)}")
+    return found[0]
+
+
+def base_nodes(view_name):
+    """{(mixer, subcell): (positive, negative)} switch-base nets of slice0, and each subcell's LO line."""
+    nodes, lines = {}, {}
+    table = {tap.mixer: tap for tap in taps.compute_table() if tap.slice == 0}
+    for mixer in MIXERS:
+        for cell, offset, _ in taps.SUBCELLS:
+            cell = cell.lower()
+            core = f"xslice.xm{mixer}.xcore"
+            nodes[mixer, cell] = tuple(nets.core_net(core, f"xq{cell}.b{side}", view_name) for side in "pn")
+            lines[mixer, cell] = taps.line_indices(table[mixer].theta + offset)[0]
+    return nodes, lines
+
+
+def at_conditions(header, folder, temp, vdd, name):
+    """A copy of the corner's header at another temperature and supply, same process and seed."""
+    text = Path(header).read_text()
+    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.M)
+    text, supplies = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text, flags=re.M)
+    if temps != 1 or supplies != 1:
+        raise MeasureError(f"{header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def _circuit(header, netlist, root, title, fixture=FIXTURE):
+    return [title, f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{root / part}"' for part in fixture),
+            ".options klu"]
+
+
+def code_params(codes):
+    """.param lines that hold each mixer's A and C codes in the slice fixture."""
+    if not codes:
+        return []
+    return [".param " + " ".join(f"code{mixer}{cell}={int(pair[index])}" for mixer, pair in sorted(codes.items())
+                                 for index, cell in enumerate("ac"))]
+
+
+def bit_lines(codes=None):
+    """Control lines that print every DAC bit's current at full code, then restore the deck's codes."""
+    names = [f"code{mixer}{cell}" for mixer in MIXERS for cell in "ac"] if codes else ["code"]
+    held = [f"{int(pair[index])}" for _, pair in sorted(codes.items()) for index in range(2)] if codes else [f"{MID}"]
+    lines = [*(f"alterparam {name}=31" for name in names), "reset", "op"]
+    for (mixer, cell, bit), probe in BIT_PROBES.items():
+        lines += [f"let bit_{mixer}{cell}{bit} = {probe}", f"print bit_{mixer}{cell}{bit}"]
+    return [*lines, *(f"alterparam {name}={value}" for name, value in zip(names, held)), "reset"]
+
+
+def tone_deck(header, netlist, root, order, name, codes=None, bases=(), bits=True):
+    saves = " ".join(BUSES + [f"v({node})" for node in bases])
+    return "\n".join([
+        *_circuit(header, netlist, root, f"{name}: the four mixers of slice0, one tone near {order} LO"),
+        f".param frf={TONES[order]:.6g}",
+        *code_params(codes),
+        f".save {saves}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        *(bit_lines(codes) if bits else []),
+        "set wr_vecnames",
+        TRANSISTOR_RUN,
+        f"wrdata {name}.txt {saves}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def characterisation_deck(header, netlist, root, name):
+    """Operating points for the DAC bits, frozen-LO AC for the subcell weights, a DC sweep for compression."""
+    lines = [*_circuit(header, netlist, root, f"{name}: slice0 for the mixer model, LO frozen"),
+             f'.include "{root / WEIGHTS}"',
+             ".param rfon=0",
+             "vrfac rfac 0 dc 0 ac 1",
+             "rrfac rfac rfp 1meg",
+             ".control",
+             "set num_threads=1",
+             "set numdgt=10",
+             *bit_lines()]
+    for code in CHECK_CODES:
+        lines += [f"alterparam code={code}", "reset", "op"]
+        for mixer in MIXERS:
+            for cell in "ac":
+                total = " + ".join(BIT_PROBES[mixer, cell, bit] for bit in range(BITS))
+                lines += [f"let dac_{code}_{mixer}{cell} = {total}", f"print dac_{code}_{mixer}{cell}"]
+    lines += [f"alterparam code={MID}", "reset", "op"]
+    for mixer in MIXERS:
+        lines += [f"let icm_{mixer} = v(vcc) - v(if{mixer}p)", f"print icm_{mixer}"]
+
+    # each subcell alone, and each outer one a code up
+    for cell, step, setting in (("a", 0, "fa=1"), ("a", 1, "fa=1 stepa=1"), ("b", 0, "fb=1"), ("c", 0, "fc=1"),
+                                ("c", 1, "fc=1 stepc=1")):
+        for parameter in ("fa=0", "fb=0", "fc=0", "stepa=0", "stepc=0", *setting.split()):
+            lines.append(f"alterparam {parameter}")
+        lines += ["reset", "ac lin 1 40e6 40e6"]
+        for mixer in MIXERS:
+            lines += [f"let weight_{cell}{step}_{mixer} = abs((v(if{mixer}p) - v(if{mixer}n)) / (v(rfp) - v(rfn)))",
+                      f"print weight_{cell}{step}_{mixer}"]
+
+    # the antenna's own source carries the sweep
+    for parameter in ("fa=1", "fb=1", "fc=1", "stepa=0", "stepc=0"):
+        lines.append(f"alterparam {parameter}")
+    lines += ["reset", f"dc vant {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", "set wr_vecnames",
+              f"wrdata {name}_sweep.txt {' '.join(BUSES)}"]
+
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def _printed(text, pattern, source):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"^{pattern} = (\S+)\s*$", line.strip())
+        if match:
+            try:
+                found[match.groups()[:-1]] = float(match[match.lastindex])
+            except ValueError:
+                raise MeasureError(f"{source}: garbled line: {line.strip()}") from None
+    return found
+
+
+def bit_currents(log, source):
+    """{(mixer, subcell, bit): collector current at full code} from a deck that ran bit_lines."""
+    printed = _printed(log, r"bit_(\d)([ac])(\d)", source)
+    found = {(int(m), c, int(b)): value for (m, c, b), value in printed.items()}
+    missing = sorted(set(BIT_PROBES) - set(found))
+    if missing:
+        raise MeasureError(f"{source}: no current for DAC bit {', '.join(f'{m}{c}{b}' for m, c, b in missing[:4])}"
+                           f"{' and more' if len(missing) > 4 else ''}")
+    if min(found.values()) <= 0:
+        raise MeasureError(f"{source}: a DAC bit carries no current at full code")
+    return found
+
+
+def same_draws(logs, tolerance=1e-3):
+    """Largest relative spread of each DAC bit's current over decks at one supply and temperature; another
+    draw of mismatch would show as percent."""
+    runs = {name: bit_currents(log, f"{name}.log") for name, log in logs.items()}
+    spread = 0.0
+    for bit in BIT_PROBES:
+        values = [found[bit] for found in runs.values()]
+        spread = max(spread, (max(values) - min(values)) / max(values))
+    if spread > tolerance:
+        raise MeasureError(f"decks {', '.join(runs)} disagree on the DAC bit currents by {100 * spread:.2f} %, "
+                           "so they did not draw the same mismatch")
+    return spread
+
+
+def dac(code, bits):
+    """The model's DAC current at a code from its bit currents, LSB first."""
+    return sum(current for bit, current in enumerate(bits) if int(code) >> bit & 1)
+
+
+def check_dac(log, bits, source):
+    """Worst miss in LSB of the DAC currents at the check codes against the model's sum of bits."""
+    printed = _printed(log, r"dac_(\d+)_(\d)([ac])", source)
+    worst = 0.0
+    for code in CHECK_CODES:
+        for mixer in MIXERS:
+            for cell in "ac":
+                try:
+                    measured = printed[str(code), str(mixer), cell]
+                except KeyError:
+                    raise MeasureError(f"{source}: no DAC current of {mixer}{cell} at code {code}") from None
+                own = [bits[mixer, cell, bit] for bit in range(BITS)]
+                miss = abs(measured - dac(code, own)) / own[0]
+                if miss > DAC_TOLERANCE_LSB:
+                    raise MeasureError(f"{source}: DAC {mixer}{cell} carries {measured * 1e6:.2f} uA at code {code}, "
+                                       f"its bits make {dac(code, own) * 1e6:.2f} uA, so the model's code map is wrong")
+                worst = max(worst, miss)
+    return worst
+
+
+def read_characterisation(log, sweep_path, source):
+    """Model parameters of slice0's four mixers that the runs set directly, before the switching runs."""
+    bits = bit_currents(log, source)
+    dac_miss = check_dac(log, bits, source)
+    weights = _printed(log, r"weight_([abc])(\d)_(\d)", source)
+    icm = _printed(log, r"icm_(\d)", source)
+    missing = [f"weight {c}{s} of mixer {m}" for m in MIXERS for c, s in (("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1))
+                if (c, str(s), str(m)) not in weights]
+    missing += [f"load current of mixer {m}" for m in MIXERS if (str(m),) not in icm]
+    if missing:
+        raise MeasureError(f"{source}: no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    time, data = measure.read_wrdata(sweep_path)
+    rf = data["v(rfp)"] - data["v(rfn)"]
+    found = {}
+    for mixer in MIXERS:
+        values = {f"i{cell}{bit}": bits[mixer, cell, bit] for cell in "ac" for bit in range(BITS)}
+        gain = {key: weights[key[0], str(key[1]), str(mixer)] for key in (("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1))}
+        if min(gain.values()) <= 0:
+            raise MeasureError(f"{source}: a subcell weight of mixer {mixer} is not positive")
+        if_voltage = data[f"v(if{mixer}p)"] - data[f"v(if{mixer}n)"]
+        found[mixer] = {"values": values, "gain": gain, "icm_volts": icm[str(mixer),],
+                        "sweep": (rf, if_voltage), "dac_miss_lsb": dac_miss}
+    return found
+
+
+def compression(rf, if_voltage):
+    """Slope and compression voltage of a tanh fitted to the frozen-LO DC sweep, vc tanh(v / vc)."""
+    rf, if_voltage = np.asarray(rf, float), np.asarray(if_voltage, float)
+    if rf.size < 8 or np.ptp(rf) <= 0:
+        raise MeasureError("the compression sweep has too few points")
+
+    def shape(v, slope, vc, offset, centre):
+        return slope * vc * np.tanh((v - centre) / vc) + offset
+
+    middle = np.argmin(np.abs(rf))
+    guess = np.polyfit(rf[max(middle - 2, 0):middle + 3], if_voltage[max(middle - 2, 0):middle + 3], 1)[0]
+    try:
+        fitted, _ = optimize.curve_fit(shape, rf, if_voltage, p0=(guess, 0.5, float(np.mean(if_voltage)), 0.0),
+                                       maxfev=20000)
+    except RuntimeError as error:
+        raise MeasureError(f"compression fit failed: {error}") from None
+    slope, vc = fitted[0], abs(fitted[1])
+    if not (np.isfinite(vc) and 0 < vc < 10):
+        raise MeasureError(f"compression voltage {vc} V out of range")
+    return slope, vc
+
+
+def crossings(time, signal, start, falling=True):
+    """Times where a signal crosses zero in one direction, after start, by linear interpolation."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    sign = -1 if falling else 1
+    index = np.nonzero((sign * signal[:-1] < 0) & (sign * signal[1:] >= 0) & (time[1:] > start))[0]
+    if index.size < 3:
+        raise MeasureError(f"fewer than three {'falling' if falling else 'rising'} crossings after {start:g} s")
+    t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def circular_delay(times, nominal, period=LO_PERIOD):
+    """Mean delay of edges behind their nominal instants, modulo one period, within +- half a period."""
+    angles = 2 * np.pi * ((np.asarray(times) - nominal) / period)
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float(mean / (2 * np.pi) * period)
+
+
+def switch_delays(path, view_name, start=post.SETTLE):
+    """{(mixer, subcell): delay of its switch-base LO behind its line's nominal falling edge} from a tone run."""
+    nodes, lines = base_nodes(view_name)
+    time, data = measure.read_wrdata(path)
+    delays = {}
+    for key, (positive, negative) in nodes.items():
+        try:
+            signal = data[f"v({positive})"] - data[f"v({negative})"]
+        except KeyError as error:
+            raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+        delays[key] = circular_delay(crossings(time, signal, start), lines[key] * LO_PERIOD / 8)
+    return delays
+
+
+def relative_shifts(delays):
+    """Each subcell's switching time from the mean of its mixer."""
+    shifts = {}
+    for mixer in MIXERS:
+        mean = np.mean([delays[mixer, cell] for cell in SUBCELLS])
+        for cell in SUBCELLS:
+            shifts[mixer, cell] = delays[mixer, cell] - mean
+    return shifts
+
+
+def load_deck(header, name):
+    """One IF pin's load alone, driven by 1 A at the IF."""
+    return "\n".join([f"{name}: one IF load", f'.include "{header}"', "vcc vcc 0 {vdd}",
+                      "xzload vcc zload 0 rppd w=1u l=1.3u b=0 m=1", "xzcap zload 0 cap_cmim w=20u l=20u m=1",
+                      "izload 0 zload dc 0 ac 1",
+                      ".control", "set num_threads=1", "set numdgt=10", "ac lin 1 40e6 40e6",
+                      "let zre = real(v(zload))", "let zim = imag(v(zload))", "print zre zim", ".endc", ".end"]) + "\n"
+
+
+def load_impedance(log, source):
+    found = _printed(log, r"(z)(re|im)", source)
+    try:
+        impedance = complex(found["z", "re"], found["z", "im"])
+    except KeyError:
+        raise MeasureError(f"{source}: no load impedance printed") from None
+    if not 10 < abs(impedance) < 1e4:
+        raise MeasureError(f"{source}: load impedance {abs(impedance):.4g} ohm is implausible")
+    return impedance
+
+
+def parameters(characterised, shifts, impedance):
+    """Model card values of the four mixers at mid-code, before the switching-run corrections."""
+    cards = {}
+    for mixer, found in characterised.items():
+        gain, values = found["gain"], found["values"]
+        weight = {cell: gain[cell, 0] / abs(impedance) for cell in SUBCELLS}
+        card = {f"g{cell}": weight[cell] for cell in SUBCELLS}
+        card.update(values)
+        for cell in "ac":
+            card[f"k{cell}"] = (gain[cell, 1] - gain[cell, 0]) / abs(impedance) / values[f"i{cell}0"]
+            card[f"q{cell}"] = 0.0
+        card.update({f"t{cell}": shifts[mixer, cell] for cell in SUBCELLS})
+        slope, vc = compression(*found["sweep"])
+        card["vc"] = vc
+        card["icm"] = found["icm_volts"] / impedance.real
+        cards[mixer] = card
+    return cards
+
+
+def card_lines(cards, codes=None, slice_index=0):
+    lines = []
+    for mixer, card in sorted(cards.items()):
+        code_a, code_c = codes.get(mixer, (MID, MID)) if codes else (MID, MID)
+        values = " ".join(f"{key}={value:.9g}" for key, value in sorted(card.items()))
+        lines.append(f".model {taps.model_card(slice_index, mixer)} mixer codea={int(code_a)} codec={int(code_c)} {values}")
+    return lines
+
+
+def model_deck(header, netlist, root, cards, order, name, codes=None):
+    saves = " ".join(BUSES)
+    return "\n".join([
+        *_circuit(header, netlist, root, f"{name}: the mixer model of slice0, one tone near {order} LO",
+                  fixture=(MODEL_FIXTURE,)),
+        *card_lines(cards, codes),
+        f".param frf={TONES[order]:.6g}",
+        f".save {saves}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        MODEL_RUN,
+        f"wrdata {name}.txt {saves}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def bus_phasors(path):
+    """{mixer: IF phasor at the IF} and the RF input amplitude of one tone run, model or transistors."""
+    found = {mixer: post._if(path, f"v(if{mixer}p)", f"v(if{mixer}n)") for mixer in MIXERS}
+    return found, post._input(path)
+
+
+class Runner:
+    """Model runs of one set of conditions, side by side, each a deck of its own in the run folder."""
+
+    def __init__(self, folder, header, netlist, root, label):
+        self.folder, self.header, self.netlist, self.root, self.label = folder, header, netlist, root, label
+        self.count = 0
+
+    def phasors(self, batch):
+        """[(cards, order, codes)] -> [{mixer: IF phasor}], run side by side."""
+        decks, names = {}, []
+        for cards, order, codes in batch:
+            self.count += 1
+            name = f"model_{self.label}_{self.count:03d}"
+            decks[name] = model_deck(self.header, self.netlist, self.root, cards, order, name, codes)
+            names.append(name)
+        run_decks(decks, self.folder)
+        return [bus_phasors(self.folder / f"{name}.txt")[0] for name in names]
+
+
+def relative(phasors, fundamental):
+    return {mixer: phasors[mixer] / abs(fundamental[mixer]) for mixer in MIXERS}
+
+
+def _changed(cards, change):
+    """Cards with change {mixer: {key: delta}} added."""
+    return {mixer: {key: value + change.get(mixer, {}).get(key, 0.0) for key, value in card.items()}
+            for mixer, card in cards.items()}
+
+
+def _replaced(cards, values):
+    return {mixer: {**card, **values.get(mixer, {})} for mixer, card in cards.items()}
+
+
+# time step per ampere of DAC current that spans the code's switching-time basis, about 0.05 ps an LSB
+TIME_BASIS = 4e-12
+
+
+def fit_code_slopes(runner, cards, targets, fundamental):
+    """Scales the weight step and sets the time step of each outer subcell so that the model's HR3 step per
+    code matches the target, {mixer: (step A, step C)} relative to the fundamental."""
+    runs = [(cards, 3, None)]
+    for cell, codes in (("a", (MID + 1, MID)), ("c", (MID, MID + 1))):
+        held = {mixer: codes for mixer in MIXERS}
+        runs.append((_replaced(cards, {m: {f"q{cell}": 0.0} for m in MIXERS}), 3, held))
+        runs.append((_replaced(cards, {m: {f"k{cell}": 0.0, f"q{cell}": TIME_BASIS} for m in MIXERS}), 3, held))
+    middle, a_weight, a_time, c_weight, c_time = (relative(found, fundamental) for found in runner.phasors(runs))
+    fitted = {}
+    for mixer in MIXERS:
+        fitted[mixer] = {}
+        for index, (cell, weight, time) in enumerate((("a", a_weight, a_time), ("c", c_weight, c_time))):
+            by_weight, by_time = weight[mixer] - middle[mixer], time[mixer] - middle[mixer]
+            target = targets[mixer][index]
+            matrix = np.array([[by_weight.real, by_time.real], [by_weight.imag, by_time.imag]])
+            if abs(np.linalg.det(matrix)) < 1e-6 * abs(by_weight) * abs(by_time):
+                raise MeasureError(f"mixer {mixer}: the weight and time steps of {cell.upper()} are parallel in the model")
+            scale, time_scale = np.linalg.solve(matrix, [target.real, target.imag])
+            fitted[mixer][f"k{cell}"] = scale * cards[mixer][f"k{cell}"]
+            fitted[mixer][f"q{cell}"] = time_scale * TIME_BASIS
+    return _replaced(cards, fitted)
+
+
+# corrections that carry the switching runs' residual harmonics: both outer weights, and for the
+# fifth harmonic too B's time and an opposite shift of A and C
+WEIGHT_STEP = 1e-3
+TIME_STEP = 1e-14
+CORRECTIONS = {
+    "weight_a": lambda card: {"ga": WEIGHT_STEP * card["ga"]},
+    "weight_c": lambda card: {"gc": WEIGHT_STEP * card["gc"]},
+    "time_b": lambda card: {"tb": TIME_STEP},
+    "time_ac": lambda card: {"ta": TIME_STEP, "tc": -TIME_STEP},
+}
+
+
+def fit_residuals(runner, cards, targets, codes=None, corrections=("weight_a", "weight_c"), passes=2):
+    """Corrects each mixer's weights and shifts so that the model's harmonic responses at the codes match the
+    switching runs' targets {order: {mixer: response over the fundamental}}; returns the cards and the
+    model's responses before the fit. The second pass takes out what the first left by the model's curvature."""
+    first = None
+    for _ in range(passes):
+        cards, before = _fit_residuals_once(runner, cards, targets, codes, corrections)
+        first = first or before
+    return cards, first
+
+
+def _fit_residuals_once(runner, cards, targets, codes, corrections):
+    orders = sorted(targets)
+    base = [(cards, order, codes) for order in [1, *orders]]
+    perturbed = []
+    for name in corrections:
+        changed = _changed(cards, {mixer: CORRECTIONS[name](card) for mixer, card in cards.items()})
+        perturbed += [(changed, order, codes) for order in orders]
+    found = runner.phasors(base + perturbed)
+    fundamental = found[0]
+    before = {order: relative(found[1 + index], fundamental) for index, order in enumerate(orders)}
+    fitted = {}
+    for mixer in MIXERS:
+        columns = []
+        for index, name in enumerate(corrections):
+            moved = [relative(found[1 + len(orders) + index * len(orders) + k], fundamental)[mixer] - before[order][mixer]
+                     for k, order in enumerate(orders)]
+            columns.append([part for value in moved for part in (value.real, value.imag)])
+        miss = [targets[order][mixer] - before[order][mixer] for order in orders]
+        solution, *_ = np.linalg.lstsq(np.array(columns).T, [part for value in miss for part in (value.real, value.imag)],
+                                       rcond=None)
+        change = {}
+        for amount, name in zip(solution, corrections):
+            for key, step in CORRECTIONS[name](cards[mixer]).items():
+                change[key] = change.get(key, 0.0) + amount * step
+        fitted[mixer] = change
+    return _changed(cards, fitted), before
+
+
+def _environment_float(name):
+    import os
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{name} is not set to a number; run it as a signoff command bench") from None
+
+
+def characterise(folder, header, netlist, root, sets, tone_bases=True):
+    """Transistor runs of one corner and sample: per set of conditions the DAC bits, weights, compression
+    and load, and one mid-code tone at the corner's own conditions for the switch-base crossings.
+
+    sets maps a name to its header; the first set is the corner's own."""
+    view_name = view(root)
+    nodes, _ = base_nodes(view_name)
+    bases = [node for pair in nodes.values() for node in pair]
+    decks = {"tone1": tone_deck(header, netlist, root, 1, "tone1", bases=bases if tone_bases else (), bits=True)}
+    for name, set_header in sets.items():
+        decks[f"char_{name}"] = characterisation_deck(set_header, netlist, root, f"char_{name}")
+        decks[f"load_{name}"] = load_deck(set_header, f"load_{name}")
+    logs = run_decks(decks, folder)
+    own = f"char_{next(iter(sets))}"
+    post.forced_currents(logs[own], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
+    post._say("draw_spread_pct", 100 * same_draws({name: logs[name] for name in ("tone1", own)}))
+    shifts = relative_shifts(switch_delays(folder / "tone1.txt", view_name))
+    cards = {}
+    for name in sets:
+        characterised = read_characterisation(logs[f"char_{name}"], folder / f"char_{name}_sweep.txt", f"char_{name}.log")
+        post._say(f"dac_model_miss_{name}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
+        impedance = load_impedance(logs[f"load_{name}"], f"load_{name}.log")
+        cards[name] = parameters(characterised, shifts, impedance)
+    return cards, logs
+
+
+def model_gain(folder, header, netlist, root):
+    """Conversion gain of the model against the transistors, each mixer of slice0 at mid-code."""
+    temp, vdd = _environment_float("SIGNOFF_TEMP"), _environment_float("SIGNOFF_VDD")
+    sets = {"corner": Path(header)}
+    if (temp, vdd) != (SEARCH_TEMP, SEARCH_VDD):
+        sets["search"] = at_conditions(header, folder, SEARCH_TEMP, SEARCH_VDD, "header_search")
+    cards, _ = characterise(folder, header, netlist, root, sets)
+
+    models = {name: model_deck(header, netlist, root, set_cards, 1, f"model_{name}") for name, set_cards in cards.items()}
+    run_decks(models, folder)
+    transistor, amplitude = bus_phasors(folder / "tone1.txt")
+    errors = {}
+    for name in cards:
+        model, model_amplitude = bus_phasors(folder / f"model_{name}.txt")
+        for mixer in MIXERS:
+            gain = measure.db20(abs(transistor[mixer]) / amplitude)
+            predicted = measure.db20(abs(model[mixer]) / model_amplitude)
+            errors[name, mixer] = predicted - gain
+            post._say(f"mixer{mixer}_{name}_set_cg_db", predicted)
+            if name == "corner":
+                post._say(f"mixer{mixer}_cg_db", gain)
+    for mixer, card in cards["corner"].items():
+        for key in ("ga", "gb", "gc", "ta", "tb", "tc", "vc"):
+            post._say(f"mixer{mixer}_{key}", card[key])
+    worst = max(MIXERS, key=lambda mixer: abs(errors["corner", mixer]))
+    print(f"model against transistors, corner's own supply and temperature: worst mixer {worst}")
+    post._say("cg_error_db", abs(errors["corner", worst]))
+    search = "search" if "search" in cards else "corner"
+    print(f"the 27 C, 3.3 V set run at the corner's own supply and temperature{'' if search == 'search' else ' (the same set here)'}")
+    post._say("cg_error_27c_db", max(abs(errors[search, mixer]) for mixer in MIXERS))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        return command_bench("model", model_gain)
+    print("usage: python3 -m beammixer.model", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

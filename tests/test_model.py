@@ -1,0 +1,191 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from beammixer import model
+from beammixer.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_model_source_has_no_events():
+    text = (ROOT / "model/mixer.va").read_text()
+    code = re.sub(r"//.*", "", text)
+    for name in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "@"):
+        assert name not in code, name
+
+
+def test_compression_fit_finds_a_known_tanh():
+    rf = np.linspace(-0.5, 0.5, 41)
+    slope, vc = model.compression(rf, -3.0 * 0.2 * np.tanh(rf / 0.2) + 0.4)
+    assert vc == pytest.approx(0.2, rel=1e-3)
+    assert slope == pytest.approx(-3.0, rel=1e-3)
+
+    _, wider = model.compression(rf, 2.0 * 0.6 * np.tanh(rf / 0.6))
+    assert wider == pytest.approx(0.6, rel=1e-3)
+
+
+def test_compression_fit_fails_on_too_few_points():
+    with pytest.raises(MeasureError):
+        model.compression([0.0, 0.1], [0.0, 0.1])
+
+
+def _lo(delay, periods=12, steps=400):
+    time = np.linspace(0, periods * model.LO_PERIOD, periods * steps)
+    return time, np.sin(2 * np.pi * (time - delay) / model.LO_PERIOD + np.pi)
+
+
+def test_switch_delay_of_a_known_edge():
+    # a sine shifted by half a period falls through zero at the nominal instant plus the delay
+    for delay in (3e-12, -5e-12):
+        time, signal = _lo(delay)
+        assert model.circular_delay(model.crossings(time, signal, 1e-9), 0.0) == pytest.approx(delay, abs=2e-15)
+
+
+def test_switch_delay_wraps_at_a_period():
+    time, signal = _lo(2e-12)
+    found = model.circular_delay(model.crossings(time, signal, 1e-9), model.LO_PERIOD)
+    assert found == pytest.approx(2e-12, abs=2e-15)
+
+
+def test_rising_edges_are_not_falling_ones():
+    time, signal = _lo(0.0)
+    rising = model.circular_delay(model.crossings(time, signal, 1e-9, falling=False), 0.0)
+    assert abs(rising) == pytest.approx(model.LO_PERIOD / 2, rel=1e-3)
+
+
+def test_crossings_need_three_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        model.crossings(time, np.ones_like(time), 0.0)
+
+
+def test_relative_shifts_are_from_each_mixers_mean():
+    delays = {(mixer, cell): mixer * 1e-12 + offset for mixer in model.MIXERS
+              for cell, offset in zip("abc", (1e-13, 0.0, -4e-13))}
+    shifts = model.relative_shifts(delays)
+    for mixer in model.MIXERS:
+        assert sum(shifts[mixer, cell] for cell in "abc") == pytest.approx(0, abs=1e-24)
+        assert shifts[mixer, "a"] - shifts[mixer, "c"] == pytest.approx(5e-13)
+
+
+def test_conditions_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib hbt_wcs\n.option seed=2\n.temp -40\n.param vdd=3.0\n")
+    text = model.at_conditions(header, tmp_path, 27, 3.3, "search").read_text()
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
+    assert ".lib models.lib hbt_wcs" in text and "seed=2" in text
+    header.write_text(".lib models.lib hbt_wcs\n.temp -40\n")
+    with pytest.raises(MeasureError):
+        model.at_conditions(header, tmp_path, 27, 3.3, "search")
+
+
+def _bits(scale=1.0, skip=None):
+    lines = []
+    for (mixer, cell, bit) in model.BIT_PROBES:
+        if (mixer, cell, bit) != skip:
+            value = 1.1e-5 * 2 ** bit * (scale if (mixer, cell, bit) == (2, "c", 3) else 1.0)
+            lines.append(f"bit_{mixer}{cell}{bit} = {value:.10e}")
+    return "\n".join(lines)
+
+
+def test_same_draws():
+    assert model.same_draws({"one": _bits(), "two": _bits()}) == 0
+    with pytest.raises(MeasureError):
+        model.same_draws({"one": _bits(), "two": _bits(1.01)})
+    with pytest.raises(MeasureError):
+        model.same_draws({"one": _bits(), "two": _bits(skip=(4, "a", 0))})
+    with pytest.raises(MeasureError):
+        model.bit_currents(_bits().replace("bit_1a0 = 1.1", "bit_1a0 = x1.1"), "garbled.log")
+
+
+def test_load_impedance():
+    assert model.load_impedance("zre = 4.0e+02\nzim = -2.5e+01\n", "load.log") == pytest.approx(400 - 25j)
+    for text in ("zre = 4.0e+02\n", "zre = 4.0e+06\nzim = 0\n", "zre = four\nzim = 0\n"):
+        with pytest.raises(MeasureError):
+            model.load_impedance(text, "load.log")
+
+
+def test_bit_lines_restore_the_held_codes():
+    codes = {1: (20, 9), 2: (16, 16), 3: (0, 31), 4: (12, 18)}
+    lines = model.bit_lines(codes)
+    assert lines[:8] == [f"alterparam code{mixer}{cell}=31" for mixer in model.MIXERS for cell in "ac"]
+    assert "alterparam code1a=20" in lines and "alterparam code1c=9" in lines and "alterparam code3a=0" in lines
+    assert lines[-1] == "reset"
+    assert model.bit_lines()[-2:] == ["alterparam code=16", "reset"]
+
+
+def test_card_lines_hold_codes():
+    cards = {mixer: {"ga": 1e-3, "gb": 1.4e-3} for mixer in model.MIXERS}
+    lines = model.card_lines(cards, {2: (20, 11)})
+    assert lines[1].startswith(".model mixer_s0m2 mixer codea=20 codec=11 ")
+    assert "codea=16 codec=16" in lines[0]
+
+
+class LinearRunner:
+    """A stand-in for the model: each response linear in the weights, shifts and code steps."""
+
+    def __init__(self):
+        self.count = 0
+        rng = np.random.default_rng(7)
+        self.basis = {(order, key): complex(*rng.normal(size=2)) * 1e-2
+                      for order in (3, 5) for key in ("ga", "gc", "tb", "ta", "tc")}
+        self.code_basis = {(cell, kind): complex(*rng.normal(size=2)) * 1e-3 for cell in "ac" for kind in "kq"}
+
+    def phasors(self, batch):
+        self.count += len(batch)
+        found = []
+        for cards, order, codes in batch:
+            result = {}
+            for mixer, card in cards.items():
+                if order == 1:
+                    result[mixer] = 2.0 + 0j
+                    continue
+                value = sum(self.basis[order, key] * card[key] * (1e3 if key.startswith("g") else 1e12)
+                            for key in ("ga", "gc", "tb", "ta", "tc"))
+                a, c = (codes or {}).get(mixer, (16, 16))
+                for cell, step in (("a", a - 16), ("c", c - 16)):
+                    value += step * (self.code_basis[cell, "k"] * card[f"k{cell}"] + self.code_basis[cell, "q"]
+                                     * card[f"q{cell}"] / model.TIME_BASIS) * (1 if order == 3 else 0.5)
+                result[mixer] = 2.0 * value
+            found.append(result)
+        return found
+
+
+def _cards():
+    return {mixer: {"ga": 1e-3, "gb": 1.4e-3, "gc": 1e-3, "ta": 0.0, "tb": 0.0, "tc": 0.0,
+                    "ka": 1.0, "kc": 1.0, "qa": 0.0, "qc": 0.0} for mixer in model.MIXERS}
+
+
+def test_code_slope_fit_matches_its_targets():
+    runner = LinearRunner()
+    fundamental = {mixer: 2.0 for mixer in model.MIXERS}
+    targets = {mixer: (3e-4 * np.exp(1j * mixer), -2e-4 * np.exp(-0.5j * mixer)) for mixer in model.MIXERS}
+    cards = model.fit_code_slopes(runner, _cards(), targets, fundamental)
+    found = runner.phasors([(cards, 3, None), (cards, 3, {m: (17, 16) for m in model.MIXERS}),
+                            (cards, 3, {m: (16, 17) for m in model.MIXERS})])
+    for mixer in model.MIXERS:
+        assert (found[1][mixer] - found[0][mixer]) / 2 == pytest.approx(targets[mixer][0], rel=1e-9)
+        assert (found[2][mixer] - found[0][mixer]) / 2 == pytest.approx(targets[mixer][1], rel=1e-9)
+
+
+def test_residual_fit_matches_third_and_fifth():
+    runner = LinearRunner()
+    targets = {3: {m: 1e-3 * np.exp(0.3j * m) for m in model.MIXERS}, 5: {m: 2e-3 * np.exp(-0.2j * m) for m in model.MIXERS}}
+    cards, before = model.fit_residuals(runner, _cards(), targets, None, ("weight_a", "weight_c", "time_b", "time_ac"))
+    found = runner.phasors([(cards, 1, None), (cards, 3, None), (cards, 5, None)])
+    for order, index in ((3, 1), (5, 2)):
+        for mixer in model.MIXERS:
+            assert found[index][mixer] / 2 == pytest.approx(targets[order][mixer], rel=1e-6)
+            assert before[order][mixer] != pytest.approx(targets[order][mixer], rel=1e-3)
+
+
+def test_residual_fit_of_the_third_alone_moves_only_the_outer_weights():
+    runner = LinearRunner()
+    targets = {3: {m: 1e-3 * np.exp(0.3j * m) for m in model.MIXERS}}
+    cards, _ = model.fit_residuals(runner, _cards(), targets)
+    for mixer in model.MIXERS:
+        assert cards[mixer]["tb"] == 0 and cards[mixer]["ta"] == 0
+        assert cards[mixer]["ga"] != 1e-3 and cards[mixer]["gc"] != 1e-3
