@@ -90,10 +90,11 @@ def bit_lines(codes=None):
     return [*lines, *(f"alterparam {name}={value}" for name, value in zip(names, held)), "reset"]
 
 
-def tone_deck(header, netlist, root, order, name, codes=None, bases=(), bits=True):
+def tone_deck(header, netlist, root, order, name, codes=None, bases=(), bits=True, extra=()):
     saves = " ".join(BUSES + [f"v({node})" for node in bases])
     return "\n".join([
         *_circuit(header, netlist, root, f"{name}: the four mixers of slice0, one tone near {order} LO"),
+        *extra,
         f".param frf={TONES[order]:.6g}",
         *code_params(codes),
         f".save {saves}",
@@ -109,9 +110,10 @@ def tone_deck(header, netlist, root, order, name, codes=None, bases=(), bits=Tru
     ]) + "\n"
 
 
-def characterisation_deck(header, netlist, root, name):
+def characterisation_deck(header, netlist, root, name, extra=()):
     """Operating points for the DAC bits, frozen-LO AC for the subcell weights, a DC sweep for compression."""
     lines = [*_circuit(header, netlist, root, f"{name}: slice0 for the mixer model, LO frozen"),
+             *extra,
              f'.include "{root / WEIGHTS}"',
              ".param rfon=0",
              "vrfac rfac 0 dc 0 ac 1",
@@ -350,11 +352,12 @@ def card_lines(cards, codes=None, slice_index=0):
     return lines
 
 
-def model_deck(header, netlist, root, cards, order, name, codes=None):
+def model_deck(header, netlist, root, cards, order, name, codes=None, extra=()):
     saves = " ".join(BUSES)
     return "\n".join([
         *_circuit(header, netlist, root, f"{name}: the mixer model of slice0, one tone near {order} LO",
                   fixture=(MODEL_FIXTURE,)),
+        *extra,
         *card_lines(cards, codes),
         f".param frf={TONES[order]:.6g}",
         f".save {saves}",
@@ -377,8 +380,9 @@ def bus_phasors(path):
 class Runner:
     """Model runs of one set of conditions, side by side, each a deck of its own in the run folder."""
 
-    def __init__(self, folder, header, netlist, root, label):
+    def __init__(self, folder, header, netlist, root, label, extra=()):
         self.folder, self.header, self.netlist, self.root, self.label = folder, header, netlist, root, label
+        self.extra = tuple(extra)
         self.count = 0
 
     def phasors(self, batch):
@@ -387,7 +391,7 @@ class Runner:
         for cards, order, codes in batch:
             self.count += 1
             name = f"model_{self.label}_{self.count:03d}"
-            decks[name] = model_deck(self.header, self.netlist, self.root, cards, order, name, codes)
+            decks[name] = model_deck(self.header, self.netlist, self.root, cards, order, name, codes, self.extra)
             names.append(name)
         run_decks(decks, self.folder)
         return [bus_phasors(self.folder / f"{name}.txt")[0] for name in names]

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -8,123 +7,12 @@ import numpy as np
 
 from . import model, post, search
 from .measure import MeasureError
-from .stress import FIXTURE, command_bench, run_decks
+from .stress import command_bench, run_decks
 
-TONES = {1: 2.40e9, 3: 7.12e9, 5: 11.84e9}
-MIXERS = (1, 2, 3, 4)
-CODE = 16
-CODE_RANGE = (2, 29)
-WEIGHTS = "build/slices/weight_forcing.spice"
+MIXERS = model.MIXERS
+CODE = model.MID
 STEP_TABLE = "records/trim_steps.csv"
-WEIGHT_SOURCES = 24
-DRAW_TOLERANCE = 1e-3
-BUSES = " ".join(f"v(if{k}p) v(if{k}n)" for k in MIXERS) + " v(rfp) v(rfn)"
-
-# the top bit of every outer DAC, the only one on at mid-code
-DAC_BITS = {f"{mixer}{cell}": f"@q.xslice.xm{mixer}.xtrim{cell}.xq4.qnpn13g2[ic]" for mixer in MIXERS for cell in "ac"}
-
-
-def _circuit(header, netlist, root, title, parameters):
-    return [title, f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{root / part}"' for part in FIXTURE),
-            ".options klu", f".param code={CODE} pin=-30 {parameters}"]
-
-
-def _dac_bits():
-    lines = ["op"]
-    for name, probe in DAC_BITS.items():
-        lines += [f"let dac_bit_{name} = {probe}", f"print dac_bit_{name}"]
-    return lines
-
-
-def tone_deck(header, netlist, root, order, stepa=0, stepc=0):
-    name = tone_name(order, stepa, stepc)
-    return "\n".join([
-        *_circuit(header, netlist, root, f"trim {name}: the four mixers of slice0, one tone near {order} LO",
-                  f"frf={TONES[order]:.6g} stepa={stepa} stepc={stepc}"),
-        f".save {BUSES}",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        *_dac_bits(),
-        "set wr_vecnames",
-        "tran 2p 30n 0 4p",
-        f"wrdata {name}.txt {BUSES}",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def tone_name(order, stepa=0, stepc=0):
-    return f"tone{order}" + (f"_a{stepa:+d}" if stepa else "") + (f"_c{stepc:+d}" if stepc else "")
-
-
-def weight_deck(header, netlist, root):
-    # each subcell alone with the LO frozen, and each outer one again a code up
-    runs = [("b", 0, "fb=1"), ("a", 0, "fa=1"), ("a", 1, "fa=1 stepa=1"), ("c", 0, "fc=1"), ("c", 1, "fc=1 stepc=1")]
-    lines = [*_circuit(header, netlist, root, "trim weights: subcells of slice0's four mixers alone, LO frozen", "rfon=0"),
-             f'.include "{root / WEIGHTS}"',
-             "vrfac rfac 0 dc 0 ac 1",
-             "rrfacp rfac rfp 1meg",
-             ".control",
-             "set num_threads=1",
-             "set numdgt=10",
-             *_dac_bits()]
-    for cell, step, setting in runs:
-        for parameter in ("fa=0", "fb=0", "fc=0", "stepa=0", "stepc=0", *setting.split()):
-            lines.append(f"alterparam {parameter}")
-        lines += ["reset", "ac lin 1 40e6 40e6"]
-        for mixer in MIXERS:
-            lines += [f"let weight_{cell}{step}_{mixer} = abs(v(if{mixer}p) - v(if{mixer}n))", f"print weight_{cell}{step}_{mixer}"]
-    return "\n".join([*lines, ".endc", ".end"]) + "\n"
-
-
-def _printed(text, pattern, source):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"^{pattern} = (\S+)\s*$", line.strip())
-        if match:
-            try:
-                found[match.groups()[:-1]] = float(match[match.lastindex])
-            except ValueError:
-                raise MeasureError(f"{source}: garbled line: {line.strip()}") from None
-    return found
-
-
-def dac_bits(text, source):
-    found = {key[0]: value for key, value in _printed(text, r"dac_bit_(\w+)", source).items()}
-    if sorted(found) != sorted(DAC_BITS):
-        raise MeasureError(f"{source}: DAC bits {', '.join(sorted(found)) or 'none'}, expected {', '.join(sorted(DAC_BITS))}")
-    return found
-
-
-def same_draws(runs):
-    """Largest relative spread of each DAC bit's current over the runs; a second draw of mismatch would show as percent."""
-    names = list(runs)
-    spread = 0.0
-    for bit in DAC_BITS:
-        values = [runs[name][bit] for name in names]
-        reference = max(abs(value) for value in values)
-        if reference <= 0:
-            raise MeasureError(f"DAC bit {bit} carries no current")
-        spread = max(spread, (max(values) - min(values)) / reference)
-    if spread > DRAW_TOLERANCE:
-        raise MeasureError(f"the runs disagree on the DAC bit currents by {100 * spread:.2f} %, "
-                           "so they did not draw the same mismatch")
-    return spread
-
-
-def weights(text, source="weights.log"):
-    """{(cell, step): [gain of mixer 1..4]} from the weight deck's log."""
-    printed = _printed(text, r"weight_([abc])(\d)_(\d)", source)
-    found = {}
-    for (cell, step, mixer), gain in printed.items():
-        if gain <= 0:
-            raise MeasureError(f"{source}: weight {cell}{step} of mixer {mixer} is {gain}, not positive")
-        found.setdefault((cell, int(step)), {})[int(mixer)] = gain
-    expected = [("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1)]
-    if sorted(found) != expected or any(sorted(gains) != list(MIXERS) for gains in found.values()):
-        raise MeasureError(f"{source}: weight runs {sorted(found)}, expected {expected} for mixers {MIXERS}")
-    return {key: [gains[mixer] for mixer in MIXERS] for key, gains in found.items()}
+WEIGHT_SOURCES = model.WEIGHT_SOURCES
 
 
 def steps(fundamental, gains, correction=(1, 1)):
@@ -156,10 +44,6 @@ def null_codes(fundamental, third, gains, correction=(1, 1)):
         raise MeasureError("the A and C steps are parallel, so they cannot null the third harmonic")
     offset_a, offset_c = np.linalg.solve(matrix, [-residual.real, -residual.imag])
     return CODE + float(offset_a), CODE + float(offset_c)
-
-
-def _phasors(folder, name, mixer):
-    return post._if(folder / f"{name}.txt", f"v(if{mixer}p)", f"v(if{mixer}n)")
 
 
 def read_corrections(path, corner):
@@ -220,114 +104,159 @@ def _worst(name, responses, label):
     return values
 
 
-def _model_set(folder, header, netlist, root, label, logs, tone_path, table, key):
-    """Model cards of one set of conditions from its characterisation and a tone run's switch-base crossings,
-    with the code slopes of switching operation."""
-    characterised = model.read_characterisation(logs[f"char_{label}"], folder / f"char_{label}_sweep.txt",
-                                                f"char_{label}.log")
-    impedance = model.load_impedance(logs[f"load_{label}"], f"load_{label}.log")
-    shifts = model.relative_shifts(model.switch_delays(tone_path, model.view(root)))
-    cards = model.parameters(characterised, shifts, impedance)
-    runner = model.Runner(folder, header, netlist, root, label)
-    return characterised, cards, runner, read_corrections(table, key)
+class Trim:
+    """The production trim of one corner and sample: calibration and search set at 27 C and 3.3 V, the search
+    on the model, the held codes on transistors at the corner's own supply and temperature, and the corner
+    set fitted there. extra holds deck lines that every transistor and model deck takes (a record's change)."""
+
+    def __init__(self, folder, header, netlist, root, extra=()):
+        self.folder, self.header, self.netlist, self.root = Path(folder), Path(header), netlist, Path(root)
+        self.extra = tuple(extra)
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        temp, vdd = model._environment_float("SIGNOFF_TEMP"), model._environment_float("SIGNOFF_VDD")
+        self.own = (temp, vdd) == (model.SEARCH_TEMP, model.SEARCH_VDD)
+        self.search_header = self.header if self.own else model.at_conditions(
+            header, folder, model.SEARCH_TEMP, model.SEARCH_VDD, "header_search")
+        nodes, _ = model.base_nodes(model.view(self.root))
+        self.bases = [node for pair in nodes.values() for node in pair]
+        self.table = self.root / STEP_TABLE
+        self.logs = {}
+
+    def _run(self, decks):
+        self.logs.update(run_decks(decks, self.folder))
+
+    def _set(self, label, header, tone, key, runner_label):
+        """Model cards of one set from its characterisation and a tone run's switch-base crossings."""
+        characterised = model.read_characterisation(self.logs[f"char_{label}"], self.folder / f"char_{label}_sweep.txt",
+                                                    f"char_{label}.log")
+        post._say(f"dac_model_miss_{label}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
+        impedance = model.load_impedance(self.logs[f"load_{label}"], f"load_{label}.log")
+        shifts = model.relative_shifts(model.switch_delays(self.folder / f"{tone}.txt", model.view(self.root)))
+        cards = model.parameters(characterised, shifts, impedance)
+        runner = model.Runner(self.folder, header, self.netlist, self.root, runner_label, self.extra)
+        return characterised, cards, runner, read_corrections(self.table, key)
+
+    def calibrate(self):
+        """Mid-code calibration at 27 C and 3.3 V, and the search set fitted to it."""
+        decks = {"cal1": model.tone_deck(self.search_header, self.netlist, self.root, 1, "cal1", bases=self.bases,
+                                         extra=self.extra),
+                 "cal3": model.tone_deck(self.search_header, self.netlist, self.root, 3, "cal3", extra=self.extra),
+                 "char_search": model.characterisation_deck(self.search_header, self.netlist, self.root, "char_search",
+                                                            self.extra),
+                 "load_search": model.load_deck(self.search_header, "load_search")}
+        if not self.own:
+            decks["char_corner"] = model.characterisation_deck(self.header, self.netlist, self.root, "char_corner",
+                                                               self.extra)
+            decks["load_corner"] = model.load_deck(self.header, "load_corner")
+        self._run(decks)
+        post.forced_currents(self.logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
+        post._say("draw_spread_search_pct",
+                  100 * model.same_draws({name: self.logs[name] for name in ("cal1", "cal3", "char_search")}))
+
+        characterised, cards, self.search_runner, correction = self._set(
+            "search", self.search_header, "cal1", _key(self.corner, self.own), "search")
+        fundamental, _ = model.bus_phasors(self.folder / "cal1.txt")
+        self.pre_transistor = model.relative(model.bus_phasors(self.folder / "cal3.txt")[0], fundamental)
+        _worst("hr3_pre_27c_transistor_db", self.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
+        gains = _gains(characterised)
+        for mixer in MIXERS:
+            mine = {key: values[mixer] for key, values in gains.items()}
+            third = self.pre_transistor[mixer] * abs(fundamental[mixer])
+            for cell, code in zip("ac", null_codes(fundamental[mixer], third, mine, correction)):
+                post._say(f"mixer{mixer}_linear_code_{cell}", code)
+        cards = model.fit_code_slopes(self.search_runner, cards, _slope_targets(gains, fundamental, correction),
+                                      fundamental)
+        self.search_cards, _ = model.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
+        self.search_fundamental = self.search_runner.phasors([(self.search_cards, 1, None)])[0]
+
+    def search_model(self, batch, order=3, cards=None):
+        """HR responses of the search set at each code set of batch, side by side."""
+        cards = self.search_cards if cards is None else cards
+        return [model.relative(found, self.search_fundamental)
+                for found in self.search_runner.phasors([(cards, order, codes) for codes in batch])]
+
+    def search(self):
+        codes, record = search.search_codes(lambda codes: self.search_model([codes])[0],
+                                            evaluate_many=self.search_model)
+        search.report(codes, record)
+        if record.unsettled:
+            raise MeasureError(f"the search did not settle for mixers {', '.join(map(str, record.unsettled))}")
+        self.held_model = {row.mixer: row.phasor for row in record.evaluations if row.codes == codes[row.mixer]}
+        every = [code for pair in codes.values() for code in pair]
+        post._say("held_code_min", min(every))
+        post._say("held_code_max", max(every))
+        return codes
+
+    def verify(self, codes, prefix="ver", orders=(1, 3, 5)):
+        """Responses over the fundamental on transistors at the corner's own supply and temperature."""
+        names = {order: f"{prefix}{order}" for order in orders}
+        decks = {name: model.tone_deck(self.header, self.netlist, self.root, order, name, codes=codes,
+                                       bases=self.bases if order == 1 else (), extra=self.extra)
+                 for order, name in names.items()}
+        self._run(decks)
+        reference = "char_search" if self.own else "char_corner"
+        post._say(f"draw_spread_{prefix}_pct", 100 * model.same_draws({name: self.logs[name]
+                                                                       for name in [*decks, reference]}))
+        fundamental = model.bus_phasors(self.folder / f"{names[1]}.txt")[0]
+        return fundamental, {order: model.relative(model.bus_phasors(self.folder / f"{name}.txt")[0], fundamental)
+                             for order, name in names.items() if order != 1}
+
+    def corner_set(self, codes, fundamental, responses, tone="ver1"):
+        """The model at the corner's own supply and temperature, its residuals fitted at the held codes."""
+        label = "search" if self.own else "corner"
+        characterised, cards, runner, correction = self._set(label, self.header, tone, self.corner, "corner")
+        cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
+                                      fundamental)
+        cards, before = model.fit_residuals(runner, cards, responses, codes,
+                                            ("weight_a", "weight_c", "time_b", "time_ac"))
+        return cards, runner, before
 
 
 def run(folder, header, netlist, root):
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    temp, vdd = model._environment_float("SIGNOFF_TEMP"), model._environment_float("SIGNOFF_VDD")
-    own = (temp, vdd) == (model.SEARCH_TEMP, model.SEARCH_VDD)
-    search_header = Path(header) if own else model.at_conditions(header, folder, model.SEARCH_TEMP, model.SEARCH_VDD,
-                                                                   "header_search")
-    nodes, _ = model.base_nodes(model.view(root))
-    bases = [node for pair in nodes.values() for node in pair]
-    table = root / STEP_TABLE
+    trim = Trim(folder, header, netlist, root)
+    trim.calibrate()
+    codes = trim.search()
 
-    # calibration at 27 C and 3.3 V, characterisation of both sets
-    decks = {"cal1": model.tone_deck(search_header, netlist, root, 1, "cal1", bases=bases),
-             "cal3": model.tone_deck(search_header, netlist, root, 3, "cal3"),
-             "char_search": model.characterisation_deck(search_header, netlist, root, "char_search"),
-             "load_search": model.load_deck(search_header, "load_search")}
-    if not own:
-        decks["char_corner"] = model.characterisation_deck(header, netlist, root, "char_corner")
-        decks["load_corner"] = model.load_deck(header, "load_corner")
-    logs = run_decks(decks, folder)
-    post.forced_currents(logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
-    post._say("draw_spread_search_pct", 100 * model.same_draws({name: logs[name] for name in ("cal1", "cal3", "char_search")}))
-
-    # search set: residual and code slopes of the 27 C runs
-    characterised, cards, runner, correction = _model_set(folder, search_header, netlist, root, "search", logs,
-                                                          folder / "cal1.txt", table, _key(corner, own))
-    fundamental, _ = model.bus_phasors(folder / "cal1.txt")
-    third = model.relative(model.bus_phasors(folder / "cal3.txt")[0], fundamental)
-    _worst("hr3_pre_27c_transistor_db", third, "transistors at mid-code, 27 C and 3.3 V")
-    cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
-                                  fundamental)
-    cards, _ = model.fit_residuals(runner, cards, {3: third})
-
-    # search on the model at 7.12 GHz
-    middle = runner.phasors([(cards, 1, None)])[0]
-
-    def evaluate_many(batch):
-        return [model.relative(found, middle) for found in runner.phasors([(cards, 3, codes) for codes in batch])]
-
-    codes, record = search.search_codes(lambda codes: evaluate_many([codes])[0], evaluate_many=evaluate_many)
-    search.report(codes, record)
-    if record.unsettled:
-        raise MeasureError(f"the search did not settle for mixers {', '.join(map(str, record.unsettled))}")
-    held_model = {row.mixer: row.phasor for row in record.evaluations if row.codes == codes[row.mixer]}
-
-    # held codes on transistors at the corner's own supply and temperature
-    verification = {f"ver{order}": model.tone_deck(header, netlist, root, order, f"ver{order}", codes=codes,
-                                                   bases=bases if order == 1 else ()) for order in (1, 3, 5)}
-    logs.update(run_decks(verification, folder))
-    reference = ["char_search"] if own else ["char_corner"]
-    post._say("draw_spread_corner_pct", 100 * model.same_draws({name: logs[name] for name in [*verification, *reference]}))
-    held = model.bus_phasors(folder / "ver1.txt")[0]
-    responses = {order: model.relative(model.bus_phasors(folder / f"ver{order}.txt")[0], held) for order in (3, 5)}
+    fundamental, responses = trim.verify(codes)
     print("held codes on transistors at the corner's own supply and temperature")
     _worst("hr3_db", responses[3], "transistors at the held codes")
     _worst("hr5_db", responses[5], "transistors at the held codes")
+    print("the search set's HR3 at the held codes, beside the transistors'")
     for mixer in MIXERS:
-        post._say(f"mixer{mixer}_search_model_hr3_db", search.hr_db(held_model[mixer]))
+        post._say(f"mixer{mixer}_search_model_hr3_db", search.hr_db(trim.held_model[mixer]))
 
-    # corner set: its residuals from the held codes, then mid-code for the pre-trim figures
-    label = "search" if own else "corner"
-    characterised, cards, runner, correction = _model_set(folder, header, netlist, root, f"{label}", logs,
-                                                          folder / "ver1.txt", table, corner)
-    runner.label = "corner"
-    cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), held, correction), held)
-    cards, before = model.fit_residuals(runner, cards, responses, codes,
-                                        ("weight_a", "weight_c", "time_b", "time_ac"))
-    for mixer in MIXERS:
-        post._say(f"mixer{mixer}_corner_model_hr3_unfitted_db", search.hr_db(before[3][mixer]))
+    cards, runner, _ = trim.corner_set(codes, fundamental, responses)
     found = runner.phasors([(cards, order, None) for order in (1, 3, 5)])
     print("pre-trim figures from the model at mid-code, at the corner's own supply and temperature")
     _worst("hr3_pre_db", model.relative(found[1], found[0]), "model at mid-code")
     _worst("hr5_pre_db", model.relative(found[2], found[0]), "model at mid-code")
-    post._say("model_runs", runner.count + 0)
+    post._say("model_runs", trim.search_runner.count + runner.count)
 
 
 def slope(folder, header, netlist, root):
     """HR3 step per code in switching operation against the frozen-LO prediction, runs one code up on A and on C."""
-    decks = {tone_name(order): tone_deck(header, netlist, root, order) for order in (1, 3)}
-    decks.update({tone_name(3, *step): tone_deck(header, netlist, root, 3, *step) for step in ((1, 0), (0, 1))})
-    decks["weights"] = weight_deck(header, netlist, root)
+    decks = {f"tone{order}": model.tone_deck(header, netlist, root, order, f"tone{order}") for order in (1, 3)}
+    for cell, codes in (("a", (CODE + 1, CODE)), ("c", (CODE, CODE + 1))):
+        decks[f"tone3_{cell}"] = model.tone_deck(header, netlist, root, 3, f"tone3_{cell}",
+                                                 codes={mixer: codes for mixer in MIXERS})
+    decks["char"] = model.characterisation_deck(header, netlist, root, "char")
     logs = run_decks(decks, folder)
-    _draw_spread(logs)
+    post._say("draw_spread_pct", 100 * model.same_draws(logs))
 
-    gains = weights(logs["weights"])
+    gains = _gains(model.read_characterisation(logs["char"], folder / "char_sweep.txt", "char.log"))
+    fundamental = model.bus_phasors(folder / "tone1.txt")[0]
+    middle = model.relative(model.bus_phasors(folder / "tone3.txt")[0], fundamental)
+    stepped = {cell: model.relative(model.bus_phasors(folder / f"tone3_{cell}.txt")[0], fundamental) for cell in "ac"}
+    predicted = _slope_targets(gains, fundamental, (1, 1))
     print("mixer  subcell  predicted |step|  measured |step|  ratio  angle/deg")
     corrections = {"a": [], "c": []}
-    for index, mixer in enumerate(MIXERS):
-        mine = {key: values[index] for key, values in gains.items()}
-        fundamental = _phasors(folder, "tone1", mixer)
-        middle = _phasors(folder, "tone3", mixer) / abs(fundamental)
-        for cell, predicted in zip("ac", steps(fundamental, mine)):
-            name = tone_name(3, *((1, 0) if cell == "a" else (0, 1)))
-            measured = _phasors(folder, name, mixer) / abs(fundamental) - middle
-            corrections[cell].append(measured / predicted)
-            ratio, angle = abs(measured / predicted), math.degrees(np.angle(measured / predicted))
-            print(f"{mixer:5d}  {cell:7s}  {abs(predicted):16.4e}  {abs(measured):15.4e}  {ratio:5.3f}  {angle:+7.1f}")
+    for mixer in MIXERS:
+        for index, cell in enumerate("ac"):
+            measured = stepped[cell][mixer] - middle[mixer]
+            ratio = measured / predicted[mixer][index]
+            corrections[cell].append(ratio)
+            print(f"{mixer:5d}  {cell:7s}  {abs(predicted[mixer][index]):16.4e}  {abs(measured):15.4e}  "
+                  f"{abs(ratio):5.3f}  {math.degrees(np.angle(ratio)):+7.1f}")
     lines = []
     for cell, values in corrections.items():
         mean = complex(np.mean(values))

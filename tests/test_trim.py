@@ -48,49 +48,6 @@ def test_null_codes_need_a_wanted_output():
         trim.null_codes(0j, 1e-3, gains(0, 0))
 
 
-def weight_log(skip=None, value="3.9e-05"):
-    lines = []
-    for cell, step in (("b", 0), ("a", 0), ("a", 1), ("c", 0), ("c", 1)):
-        for number in trim.MIXERS:
-            if (cell, step, number) != skip:
-                lines.append(f"weight_{cell}{step}_{number} = {value}")
-    return "\n".join(lines) + "\n"
-
-
-def test_weights_from_the_log():
-    found = trim.weights(weight_log())
-    assert sorted(found) == [("a", 0), ("a", 1), ("b", 0), ("c", 0), ("c", 1)]
-    assert found["a", 1] == [3.9e-05] * 4
-
-
-def test_weights_missing_or_garbled_fail():
-    with pytest.raises(MeasureError, match="weight runs"):
-        trim.weights(weight_log(skip=("c", 1, 3)))
-    with pytest.raises(MeasureError, match="garbled"):
-        trim.weights(weight_log(value="3.9e-0x5"))
-    with pytest.raises(MeasureError, match="not positive"):
-        trim.weights(weight_log(value="0"))
-
-
-def bits(scale=1.0, skip=None):
-    return {name: 1.75e-4 * scale for name in trim.DAC_BITS if name != skip}
-
-
-def test_same_draws():
-    assert trim.same_draws({"one": bits(), "two": bits(1.0002)}) == pytest.approx(2e-4, rel=1e-2)
-    with pytest.raises(MeasureError, match="same mismatch"):
-        trim.same_draws({"one": bits(), "two": bits(1.05)})
-    with pytest.raises(MeasureError, match="same mismatch"):
-        trim.same_draws({"one": bits(1.05), "two": bits()})
-
-
-def test_dac_bits_from_the_log():
-    text = "\n".join(f"dac_bit_{name} = 1.753130000e-04" for name in trim.DAC_BITS)
-    assert trim.dac_bits(text, "run.log") == bits(1.0017885714285715)
-    with pytest.raises(MeasureError, match="DAC bits"):
-        trim.dac_bits(text.replace("dac_bit_3c", "dac_bit_3x"), "run.log")
-
-
 def test_null_codes_with_a_correction():
     # the model's steps are 2.7 times the weights' and turned by 73 degrees, as the switching time adds
     correction = 2.7 * cmath.exp(1j * math.radians(73))
