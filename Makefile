@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope
+.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted model
@@ -96,7 +96,7 @@ sweeps: deps all
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
 
 # records for doc/results.rst, outside CI
-records: beams crossed step-study trim-nominal trim-slope
+records: beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
@@ -126,6 +126,18 @@ JOBS ?= 3
 TRIM_NOMINAL ?= build/records/trim-nominal
 trim-nominal: deps all
 	signoff sim signoff/beam_mixer.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(TRIM_NOMINAL)
+
+# record: the trim with one LO line 1 ps late, both seeds at typical
+TRIM_SKEW ?= build/records/trim-skew
+trim-skew: deps all
+	signoff sim records/records.toml trim_skew --corner tt --samples 2 -j $(JOBS) --out $(TRIM_SKEW)
+
+# record: HR3 and HR5 of the model against each outer code, no mismatch at typical; the curves go to
+# records/trim_sweep.csv for the datasheet
+TRIM_SWEEP ?= build/records/trim-sweep
+trim-sweep: deps all
+	signoff sim records/records.toml trim_sweep --corner tt --samples 0 --out $(TRIM_SWEEP)
+	cp $(TRIM_SWEEP)/spec/trim_sweep/tt/trim_sweep.csv records/trim_sweep.csv
 
 # record: HR3 steps per code in switching operation, every corner, into the table that the trim bench reads
 TRIM_SLOPE ?= build/records/trim-slope

@@ -166,7 +166,8 @@ class Trim:
                 post._say(f"mixer{mixer}_linear_code_{cell}", code)
         cards = model.fit_code_slopes(self.search_runner, cards, _slope_targets(gains, fundamental, correction),
                                       fundamental)
-        self.search_cards, _ = model.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
+        self.search_cards, before = model.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
+        self.pre_unfitted = before[3]
         self.search_fundamental = self.search_runner.phasors([(self.search_cards, 1, None)])[0]
 
     def search_model(self, batch, order=3, cards=None):
@@ -231,6 +232,73 @@ def run(folder, header, netlist, root):
     _worst("hr3_pre_db", model.relative(found[1], found[0]), "model at mid-code")
     _worst("hr5_pre_db", model.relative(found[2], found[0]), "model at mid-code")
     post._say("model_runs", trim.search_runner.count + runner.count)
+
+
+SKEW = 1e-12
+SWEEP_CODES = range(32)
+CHECKS = 3
+SWEEP_TABLE = "trim_sweep.csv"
+
+
+def skew(folder, header, netlist, root):
+    """The trim with LO0 of the slice's driver 1 ps late: the model, carrying the shift from the switch-base
+    crossings, against the transistors at mid-code, and HR3 after the trim against before it."""
+    trim = Trim(folder, header, netlist, root, extra=(f".param loskew={SKEW:g}",))
+    trim.calibrate()
+    print("mid-code, 27 C and 3.3 V: the model before its residual fit against the transistors")
+    for mixer in MIXERS:
+        transistor, unfitted = search.hr_db(trim.pre_transistor[mixer]), search.hr_db(trim.pre_unfitted[mixer])
+        post._say(f"mixer{mixer}_hr3_pre_model_db", unfitted)
+        post._say(f"mixer{mixer}_hr3_model_miss_db", unfitted - transistor)
+    codes = trim.search()
+    _, responses = trim.verify(codes)
+    print("HR3 after the trim less HR3 before it, transistors")
+    for mixer in MIXERS:
+        gained = search.hr_db(responses[3][mixer]) - search.hr_db(trim.pre_transistor[mixer])
+        post._say(f"mixer{mixer}_hr3_trim_gain_db", gained)
+    _worst("hr3_db", responses[3], "transistors at the held codes")
+    _worst("hr5_db", responses[5], "transistors at the held codes")
+
+
+def sweep(folder, header, netlist, root):
+    """HR3 and HR5 of the corner set against each outer code with the other held, and transistor checks at
+    three codes of the A sweep."""
+    trim = Trim(folder, header, netlist, root)
+    trim.calibrate()
+    codes = trim.search()
+    fundamental, responses = trim.verify(codes)
+    cards, runner, _ = trim.corner_set(codes, fundamental, responses)
+
+    points = [(cell, code) for cell in "ac" for code in SWEEP_CODES]
+    batch = []
+    for cell, code in points:
+        swept = {mixer: (code, c) if cell == "a" else (a, code) for mixer, (a, c) in codes.items()}
+        batch += [(cards, order, swept) for order in (1, 3, 5)]
+    found = runner.phasors(batch)
+    rows = ["# HR3 and HR5 of the model's corner set against one outer code, the other at its held code;",
+            "# written by make trim-sweep (python3 -m beammixer.trim sweep), do not edit",
+            "subcell,code,mixer,hr3_db,hr5_db"]
+    curves = {}
+    for index, (cell, code) in enumerate(points):
+        wanted, third, fifth = found[3 * index:3 * index + 3]
+        for mixer in MIXERS:
+            values = (search.hr_db(third[mixer] / abs(wanted[mixer])), search.hr_db(fifth[mixer] / abs(wanted[mixer])))
+            curves[cell, code, mixer] = values
+            rows.append(f"{cell},{code},{mixer},{values[0]:.3f},{values[1]:.3f}")
+    (folder / SWEEP_TABLE).write_text("\n".join(rows) + "\n")
+
+    # transistor checks: the A code of every mixer moved by -8, +8 and to the far end
+    offsets = (-8, 8, 15)
+    print("code  mixer  model HR3  transistor HR3  model HR5  transistor HR5")
+    for number, offset in enumerate(offsets[:CHECKS], start=1):
+        moved = {mixer: (min(max(a + offset, 0), 31), c) for mixer, (a, c) in codes.items()}
+        _, checked = trim.verify(moved, prefix=f"check{number}_tone", orders=(1, 3, 5))
+        for mixer, (a, _) in moved.items():
+            model3, model5 = curves["a", a, mixer]
+            transistor3, transistor5 = search.hr_db(checked[3][mixer]), search.hr_db(checked[5][mixer])
+            print(f"a {a:2d}  {mixer:5d}  {model3:9.2f}  {transistor3:14.2f}  {model5:9.2f}  {transistor5:13.2f}")
+            post._say(f"check{number}_mixer{mixer}_hr3_miss_db", model3 - transistor3)
+            post._say(f"check{number}_mixer{mixer}_hr5_miss_db", model5 - transistor5)
 
 
 def slope(folder, header, netlist, root):
@@ -303,6 +371,10 @@ def main(argv=None):
         return command_bench("trim", run)
     if argv == ["slope"]:
         return command_bench("trim slope", slope)
+    if argv == ["skew"]:
+        return command_bench("trim skew", skew)
+    if argv == ["sweep"]:
+        return command_bench("trim sweep", sweep)
     if len(argv) >= 3 and argv[0] == "table":
         try:
             collect(argv[1], argv[2:])
@@ -310,7 +382,7 @@ def main(argv=None):
             print(f"trim table: {error}", file=sys.stderr)
             return 1
         return 0
-    print("usage: python3 -m beammixer.trim [slope | table TABLE FOLDER...]", file=sys.stderr)
+    print("usage: python3 -m beammixer.trim [slope | skew | sweep | table TABLE FOLDER...]", file=sys.stderr)
     return 2
 
 

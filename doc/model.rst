@@ -1,0 +1,127 @@
+Mixer model
+===========
+
+The mixer model (model/mixer.va) is a Verilog-A module of one harmonic-rejection mixer.
+OpenVAF compiles it at build time (``make model``) into build/model/mixer.osdi, which every simulation of
+the sign-off loads through ``[spice] osdi``.
+It has no events, so it uses none of cross, timer, transition, idtmod or absdelay, which OpenVAF compiles
+wrongly.
+The tap tool writes a model slice beside each transistor slice (build/slices/model_slice0.spice to
+model_slice3.spice).
+A model slice contains the slice's rf_term cell and wire loads, and one model instance for each mixer on
+the LO lines of its tap.
+Its parameters are written at run time as the model cards mixer_s0m1 to mixer_s0m4.
+
+Equations
+---------
+
+Subcell s of a mixer (A, B or C) carries the current
+
+.. math::
+
+   i_s = g_s(\mathrm{code}) \cdot V_c \tanh\frac{v_x}{V_c}
+         \cdot \tanh\frac{v_{LO,s} - \Delta t_s(\mathrm{code}) \, \dot v_{LO,s}}{V_{sw}}
+
+where v_x is the differential RF voltage at the termination after one pole of time constant trf, and
+v_LO,s is the differential voltage of the subcell's LO pair.
+V_sw is 2 Vt at the simulation temperature unless the card sets it.
+The IF output draws icm plus half the sum of the three currents from IFP and icm less half of it from IFN.
+
+The outer subcells depend on their codes through the DAC current, which is the sum of the bit currents
+whose code bits are set:
+
+.. math::
+
+   g_A = g_{A,16} + k_A \,(I_{DAC}(\mathrm{code}_A) - I_{DAC}(16)), \qquad
+   \Delta t_A = t_A + q_A \,(I_{DAC}(\mathrm{code}_A) - I_{DAC}(16))
+
+and the same for C.
+The time term moves every LO edge by Δt to first order.
+A rotation of the LO inputs would move a trapezoid's edge by only a quarter of the phase, so the model
+writes the shift as a time.
+
+.. list-table:: Card parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - codea, codec
+     - outer trim codes, 0 to 31
+     - the deck
+   * - ga, gb, gc
+     - subcell transconductance at code 16 (A/V)
+     - frozen-LO AC at 40 MHz, IF voltage over RF voltage, over the load impedance
+   * - ia0 to ia4, ic0 to ic4
+     - DAC bit currents
+     - operating point at code 31
+   * - ka, kc
+     - weight per ampere of DAC current
+     - frozen-LO AC one code up, then scaled by the switching-operation fit
+   * - qa, qc
+     - switching time per ampere of DAC current
+     - the switching-operation fit
+   * - ta, tb, tc
+     - switching time from the mixer's mean at code 16
+     - switch-base LO crossings of a transistor tone run, then the residual fit
+   * - vc
+     - RF compression voltage
+     - a tanh fitted to a frozen-LO DC sweep of the RF input
+   * - vsw, trf
+     - LO switching voltage and RF pole
+     - defaults (2 Vt and none)
+   * - icm
+     - quiescent current of each IF pin
+     - operating point at code 16
+
+Characterisation
+----------------
+
+Every parameter comes from transistor runs of the same corner and sample, on the same slice netlist and
+seed as the runs that the model is compared with.
+ngspice draws mismatch per device instance in netlist order, so each deck prints every DAC bit's current
+at full code and the bench fails if two decks of one supply and temperature differ by more than 0.1 %.
+The forced switch bases and the probed ones are named by the function that knows the view of
+mixer_core, and the characterisation checks that every forcing source carries current.
+The characterisation deck also reads the DAC's current at codes 1, 2, 4, 8, 16, 10 and 21, and stops
+when any of them misses the sum of its bits by more than a quarter of an LSB, because the model's code map
+would then be wrong.
+
+Frozen-LO weights alone miss the transistors in switching operation, where a code also moves its
+subcell's switching time.
+Two fits anchor the model to switching operation:
+
+- Code slopes. ka and qa (and kc and qc) are set so that the model's HR3 step for one code up equals
+  the switching-operation step, which is the frozen-LO prediction times the measured ratio of the corner
+  (records/trim_steps.csv, written by ``make trim-slope``).
+- Residuals. Each mixer's residual third and fifth harmonic from transient runs are carried as
+  corrections of its subcells' weights and times.
+  HR3 alone sets the two outer weights (A + C and A - C).
+  HR3 and HR5 together also set B's time and an opposite shift of A and C.
+  The fit runs twice to take out the model's curvature.
+
+Two sets are taken per corner and sample.
+The search set is at the corner's process, 27 C and 3.3 V, fitted to mid-code runs at 2.40 and 7.12 GHz.
+The corner set is at the corner's own supply and temperature, fitted to the trim's verification runs at
+the held codes (2.40, 7.12 and 11.84 GHz), and carried to mid-code by the DAC's slope for the pre-trim
+figures.
+A model set at 27 C misses the transistors at the extremes, because the weights move with temperature.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Prints
+   * - model
+     - characterisation of both sets, one transistor tone at 2.40 GHz at mid-code, the model of each set
+       at the corner's own supply and temperature
+     - cg_error_db (corner set, row model_gain) and cg_error_27c_db, each the worst mixer's magnitude of
+       model minus transistor conversion gain
+   * - trim
+     - the production trim (see the datasheet's trim procedure)
+     - hr3_db, hr5_db (transistors at the held codes), hr3_pre_db, hr5_pre_db (model at mid-code), the
+       codes, and the search set's HR3 at the held codes beside the transistors'
