@@ -25,6 +25,10 @@ LO_PERIOD = 1 / post.LO_FREQUENCY
 TRANSISTOR_RUN = "tran 2p 30n 0 4p"
 MODEL_RUN = "tran 2p 30n 0 2p"
 
+# the model's harmonic residuals sit near 1e-4 of the fundamental, where the sign-off's reltol of 1e-4
+# leaves about 1e-3 of step-to-step noise, so model decks tighten it
+MODEL_OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
 # each bit alone and two mixes, where the DAC's current must be the sum of its full-code bits
 CHECK_CODES = (1, 2, 4, 8, 16, 10, 21)
 DAC_TOLERANCE_LSB = 0.25
@@ -357,6 +361,7 @@ def model_deck(header, netlist, root, cards, order, name, codes=None, extra=()):
     return "\n".join([
         *_circuit(header, netlist, root, f"{name}: the mixer model of slice0, one tone near {order} LO",
                   fixture=(MODEL_FIXTURE,)),
+        MODEL_OPTIONS,
         *extra,
         *card_lines(cards, codes),
         f".param frf={TONES[order]:.6g}",
@@ -412,14 +417,17 @@ def _replaced(cards, values):
 
 
 # time step per ampere of DAC current that spans the code's switching-time basis, about 0.05 ps an LSB
-TIME_BASIS = 4e-12
+TIME_BASIS = 4e-9
+
+# the slope runs step bit 2 (four LSBs), so the step stands well above the model's numerical floor
+SLOPE_CODE = MID + 4
 
 
 def fit_code_slopes(runner, cards, targets, fundamental):
     """Scales the weight step and sets the time step of each outer subcell so that the model's HR3 step per
-    code matches the target, {mixer: (step A, step C)} relative to the fundamental."""
+    code matches the target, {mixer: (step A, step C)} relative to the fundamental, one LSB a code."""
     runs = [(cards, 3, None)]
-    for cell, codes in (("a", (MID + 1, MID)), ("c", (MID, MID + 1))):
+    for cell, codes in (("a", (SLOPE_CODE, MID)), ("c", (MID, SLOPE_CODE))):
         held = {mixer: codes for mixer in MIXERS}
         runs.append((_replaced(cards, {m: {f"q{cell}": 0.0} for m in MIXERS}), 3, held))
         runs.append((_replaced(cards, {m: {f"k{cell}": 0.0, f"q{cell}": TIME_BASIS} for m in MIXERS}), 3, held))
@@ -429,7 +437,7 @@ def fit_code_slopes(runner, cards, targets, fundamental):
         fitted[mixer] = {}
         for index, (cell, weight, time) in enumerate((("a", a_weight, a_time), ("c", c_weight, c_time))):
             by_weight, by_time = weight[mixer] - middle[mixer], time[mixer] - middle[mixer]
-            target = targets[mixer][index]
+            target = targets[mixer][index] * cards[mixer][f"i{cell}2"] / cards[mixer][f"i{cell}0"]
             matrix = np.array([[by_weight.real, by_time.real], [by_weight.imag, by_time.imag]])
             if abs(np.linalg.det(matrix)) < 1e-6 * abs(by_weight) * abs(by_time):
                 raise MeasureError(f"mixer {mixer}: the weight and time steps of {cell.upper()} are parallel in the model")
@@ -440,9 +448,12 @@ def fit_code_slopes(runner, cards, targets, fundamental):
 
 
 # corrections that carry the switching runs' residual harmonics: both outer weights, and for the
-# fifth harmonic too B's time and an opposite shift of A and C
-WEIGHT_STEP = 1e-3
-TIME_STEP = 1e-14
+# fifth harmonic too B's time and an opposite shift of A and C. the steps stand well above the model's
+# numerical floor, about 1e-5 of the fundamental
+WEIGHT_STEP = 1e-2
+TIME_STEP = 1e-13
+WEIGHT_REACH = 0.1
+TIME_REACH = 2e-12
 CORRECTIONS = {
     "weight_a": lambda card: {"ga": WEIGHT_STEP * card["ga"]},
     "weight_c": lambda card: {"gc": WEIGHT_STEP * card["gc"]},
@@ -487,6 +498,13 @@ def _fit_residuals_once(runner, cards, targets, codes, corrections):
             for key, step in CORRECTIONS[name](cards[mixer]).items():
                 change[key] = change.get(key, 0.0) + amount * step
         fitted[mixer] = change
+        weights = [abs(change.get(key, 0.0)) / cards[mixer][key] for key in ("ga", "gc")]
+        times = [abs(change.get(key, 0.0)) for key in ("ta", "tb", "tc")]
+        if max(weights) > WEIGHT_REACH or max(times) > TIME_REACH:
+            raise MeasureError(f"mixer {mixer}: the residual fit asks {100 * max(weights):.1f} % of an outer weight and "
+                               f"{max(times) * 1e12:.2f} ps, past {100 * WEIGHT_REACH:.0f} % and "
+                               f"{TIME_REACH * 1e12:.0f} ps, so the model cannot carry this residual")
+        print(f"mixer {mixer} residual fit: " + ", ".join(f"{key} {value:+.4g}" for key, value in sorted(change.items())))
     return _changed(cards, fitted), before
 
 

@@ -125,13 +125,24 @@ def test_card_lines_hold_codes():
 
 
 class LinearRunner:
-    """A stand-in for the model: each response linear in the weights, shifts and code steps."""
+    """A stand-in for the model: each response linear in the weights, shifts and DAC current."""
 
     def __init__(self):
         self.count = 0
         rng = np.random.default_rng(7)
-        self.basis = {(order, key): complex(*rng.normal(size=2)) * 1e-2
-                      for order in (3, 5) for key in ("ga", "gc", "tb", "ta", "tc")}
+        # subcell s at phase theta + offset, harmonic n: a weight turns by n times the phase, a delay
+        # adds -j n omega t; per relative weight and per picosecond
+        omega = 2 * np.pi * 2.36e9
+        offsets = {"a": -np.pi / 4, "b": 0.0, "c": np.pi / 4}
+        self.basis = {}
+        for mixer in model.MIXERS:
+            theta = np.pi / 4 * (mixer - 1)
+            for order in (3, 5):
+                turn = {cell: np.exp(1j * order * (theta + offset)) / order for cell, offset in offsets.items()}
+                self.basis[mixer, order, "ga"] = turn["a"]
+                self.basis[mixer, order, "gc"] = turn["c"]
+                for cell in "abc":
+                    self.basis[mixer, order, f"t{cell}"] = -1j * order * omega * 1e-12 * turn[cell] * (1.4 if cell == "b" else 1)
         self.code_basis = {(cell, kind): complex(*rng.normal(size=2)) * 1e-3 for cell in "ac" for kind in "kq"}
 
     def phasors(self, batch):
@@ -143,11 +154,13 @@ class LinearRunner:
                 if order == 1:
                     result[mixer] = 2.0 + 0j
                     continue
-                value = sum(self.basis[order, key] * card[key] * (1e3 if key.startswith("g") else 1e12)
+                value = sum(self.basis[mixer, order, key] * (card[key] / 1e-3 - 1 if key.startswith("g") else card[key] * 1e12)
                             for key in ("ga", "gc", "tb", "ta", "tc"))
                 a, c = (codes or {}).get(mixer, (16, 16))
-                for cell, step in (("a", a - 16), ("c", c - 16)):
-                    value += step * (self.code_basis[cell, "k"] * card[f"k{cell}"] + self.code_basis[cell, "q"]
+                for cell, code in (("a", a), ("c", c)):
+                    bits = [card[f"i{cell}{bit}"] for bit in range(model.BITS)]
+                    lsbs = (model.dac(code, bits) - model.dac(16, bits)) / bits[0]
+                    value += lsbs * (self.code_basis[cell, "k"] * card[f"k{cell}"] + self.code_basis[cell, "q"]
                                      * card[f"q{cell}"] / model.TIME_BASIS) * (1 if order == 3 else 0.5)
                 result[mixer] = 2.0 * value
             found.append(result)
@@ -155,8 +168,11 @@ class LinearRunner:
 
 
 def _cards():
-    return {mixer: {"ga": 1e-3, "gb": 1.4e-3, "gc": 1e-3, "ta": 0.0, "tb": 0.0, "tc": 0.0,
-                    "ka": 1.0, "kc": 1.0, "qa": 0.0, "qc": 0.0} for mixer in model.MIXERS}
+    cards = {mixer: {"ga": 1e-3, "gb": 1.4e-3, "gc": 1e-3, "ta": 0.0, "tb": 0.0, "tc": 0.0,
+                     "ka": 1.0, "kc": 1.0, "qa": 0.0, "qc": 0.0} for mixer in model.MIXERS}
+    for card in cards.values():
+        card.update({f"i{cell}{bit}": 1.1e-5 * 2 ** bit for cell in "ac" for bit in range(model.BITS)})
+    return cards
 
 
 def test_code_slope_fit_matches_its_targets():
