@@ -441,6 +441,26 @@ agree within 0.05 %.
 With the kit's mismatch (samples 1 and 2) and without it, the codes that null HR3 lie between 9.4 and
 22.2 at every corner (see Electrical characteristics), at most 6.6 codes from code 16.
 
+The production trim finds both outer codes of every mixer in three steps.
+
+1. Calibration. With the codes at 16, a tone at 2.40 GHz and one at 7.12 GHz (near the third LO
+   harmonic, so both give a 40 MHz IF) are applied at -30 dBm, and each bus is read at 40 MHz.
+   This is done at the corner's process, 27 C and 3.3 V.
+   The same slice also gives the DAC bit currents, the subcells' frozen-LO weights and the switch-base LO
+   crossings, which set the mixer model's parameters.
+2. Search. The mixer model, fitted to the calibration, is driven at 7.12 GHz and every bus is read at
+   40 MHz.
+   Each mixer's HR3 response is solved for both outer codes from runs at code 16 and four codes up on A and
+   on C, rounded, and checked over the 3 by 3 neighbouring codes until the best lies inside (at most three
+   rounds).
+   All four mixers are searched at once, because each drives its own bus.
+3. Storage. The codes are held on the trim pins across supply and temperature.
+   The slice stores no code, so the codes must be stored outside it and driven onto the pins.
+
+The trim bench runs these steps on transistors and the model, then measures HR3 and HR5 on transistors at
+the held codes and at the corner's own supply and temperature.
+The mixer model document gives the model's equations and how each parameter is taken.
+
 Operating points
 ----------------
 

@@ -421,3 +421,22 @@ The average supply current was then measured, but the derived ``icc_ma`` read ``
 (``signoff sim`` of idle at tt).
 The bench now runs ``tran``, ``meas`` and ``let icc_ma`` inside the control block and prints it, and reads
 21.299 mA at tt as before.
+
+Model decks at the sign-off's tolerance
+---------------------------------------
+
+The first model runs used the sign-off's options (gear, reltol 1e-4).
+At slow_cold the corner set's residual fit then asked 49 % of an outer weight and 34 ps of time shift on
+mixer 2, and the pre-trim HR3 it gave read 27.7 dBc (trim bench, slow_cold, sample 1).
+Two model runs whose subcell-B time differed by 0.1 ps moved HR3 by 3.1e-4 in a direction unrelated to the
+shift, against 7.6e-4 at right angles to the weight once the tolerance was tightened, so the step-to-step
+noise of the model at reltol 1e-4 was about 1e-3 of the fundamental.
+The same noise had hidden an error in the code's time basis, which was set at 4e-12 s an ampere (0.2 fs for
+four LSBs) in place of 4e-9 (0.18 ps), so the slope fit had read its time column from noise.
+Model decks now run at reltol 1e-6, vntol 1e-9 and abstol 1e-15 (4.5 s of CPU a run against 2.1 s), the
+time basis is 4e-9 s an ampere, the slope runs step four LSBs, and the fits take steps of 1 % of a weight
+and 0.1 ps.
+The model's slopes then match the switching-operation targets within 2 to 7 %, the residual fit's second
+pass moves a weight by less than 1e-3 of itself, and the corner set reproduces the transistors at the held
+codes within 0.1 dB.
+The residual fit now stops with an error if it asks more than 10 % of a weight or 2 ps.

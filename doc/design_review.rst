@@ -23,8 +23,8 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - high
      - Two characterisation sets per corner and sample on one deck: 27 C and 3.3 V for the trim search, the
        corner's own supply and temperature for the model's gain, patterns and desensitisation.
-     - The model bench (not built yet, listed in signoff/pending) prints the error of both sets at
-       slow_cold and fast_hot.
+     - The model bench prints cg_error_db (corner set, the row model_gain) and cg_error_27c_db (the 27 C
+       set) at every corner (doc/results.rst, Mixer model).
    * - 2
      - The reference HBT of the beta-helper mirror sits at two Vbe, 1.39 to 1.45 V at 3.6 V and 85 C,
        against a BVCEO of 1.4 V.
@@ -76,8 +76,10 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - Subcell phase carried as a rotation of the LO inputs moves a trapezoid edge by a quarter of the
        phase, so the trim writes a false skew onto the transistors.
      - medium
-     - A first-order time shift in the model.
-     - The model bench (not built yet, listed in signoff/pending).
+     - A first-order time shift in the model, tanh((v - dt dv/dt)/Vsw), with dt from the switch-base
+       crossings and, for the codes, from the switching-operation step.
+     - ``make trim-skew``: the trim with LO0 1 ps late, the model before its residual fit against the
+       transistors, and HR3 after the trim against before it (doc/results.rst).
    * - 9
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium
@@ -129,8 +131,8 @@ The findings below were taken into the plan and built in the second landing.
      - Calibration runs in switching operation carried by the model. The trim range check takes its
        HR3 step per code from runs in switching operation, because the frozen-LO step missed by 2.2 to
        3.6 times (design notes).
-     - ``make trim-slope`` for the step per code at every corner. The model's trim bench is not built yet
-       (signoff/pending).
+     - ``make trim-slope`` for the step per code at every corner, and the trim bench, which prints the
+       search set's HR3 at the held codes beside the transistors' at every corner and seed.
    * - 14
      - The antenna resistors made noise at 317 K, since ngspice takes a resistor's instance temp as an
        offset, so the noise figure read 0.39 dB low and the termination 2.87 dB.
@@ -158,8 +160,8 @@ The findings below were taken into the plan and built in the second landing.
        empty node.
      - high
      - beammixer.nets writes every forced or probed net inside the core for the view in use.
-     - The noise and dac_reach benches print the current of every forcing source and fail if one drives
-       none; tests/test_nets.py checks the names of both views.
+     - The noise, dac_reach, model and trim benches print the current of every forcing source and fail if
+       one drives none; tests/test_nets.py checks the names of both views.
    * - 19
      - The run count comes to 260 to 330 CPU-minutes against 200.
      - medium

@@ -80,8 +80,33 @@ def settle(folder, run):
     figure.savefig(OUT / "settle.png", dpi=80)
 
 
+def trim_sweep(table, run):
+    # records/trim_sweep.csv, written by make trim-sweep
+    rows = [line.split(",") for line in Path(table).read_text().splitlines()
+            if line and not line.startswith("#") and not line.startswith("subcell")]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
+    for axis, cell in zip(axes, "ac"):
+        for mixer in sorted({int(row[2]) for row in rows}):
+            mine = [row for row in rows if row[0] == cell and int(row[2]) == mixer]
+            codes = [int(row[1]) for row in mine]
+            axis.plot(codes, [float(row[3]) for row in mine], "-", label=f"HR3, mixer {mixer}")
+            axis.plot(codes, [float(row[4]) for row in mine], ":", color=axis.lines[-1].get_color(),
+                      label=f"HR5, mixer {mixer}")
+        axis.set_xlabel(f"code of subcell {cell.upper()}, the other held")
+        axis.grid(lw=0.3)
+    axes[0].set_ylabel("rejection (dBc)")
+    axes[1].legend(fontsize=6, ncol=2)
+    figure.suptitle(f"trim sweep on the model, corner set at tt, no mismatch ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim_sweep.png", dpi=80)
+
+
 def main():
     OUT.mkdir(exist_ok=True)
+    if sys.argv[1:2] == ["trim-sweep"]:
+        trim_sweep(sys.argv[2], sys.argv[3])
+        print("wrote trim_sweep")
+        return
     if sys.argv[1:2] == ["settle"]:
         settle(Path(sys.argv[2]), sys.argv[3])
         print("wrote settle")
