@@ -20,7 +20,7 @@ MODEL_FIXTURE = "benches/fixtures/model_fixture.spice"
 WEIGHTS = "build/slices/weight_forcing.spice"
 WEIGHT_SOURCES = 24
 BUSES = [f"v(if{mixer}{side})" for mixer in MIXERS for side in "pn"] + ["v(rfp)", "v(rfn)"]
-SWEEP = (-0.5, 0.5, 0.025)
+SWEEP = (-0.2, 0.2, 0.01)
 LO_PERIOD = 1 / post.LO_FREQUENCY
 TRANSISTOR_RUN = "tran 2p 30n 0 4p"
 MODEL_RUN = "tran 2p 30n 0 2p"
@@ -244,9 +244,17 @@ def read_characterisation(log, sweep_path, source):
     return found
 
 
-def compression(rf, if_voltage):
-    """Slope and compression voltage of a tanh fitted to the frozen-LO DC sweep, vc tanh(v / vc)."""
+# the tanh is fitted where the signals lie, up to about -10 dBm: a degenerated pair stays linear and then
+# limits hard, so a fit over the whole sweep compressed the model about three times too early
+COMPRESSION_SPAN = 0.1
+
+
+def compression(rf, if_voltage, span=COMPRESSION_SPAN):
+    """Slope and compression voltage of a tanh fitted to the frozen-LO DC sweep within +-span of the RF
+    voltage, vc tanh(v / vc)."""
     rf, if_voltage = np.asarray(rf, float), np.asarray(if_voltage, float)
+    inside = np.abs(rf) <= span
+    rf, if_voltage = rf[inside], if_voltage[inside]
     if rf.size < 8 or np.ptp(rf) <= 0:
         raise MeasureError("the compression sweep has too few points")
 
@@ -255,8 +263,9 @@ def compression(rf, if_voltage):
 
     middle = np.argmin(np.abs(rf))
     guess = np.polyfit(rf[max(middle - 2, 0):middle + 3], if_voltage[max(middle - 2, 0):middle + 3], 1)[0]
+    scale = max(span, 0.1)
     try:
-        fitted, _ = optimize.curve_fit(shape, rf, if_voltage, p0=(guess, 0.5, float(np.mean(if_voltage)), 0.0),
+        fitted, _ = optimize.curve_fit(shape, rf, if_voltage, p0=(guess, 3 * scale, float(np.mean(if_voltage)), 0.0),
                                        maxfev=20000)
     except RuntimeError as error:
         raise MeasureError(f"compression fit failed: {error}") from None

@@ -83,8 +83,8 @@ def test_write_netlists(tmp_path):
     status = taps.main(["write", str(tmp_path / "out"), "--template", str(CASES / "slice_template.spice")])
     assert status == 0
     files = sorted(path.name for path in (tmp_path / "out").iterdir())
-    assert files == ["frozen_lo.spice", "reach_forcing.spice", "slice0.spice", "slice1.spice", "slice2.spice", "slice3.spice",
-                     "taps.csv", "weight_forcing.spice"]
+    assert files == ["frozen_lo.spice", *(f"model_slice{k}.spice" for k in range(4)), "reach_forcing.spice",
+                     "slice0.spice", "slice1.spice", "slice2.spice", "slice3.spice", "taps.csv", "weight_forcing.spice"]
     frozen = (tmp_path / "out" / "frozen_lo.spice").read_text().splitlines()
     assert sum(line.startswith("vfrozen") for line in frozen) == 96
     assert "vfrozen11ap xarray.xs1.xm1.xcore.xqa.bp xarray.xs1.vlob dc {frozen(state, 4)}" in frozen
@@ -98,6 +98,11 @@ def test_write_netlists(tmp_path):
     ports = lines[first + 1].split()
     assert ports[:9] == ["xm1", "RFP", "RFN", "LO4", "LO0", "LO5", "LO1", "LO6", "LO2"]
     assert ports[9:11] == ["IF1P", "IF1N"] and ports[-1] == "mixer" and len(ports) == 26
+
+    model = (tmp_path / "out" / "model_slice1.spice").read_text().splitlines()
+    first = model.index("* beam 1: tap 225 deg")
+    assert model[first + 1].split() == ["nm1", "RFP", "RFN", "LO4", "LO0", "LO5", "LO1", "LO6", "LO2", "IF1P", "IF1N",
+                                        "VSS", "mixer_s1m1"]
     assert sum(line.startswith("xm") for line in lines) == 4
 
     # units counted back from the written ports
