@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope
+.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope model-beams desens
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted model
@@ -96,7 +96,7 @@ sweeps: deps all
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
 
 # records for doc/results.rst, outside CI
-records: beams crossed step-study trim-nominal trim-slope
+records: beams crossed step-study trim-nominal trim-slope model-beams desens
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
@@ -134,3 +134,17 @@ SLOPE_CORNERS ?= tt,slow_cold,fast_hot,slow_cold_27,fast_hot_27
 trim-slope: deps all
 	signoff sim records/records.toml trim_slope --corner $(SLOPE_CORNERS) --samples 0 -j $(JOBS) --out $(TRIM_SLOPE)
 	$(PYTHON) -m beammixer.trim table records/trim_steps.csv $(foreach corner,$(subst $(COMMA), ,$(SLOPE_CORNERS)),$(TRIM_SLOPE)/spec/trim_slope/$(corner))
+
+# record: the model array's beam patterns, every corner and both seeds, and the tt patterns for the datasheet's plot
+MODEL_BEAMS ?= build/records/model-beams
+model-beams: deps all
+	signoff sim records/records.toml model_beams --corner tt,slow_cold,fast_hot --samples 2 -j 1 --out $(MODEL_BEAMS)
+	$(PYTHON) -m beammixer.patterns collect records/model_beams.csv $(MODEL_BEAMS)/spec/model_beams \
+	  "make model-beams on commit $$(git describe --always --dirty)"
+	$(PYTHON) doc/beam_patterns.py
+
+# record: desensitisation of beam 1 by an interferer in its null, tt; signoff sim runs two seeds at least,
+# and the record is seed 1
+DESENS ?= build/records/desens
+desens: deps all
+	signoff sim records/records.toml model_desens --corner tt --samples 2 -j 1 --out $(DESENS)
