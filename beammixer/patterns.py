@@ -207,7 +207,8 @@ def run_beams(folder, header, netlist, root):
                          "slice0's cards on every slice, u = sin(angle)")
 
 
-def report_beams(folder, title):
+def report_beams(folder, title=None):
+    """Figures of the model array runs in a folder, and the pattern CSV under a title."""
     responses = np.array([buses(folder / f"antenna{k}.txt") for k in ANTENNAS]).T
     for k in ANTENNAS:
         post._say(f"input{k}_mv", 1e3 * inputs(folder / f"antenna{k}.txt")[k])
@@ -230,6 +231,9 @@ def report_beams(folder, title):
     for beam, (where, top, direction, depth) in found.items():
         post._say(f"beam{beam}_peak_mv", 1e3 * top)
         post._say(f"beam{beam}_peak_u", where)
+        for other, u in DIRECTIONS.items():
+            if other != beam:
+                post._say(f"beam{beam}_direction{other}_db", measure.db20(top / abs(pattern(responses, u)[beam - 1, 0])))
         post._say(f"beam{beam}_null_u", direction)
         post._say(f"beam{beam}_null_db", depth)
     offsets = {beam: abs(found[beam][0] - DIRECTIONS[beam]) for beam in BEAMS}
@@ -241,7 +245,8 @@ def report_beams(folder, title):
     worst = min(BEAMS, key=lambda beam: found[beam][3])
     print(f"shallowest null: beam {worst} at u = {found[worst][2]}")
     post._say("null_db", found[worst][3])
-    write_pattern(folder / "pattern.csv", responses, title)
+    if title:
+        write_pattern(folder / "pattern.csv", responses, title)
 
 
 def desens_settings(level=None):
@@ -371,6 +376,13 @@ def main(argv=None):
         return command_bench("model beams", run_beams)
     if argv == ["desens"]:
         return command_bench("model desens", run_desens)
+    if len(argv) == 2 and argv[0] == "report":
+        try:
+            report_beams(Path(argv[1]))
+        except (MeasureError, OSError) as error:
+            print(f"patterns report: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) == 4 and argv[0] == "collect":
         try:
             collect(*argv[1:])
@@ -378,7 +390,8 @@ def main(argv=None):
             print(f"patterns collect: {error}", file=sys.stderr)
             return 1
         return 0
-    print("usage: python3 -m beammixer.patterns {beams | desens | collect OUT SPEC_FOLDER RUN}", file=sys.stderr)
+    print("usage: python3 -m beammixer.patterns {beams | desens | report FOLDER | collect OUT SPEC_FOLDER RUN}",
+          file=sys.stderr)
     return 2
 
 

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "records/model_beams.csv"
 OUT = ROOT / "doc/img/model_beams.png"
-FLOOR_DB = -80
+FLOOR_DB = -60
 
 
 def read(path):
@@ -40,8 +40,8 @@ def main():
     axis.set_ylim(FLOOR_DB, 3)
     axis.set_xlabel("angle of arrival (deg), u = sin(angle)")
     axis.set_ylabel("bus response over its peak (dB)")
-    axis.set_title(f"model beams at tt, seed 1 solid, seed 2 dashed ({title.split('; from ')[1].split(';')[0]})",
-                   fontsize=8)
+    run = title.split("; from ")[1].split(";")[0]
+    axis.set_title(f"model beams at tt, seed 1 solid and seed 2 dashed\n{run}", fontsize=8)
     axis.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
     figure.savefig(OUT, dpi=80)
