@@ -7,7 +7,8 @@ resistor's terminals (mixer_core layout document).
 The other blocks are xschem schematics with the kit's estimated wire loads, and the levels above them are
 SPICE.
 Records marked schematic simulate the core's schematic instead.
-The Verilog-A model does not exist yet.
+The Verilog-A mixer model takes its parameters from transistor runs of slice0 with the extracted core, and
+the records marked model simulate it in place of the mixers.
 
 Sign-off run
 ------------
@@ -367,6 +368,103 @@ as the stretch row.
 The worst cross-talk among the four beams is 41.7 dB (sample 2, beam 4 for a wave from beam 3's
 direction).
 Without mismatch the array's null is set by the simulator alone (see the rows above).
+
+Beam patterns on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-beams`` runs the model array at every corner with both mismatch seeds.
+For each corner and seed the transistor runs of the model bench characterise slice0, with the extracted core,
+at the corner's own supply and temperature.
+The model array (benches/fixtures/model_array_fixture.spice) then holds the four model slices on the four
+bus loads as the array fixture does, each slice with its own LO driver and 50 ohm antenna.
+Every slice takes the model cards of slice0's characterisation of that seed, so the four slices share one
+draw of the mixers.
+The patterns therefore show the taps and that draw's subcell errors, not the mixers' slice-to-slice mismatch.
+Each model slice keeps the kit's rf_term, whose rppd halves draw their own mismatch in every slice, so the
+terminations do differ from slice to slice (the input amplitudes below).
+
+The model is linear at -30 dBm, so four runs, each with one antenna driven at -30 dBm and 2.40 GHz, give
+every bus's complex response to every antenna.
+The pattern of beam b for a wave from u is the sum of bus b's four responses, each turned by the wave's
+phase at its antenna (antenna k is reached k times 180 u degrees late, as in the array fixture).
+It is written at 181 angles from -90 to +90 degrees in 1 degree steps, with u = sin(angle).
+Two direct runs, every antenna driven by a wave from u = -0.75 (beam 1's direction) and from u = -0.25
+(its null), check the sum.
+The bench fails if the sum misses any bus of a direct run by more than 0.1 dB of that run's lit bus
+(design notes).
+A null's depth is the beam's peak over its response at another beam's direction.
+
+.. list-table:: Model array at -30 dBm an antenna (make model-beams on commit 43dbaa3, run model_beams, model from the extracted core)
+   :header-rows: 1
+
+   * - Corner, seed
+     - Input amplitudes
+     - Beam peaks
+     - Beam 1 at u = -0.25
+     - Shallowest null, all beams
+     - Gain, bus 1 over the four inputs
+   * - tt, 1
+     - 10.077 to 10.096 mV
+     - 57.30 to 60.49 mV
+     - 71.6 dB
+     - 64.5 dB
+     - +3.05 dB
+   * - tt, 2
+     - 10.066 to 10.102 mV
+     - 57.29 to 60.94 mV
+     - 60.7 dB
+     - 60.7 dB
+     - +3.05 dB
+   * - slow_cold, 1
+     - 10.478 to 10.497 mV
+     - 74.37 to 77.79 mV
+     - 71.9 dB
+     - 64.8 dB
+     - +4.97 dB
+   * - slow_cold, 2
+     - 10.467 to 10.502 mV
+     - 73.45 to 78.13 mV
+     - 61.1 dB
+     - 61.1 dB
+     - +4.95 dB
+   * - fast_hot, 1
+     - 9.650 to 9.669 mV
+     - 46.41 to 49.42 mV
+     - 71.3 dB
+     - 64.2 dB
+     - +1.59 dB
+   * - fast_hot, 2
+     - 9.640 to 9.674 mV
+     - 46.57 to 49.91 mV
+     - 60.4 dB
+     - 60.4 dB
+     - +1.62 dB
+
+Every beam peaks at its own direction within 4e-6 in u, and the sum reproduces every bus of both direct runs
+with an error vector 138 to 201 dB below the lit bus.
+The beam 1 null at u = -0.25 is printed by ``python3 -m beammixer.patterns report`` on the same run folders,
+which prints every beam's depth at each other beam's direction.
+
+Because every slice carries the same cards, the four contributions to a bus differ only by their taps and
+by the input amplitude of their slice.
+A subcell error (a weight or a switching time) changes its mixer's complex gain in all four slices alike,
+so it scales a beam without moving its nulls.
+The draw's subcell errors show instead in the beam peaks, which differ by up to 0.54 dB between the four
+beams, against 0.0003 dB with no mismatch (run beams_dbg at tt).
+The nulls of 60 to 72 dB are set by the four terminations, whose amplitudes differ by up to 0.35 %, and
+every beam has the same shallowest null because the termination errors are common to all buses.
+With no mismatch at all the nulls lie about 145 dB down, at the simulator's floor (run beams_dbg).
+The null with the mixers' own mismatch is the transistor record of the section above (59.7 and 43.9 dB at
+tt); a model record of it needs each slice characterised with its own draw.
+The model array's gain agrees with the transistor array's of run E (+2.99, +4.90 and +1.54 dB, no
+mismatch) within 0.09 dB at every corner.
+
+.. image:: img/model_beams.png
+
+The plot is drawn by ``python3 doc/beam_patterns.py`` from records/model_beams.csv, which ``make
+model-beams`` writes from the run's tt folders.
+The 1 degree grid does not fall on the beams' directions, so the plotted nulls are the grid's and shallower
+than the depths in the table.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
