@@ -284,7 +284,7 @@ def _wanted(path, positive, negative):
 
 
 def interferer_source(level, node_plus="rfp", node_minus="rfn"):
-    """The interferer as the Norton twin of a 50 ohm antenna: across the fixture's own 50 ohm antenna it adds
+    """The interferer as the Norton equivalent of a 50 ohm antenna: across the fixture's own 50 ohm antenna it adds
     the second tone's open-circuit voltage without another element in series."""
     current = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 50
     return f"iint {node_minus} {node_plus} dc 0 sin(0 {current:.6g} {INTERFERER:.6g} 0 0 0)"

@@ -466,6 +466,82 @@ model-beams`` writes from the run's tt folders.
 The 1 degree grid does not fall on the beams' directions, so the plotted nulls are the grid's and shallower
 than the depths in the table.
 
+Desensitisation on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make desens`` lights the model array with a wanted signal from beam 1's direction (u = -0.75, 2.40 GHz,
+-30 dBm at every antenna) and an interferer from beam 1's null (u = -0.25, 2.44 GHz).
+The model is characterised as for the beam patterns, at tt, and every slice takes slice0's cards.
+The interferer is swept from -40 dBm an antenna in 2 dB steps until the wanted's output on bus 1 has dropped
+by 1 dB against a run without it.
+The sweep stops at 0 dBm at the latest, and the bench fails if the drop has not reached 1 dB by then.
+The wanted is read at 40 MHz, and the interferer's 80 MHz IF fills two periods of the 25 ns window, so it
+does not enter that reading.
+The 1 dB point is interpolated linearly in dB between the two levels around it.
+The record is seed 1.
+``signoff sim`` runs at least two samples, so seed 2 is given beside it.
+
+Beside the sweep the bench takes one point on transistors: the slice fixture with slice0 (as the trim bench
+uses it) carries the wanted and the interferer as two tones on its one antenna, at the interferer level of
+the model's 1 dB point, against the model slice (the model fixture) at the same two tones.
+The interferer enters as the Norton equivalent of a 50 ohm source, across the fixture's own antenna.
+Each drop is taken against that view's own run with the wanted alone, on the same netlist and seed.
+In a single slice there is no beam null, so this point checks the model's compression against the
+transistors, not the array's rejection of the interferer.
+
+.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit 43dbaa3, run desens, model from the extracted core)
+   :header-rows: 1
+
+   * - Interferer an antenna
+     - Seed 1
+     - Seed 2
+   * - -40 dBm
+     - 0.0018 dB
+     - 0.0018 dB
+   * - -30 dBm
+     - 0.0185 dB
+     - 0.0183 dB
+   * - -20 dBm
+     - 0.180 dB
+     - 0.178 dB
+   * - -16 dBm
+     - 0.448 dB
+     - 0.444 dB
+   * - -14 dBm
+     - 0.701 dB
+     - 0.695 dB
+   * - -12 dBm
+     - 1.088 dB
+     - 1.078 dB
+   * - -10 dBm
+     - 1.668 dB
+     - 1.653 dB
+
+.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit 43dbaa3, run desens)
+   :header-rows: 1
+
+   * - Seed
+     - Interferer for 1 dB, model array
+     - Slice drop at that level, transistors
+     - Slice drop at that level, model
+   * - 1
+     - -12.46 dBm
+     - 0.29 dB
+     - 0.98 dB
+   * - 2
+     - -12.41 dBm
+     - 0.30 dB
+     - 0.99 dB
+
+The sweep ran 16 levels, the last at -10 dBm, two levels side by side at a time.
+With no mismatch the 1 dB point is -12.31 dBm and the slice drops 0.30 dB on transistors and 0.99 dB on
+the model (run desens_dbg).
+The drop grows with the interferer's power, as compression in each mixer's input stage does, and the
+interferer's null on bus 1 does not protect the wanted, because each slice compresses on its own antenna's
+signal before the buses add.
+The model compresses about three times as strongly as the transistors at these levels, so its 1 dB point is
+pessimistic (design notes); the transistors' own 1 dB point was not run.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 

@@ -131,7 +131,7 @@ def test_drop():
         patterns.drop_db(1.0, 0.0)
 
 
-def test_interferer_source_is_a_50_ohm_norton_twin():
+def test_interferer_source_is_a_50_ohm_norton_equivalent():
     line = patterns.interferer_source(0.0)
     current = float(re.search(r"sin\(0 (\S+) ", line)[1])
     assert current * 50 == pytest.approx(math.sqrt(8 * 50 * 1e-3), rel=1e-5)

@@ -28,6 +28,8 @@ doc/results.rst names each run and gives every corner.
 | Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) | array, run E, extracted core |
 | Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) | array, run E, extracted core |
 | Beam 1 null with the kit's mismatch, two draws | stretch 30 dB | 59.7 and 43.9 dB | tt only | `make beams` on commit b6dfa93, schematic core |
+| Shallowest beam null of the model array, every slice on slice0's cards, two seeds | record | 64.5 and 60.7 dB | 60.4 dB (fast_hot, seed 2) | `make model-beams` on commit 43dbaa3 (run model_beams), model from the extracted core |
+| Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -12.46 dBm (seed 1) | tt only | `make desens` on commit 43dbaa3 (run desens), model from the extracted core, which compresses about three times as strongly as the transistors |
 | Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) | p1db, run E, extracted core |
 | DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only | noise, run E, extracted core |
 | Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) | idle, run E, extracted core |
@@ -61,7 +63,7 @@ Two commands do all the set-up, each building what it needs first:
 | `make test` | netlists every schematic, writes the slices from the tap table, draws and extracts mixer_core, and runs the tests |
 
 `make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
-The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners) and `make step-study` (the time-step ceiling).
+The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed) and `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors).
 The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
@@ -71,9 +73,9 @@ The benches force and probe nets inside mixer_core by their extracted names; for
 | xschem/ | leaf cells: rf_term, bias, trim_dac, offset_sink, mixer_unit, mixer_quad, bus_load |
 | spice/ | mixer_core, mixer, the slice template and the array |
 | beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
-| benches/ | ngspice decks and the slice and array fixtures |
+| benches/ | ngspice decks and the slice, array and model fixtures |
 | layout/ | the Magic Tcl script that draws mixer_core and the KLayout steps beside it |
-| records/ | the records configuration (crossed corners, beams with mismatch, settling, time-step and trim-step records) and the trim bench's step table, written by `make trim-slope` |
+| records/ | the records configuration (crossed corners, beams with mismatch, settling, time-step, trim-step and model records), the trim bench's step table, written by `make trim-slope`, and the model's tt beam patterns, written by `make model-beams` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
-| doc/ | datasheet, results, design review and design notes, and the scripts that draw their figures (plots.py, diagram.py) |
+| doc/ | datasheet, results, design review and design notes, and the scripts that draw their figures (plots.py, diagram.py, beam_patterns.py) |
