@@ -126,7 +126,7 @@ def nulls(responses):
 def superposition(responses, direct, direction):
     """Per bus, the direct run's error vector from the sum over the run's largest bus, in dB below it.
 
-    The nulls sit at the simulator's floor, where two runs never agree in dB, so every bus is judged
+    A null can sit at the simulator's floor, where two runs never agree in dB, so every bus is judged
     against the lit one."""
     summed = pattern(responses, direction)[:, 0]
     direct = np.asarray(direct, complex)
@@ -284,8 +284,8 @@ def _wanted(path, positive, negative):
 
 
 def interferer_source(level, node_plus="rfp", node_minus="rfn"):
-    """The interferer as the Norton equivalent of a 50 ohm antenna: across the fixture's own 50 ohm antenna it adds
-    the second tone's open-circuit voltage without another element in series."""
+    """The interferer as the Norton equivalent of a 50 ohm source, placed across the fixture's own antenna so that
+    the fixture stays as it is."""
     current = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 50
     return f"iint {node_minus} {node_plus} dc 0 sin(0 {current:.6g} {INTERFERER:.6g} 0 0 0)"
 
