@@ -426,7 +426,8 @@ Model array sum against its direct runs in the nulls
 ----------------------------------------------------
 
 The first model_beams run (``signoff sim records/records.toml model_beams`` at tt with no mismatch, run
-beams_dbg) compared every bus of the two direct runs with the sum of the four single-antenna runs in dB.
+beams_dbg, model from the extracted core) compared every bus of the two direct runs with the sum of the
+four single-antenna runs in dB.
 Bus 1 of the run from u = -0.75 agreed within 1e-7 dB, but bus 2 read 22 dB below the sum and bus 4 2.2 dB
 above it, so the bench failed.
 Those buses lie in their beams' nulls, 145 dB below the lit bus, where the residue of each transient is the
@@ -434,13 +435,13 @@ simulator's own error and two runs never agree in dB.
 With no mismatch nothing else sets them, because every slice carries the same model cards.
 Each bus is now judged by its error vector against the run's lit bus: the sum must reproduce every bus to
 within 0.1 dB of the lit bus's amplitude, which is an error vector at least 38.7 dB below it.
-The errors found lie 138 to 201 dB below the lit bus.
+In run model_beams the errors lie 138 to 201 dB below the lit bus at every corner and seed.
 
 Model compression stronger than the transistors'
 ------------------------------------------------
 
-In the desensitisation record at tt with no mismatch (run desens_dbg), bus 1's wanted output on the model
-array dropped by 1 dB with the interferer at -12.31 dBm an antenna.
+In the desensitisation record at tt with no mismatch (run desens_dbg, extracted core), bus 1's wanted output
+on the model array dropped by 1 dB with the interferer at -12.31 dBm an antenna.
 At that level one slice with both tones on its antenna lost 0.30 dB of its wanted IF on transistors and
 0.99 dB on the model.
 The model compresses as vc tanh(v / vc), with vc fitted by the characterisation to the frozen-LO DC sweep
@@ -450,5 +451,5 @@ whole sweep gives the model about three times the transistors' small-signal curv
 At 50 mV the sweep's gain lies 1.0 % below its small-signal value and the fitted tanh's 3.3 %.
 With vc fitted to the sweep within 0.1 V of zero (terms in v, v^3 and v^5, vc = 0.33 V), the model slice
 dropped by 0.23 dB at -12.31 dBm (run exp_vc, the same cards otherwise).
-The fit belongs to the model's characterisation, which is not changed here, so the model's desensitisation
-and compression figures are pessimistic until the fit weights the small-signal part of the sweep.
+The fix belongs in the characterisation's fit of vc, which should weight the small-signal part of the sweep.
+Until then the model's desensitisation and compression figures are pessimistic.
