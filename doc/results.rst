@@ -383,8 +383,9 @@ The patterns therefore show the taps and that draw's subcell errors, not the mix
 Each model slice keeps the kit's rf_term, whose rppd halves draw their own mismatch in every slice, so the
 terminations do differ from slice to slice (the input amplitudes below).
 
-The model is linear at -30 dBm, so four runs, each with one antenna driven at -30 dBm and 2.40 GHz, give
-every bus's complex response to every antenna.
+Each model slice sees only its own antenna, at the same -30 dBm in every run, and the buses add the slices'
+currents, so four runs, each with one antenna driven at -30 dBm and 2.40 GHz, give every bus's complex
+response to every antenna.
 The pattern of beam b for a wave from u is the sum of bus b's four responses, each turned by the wave's
 phase at its antenna (antenna k is reached k times 180 u degrees late, as in the array fixture).
 It is written at 181 angles from -90 to +90 degrees in 1 degree steps, with u = sin(angle).
@@ -442,8 +443,8 @@ A null's depth is the beam's peak over its response at another beam's direction.
 
 Every beam peaks at its own direction within 4e-6 in u, and the sum reproduces every bus of both direct runs
 with an error vector 138 to 201 dB below the lit bus.
-The beam 1 null at u = -0.25 is printed by ``python3 -m beammixer.patterns report`` on the same run folders,
-which prints every beam's depth at each other beam's direction.
+The beam 1 null at u = -0.25 is printed by ``python3 -m beammixer.patterns report`` (commit 0b9ea04) on the
+same run folders, which prints every beam's depth at each other beam's direction.
 
 Because every slice carries the same cards, the four contributions to a bus differ only by their taps and
 by the input amplitude of their slice.
@@ -455,7 +456,8 @@ The nulls of 60 to 72 dB are set by the four terminations, whose amplitudes diff
 every beam has the same shallowest null because the termination errors are common to all buses.
 With no mismatch at all the nulls lie about 145 dB down, at the simulator's floor (run beams_dbg).
 The null with the mixers' own mismatch is the transistor record of the section above (59.7 and 43.9 dB at
-tt); a model record of it needs each slice characterised with its own draw.
+tt, schematic core).
+A model record of it needs each slice characterised with its own draw.
 The model array's gain agrees with the transistor array's of run E (+2.99, +4.90 and +1.54 dB, no
 mismatch) within 0.09 dB at every corner.
 
@@ -540,7 +542,8 @@ The drop grows with the interferer's power, as compression in each mixer's input
 interferer's null on bus 1 does not protect the wanted, because each slice compresses on its own antenna's
 signal before the buses add.
 The model compresses about three times as strongly as the transistors at these levels, so its 1 dB point is
-pessimistic (design notes); the transistors' own 1 dB point was not run.
+pessimistic (design notes).
+The transistors' own 1 dB point was not run.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
