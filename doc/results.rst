@@ -7,7 +7,8 @@ resistor's terminals (mixer_core layout document).
 The other blocks are xschem schematics with the kit's estimated wire loads, and the levels above them are
 SPICE.
 Records marked schematic simulate the core's schematic instead.
-The Verilog-A model does not exist yet.
+The Verilog-A mixer model takes its parameters from transistor runs of slice0 with the extracted core, and
+the records marked model simulate it in place of the mixers.
 
 Sign-off run
 ------------
@@ -367,6 +368,182 @@ as the stretch row.
 The worst cross-talk among the four beams is 41.7 dB (sample 2, beam 4 for a wave from beam 3's
 direction).
 Without mismatch the array's null is set by the simulator alone (see the rows above).
+
+Beam patterns on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-beams`` runs the model array at every corner with both mismatch seeds.
+For each corner and seed the transistor runs of the model bench characterise slice0, with the extracted core,
+at the corner's own supply and temperature.
+The model array (benches/fixtures/model_array_fixture.spice) then holds the four model slices on the four
+bus loads as the array fixture does, each slice with its own LO driver and 50 ohm antenna.
+Every slice takes the model cards of slice0's characterisation of that seed, so the four slices share one
+draw of the mixers.
+The patterns therefore show the taps and that draw's subcell errors, not the mixers' slice-to-slice mismatch.
+Each model slice keeps the kit's rf_term, whose rppd halves draw their own mismatch in every slice, so the
+terminations do differ from slice to slice (the input amplitudes below).
+
+Each model slice sees only its own antenna, at the same -30 dBm in every run, and the buses add the slices'
+currents, so four runs, each with one antenna driven at -30 dBm and 2.40 GHz, give every bus's complex
+response to every antenna.
+The pattern of beam b for a wave from u is the sum of bus b's four responses, each turned by the wave's
+phase at its antenna (antenna k is reached k times 180 u degrees late, as in the array fixture).
+It is written at 181 angles from -90 to +90 degrees in 1 degree steps, with u = sin(angle).
+Two direct runs, every antenna driven by a wave from u = -0.75 (beam 1's direction) and from u = -0.25
+(its null), check the sum.
+The bench fails if the sum misses any bus of a direct run by more than 0.1 dB of that run's lit bus
+(design notes).
+A null's depth is the beam's peak over its response at another beam's direction.
+
+.. list-table:: Model array at -30 dBm an antenna (make model-beams on commit 43dbaa3, run model_beams, model from the extracted core)
+   :header-rows: 1
+
+   * - Corner, seed
+     - Input amplitudes
+     - Beam peaks
+     - Beam 1 at u = -0.25
+     - Shallowest null, all beams
+     - Gain, bus 1 over the four inputs
+   * - tt, 1
+     - 10.077 to 10.096 mV
+     - 57.30 to 60.49 mV
+     - 71.6 dB
+     - 64.5 dB
+     - +3.05 dB
+   * - tt, 2
+     - 10.066 to 10.102 mV
+     - 57.29 to 60.94 mV
+     - 60.7 dB
+     - 60.7 dB
+     - +3.05 dB
+   * - slow_cold, 1
+     - 10.478 to 10.497 mV
+     - 74.37 to 77.79 mV
+     - 71.9 dB
+     - 64.8 dB
+     - +4.97 dB
+   * - slow_cold, 2
+     - 10.467 to 10.502 mV
+     - 73.45 to 78.13 mV
+     - 61.1 dB
+     - 61.1 dB
+     - +4.95 dB
+   * - fast_hot, 1
+     - 9.650 to 9.669 mV
+     - 46.41 to 49.42 mV
+     - 71.3 dB
+     - 64.2 dB
+     - +1.59 dB
+   * - fast_hot, 2
+     - 9.640 to 9.674 mV
+     - 46.57 to 49.91 mV
+     - 60.4 dB
+     - 60.4 dB
+     - +1.62 dB
+
+Every beam peaks at its own direction within 4e-6 in u, and the sum reproduces every bus of both direct runs
+with an error vector 138 to 201 dB below the lit bus.
+The beam 1 null at u = -0.25 is printed by ``python3 -m beammixer.patterns report`` (commit 0b9ea04) on the
+same run folders, which prints every beam's depth at each other beam's direction.
+
+Because every slice carries the same cards, the four contributions to a bus differ only by their taps and
+by the input amplitude of their slice.
+A subcell error (a weight or a switching time) changes its mixer's complex gain in all four slices alike,
+so it scales a beam without moving its nulls.
+The draw's subcell errors show instead in the beam peaks, which differ by up to 0.54 dB between the four
+beams, against 0.0003 dB with no mismatch (run beams_dbg at tt).
+The nulls of 60 to 72 dB are set by the four terminations, whose amplitudes differ by up to 0.35 %, and
+every beam has the same shallowest null because the termination errors are common to all buses.
+With no mismatch at all the nulls lie about 145 dB down, at the simulator's floor (run beams_dbg).
+The null with the mixers' own mismatch is the transistor record of the section above (59.7 and 43.9 dB at
+tt, schematic core).
+A model record of it needs each slice characterised with its own draw.
+The model array's gain agrees with the transistor array's of run E (+2.99, +4.90 and +1.54 dB, no
+mismatch) within 0.09 dB at every corner.
+
+.. image:: img/model_beams.png
+
+The plot is drawn by ``python3 doc/beam_patterns.py`` from records/model_beams.csv, which ``make
+model-beams`` writes from the run's tt folders.
+The 1 degree grid does not fall on the beams' directions, so the plotted nulls are the grid's and shallower
+than the depths in the table.
+
+Desensitisation on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make desens`` lights the model array with a wanted signal from beam 1's direction (u = -0.75, 2.40 GHz,
+-30 dBm at every antenna) and an interferer from beam 1's null (u = -0.25, 2.44 GHz).
+The model is characterised as for the beam patterns, at tt, and every slice takes slice0's cards.
+The interferer is swept from -40 dBm an antenna in 2 dB steps until the wanted's output on bus 1 has dropped
+by 1 dB against a run without it.
+The sweep stops at 0 dBm at the latest, and the bench fails if the drop has not reached 1 dB by then.
+The wanted is read at 40 MHz, and the interferer's 80 MHz IF fills two periods of the 25 ns window, so it
+does not enter that reading.
+The 1 dB point is interpolated linearly in dB between the two levels around it.
+The record is seed 1.
+``signoff sim`` runs at least two samples, so seed 2 is given beside it.
+
+Beside the sweep the bench takes one point on transistors: the slice fixture with slice0 (as the trim bench
+uses it) carries the wanted and the interferer as two tones on its one antenna, at the interferer level of
+the model's 1 dB point, against the model slice (the model fixture) at the same two tones.
+The interferer enters as the Norton equivalent of a 50 ohm source, across the fixture's own antenna.
+Each drop is taken against that view's own run with the wanted alone, on the same netlist and seed.
+In a single slice there is no beam null, so this point checks the model's compression against the
+transistors, not the array's rejection of the interferer.
+
+.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit 43dbaa3, run desens, model from the extracted core)
+   :header-rows: 1
+
+   * - Interferer an antenna
+     - Seed 1
+     - Seed 2
+   * - -40 dBm
+     - 0.0018 dB
+     - 0.0018 dB
+   * - -30 dBm
+     - 0.0185 dB
+     - 0.0183 dB
+   * - -20 dBm
+     - 0.180 dB
+     - 0.178 dB
+   * - -16 dBm
+     - 0.448 dB
+     - 0.444 dB
+   * - -14 dBm
+     - 0.701 dB
+     - 0.695 dB
+   * - -12 dBm
+     - 1.088 dB
+     - 1.078 dB
+   * - -10 dBm
+     - 1.668 dB
+     - 1.653 dB
+
+.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit 43dbaa3, run desens)
+   :header-rows: 1
+
+   * - Seed
+     - Interferer for 1 dB, model array
+     - Slice drop at that level, transistors
+     - Slice drop at that level, model
+   * - 1
+     - -12.46 dBm
+     - 0.29 dB
+     - 0.98 dB
+   * - 2
+     - -12.41 dBm
+     - 0.30 dB
+     - 0.99 dB
+
+The sweep ran 16 levels, the last at -10 dBm, two levels side by side at a time.
+With no mismatch the 1 dB point is -12.31 dBm and the slice drops 0.30 dB on transistors and 0.99 dB on
+the model (run desens_dbg).
+The drop grows with the interferer's power, as compression in each mixer's input stage does, and the
+interferer's null on bus 1 does not protect the wanted, because each slice compresses on its own antenna's
+signal before the buses add.
+The model compresses about three times as strongly as the transistors at these levels, so its 1 dB point is
+pessimistic (design notes).
+The transistors' own 1 dB point was not run.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
