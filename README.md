@@ -51,7 +51,7 @@ The rows that are not met or not built stand in signoff/pending with their reaso
 
 ## Using it
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Magic, KLayout, Python 3 with numpy and scipy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Magic, KLayout, OpenVAF (which compiles the Verilog-A mixer model), Python 3 with numpy and scipy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -60,10 +60,10 @@ Two commands do all the set-up, each building what it needs first:
 | Command | What it does |
 |---|---|
 | `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction side by side, printing the four beams' outputs of both runs |
-| `make test` | netlists every schematic, writes the slices from the tap table, draws and extracts mixer_core, and runs the tests |
+| `make test` | netlists every schematic, writes the slices and model slices from the tap table, draws and extracts mixer_core, compiles the mixer model, and runs the tests |
 
 `make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
-The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed) and `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors).
+The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes) and `make trim-skew` (the trim with one LO line 1 ps late, model against transistors).
 The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
@@ -71,7 +71,8 @@ The benches force and probe nets inside mixer_core by their extracted names; for
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: rf_term, bias, trim_dac, offset_sink, mixer_unit, mixer_quad, bus_load |
-| spice/ | mixer_core, mixer, the slice template and the array |
+| spice/ | mixer_core, mixer, the slice and model slice templates and the array |
+| model/ | the Verilog-A mixer model (mixer model document) |
 | beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
 | benches/ | ngspice decks and the slice, array and model fixtures |
 | layout/ | the Magic Tcl script that draws mixer_core and the KLayout steps beside it |
