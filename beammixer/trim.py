@@ -241,8 +241,9 @@ SWEEP_TABLE = "trim_sweep.csv"
 
 
 def skew(folder, header, netlist, root):
-    """The trim with LO0 of the slice's driver 1 ps late: the model, carrying the shift from the switch-base
-    crossings, against the transistors at mid-code, and HR3 after the trim against before it."""
+    """The trim with LO1 of the slice's driver 1 ps late: the model, carrying the shift from the switch-base
+    crossings, against the transistors at mid-code, and HR3 after the trim against before it. LO1 rather
+    than LO0, whose first edge 1 ps after the start stalls the model's time step."""
     trim = Trim(folder, header, netlist, root, extra=(f".param loskew={SKEW:g}",))
     trim.calibrate()
     print("mid-code, 27 C and 3.3 V: the model before its residual fit against the transistors")
