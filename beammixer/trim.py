@@ -241,9 +241,10 @@ SWEEP_TABLE = "trim_sweep.csv"
 
 
 def skew(folder, header, netlist, root):
-    """The trim with LO1 of the slice's driver 1 ps late: the model, carrying the shift from the switch-base
-    crossings, against the transistors at mid-code, and HR3 after the trim against before it. LO1 rather
-    than LO0, whose first edge 1 ps after the start stalls the model's time step."""
+    """The trim with the LO phase on lines LO1 and LO5 of the slice's driver 1 ps late: the model, carrying the
+    shift from the switch-base crossings, against the transistors at mid-code, and HR3 after the trim against
+    before it. Both lines of the pair move, because one line's edge 1 ps from its partner's stalls the
+    model's time step at reltol 1e-6."""
     trim = Trim(folder, header, netlist, root, extra=(f".param loskew={SKEW:g}",))
     trim.calibrate()
     print("mid-code, 27 C and 3.3 V: the model before its residual fit against the transistors")
