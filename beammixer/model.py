@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ from scipy import optimize
 
 from . import measure, nets, post, taps
 from .measure import MeasureError
-from .stress import FIXTURE, command_bench, run_decks
+from .stress import FIXTURE, command_bench, run_deck, run_decks
 
 MIXERS = (1, 2, 3, 4)
 SUBCELLS = "abc"
@@ -28,6 +29,10 @@ MODEL_RUN = "tran 2p 30n 0 2p"
 # the model's harmonic residuals sit near 1e-4 of the fundamental, where the sign-off's reltol of 1e-4
 # leaves about 1e-3 of step-to-step noise, so model decks tighten it
 MODEL_OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+# a deck whose time step stalls at an LO edge (seen at fast_hot and with a skewed LO line) runs again at the
+# next looser reltol, and the log says so
+MODEL_RETRIES = ("reltol=2e-6", "reltol=5e-6")
 
 # each bit alone and two mixes, where the DAC's current must be the sum of its full-code bits
 CHECK_CODES = (1, 2, 4, 8, 16, 10, 21)
@@ -407,8 +412,20 @@ class Runner:
             name = f"model_{self.label}_{self.count:03d}"
             decks[name] = model_deck(self.header, self.netlist, self.root, cards, order, name, codes, self.extra)
             names.append(name)
-        run_decks(decks, self.folder)
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            for job in [pool.submit(self._run, name, deck) for name, deck in decks.items()]:
+                job.result()
         return [bus_phasors(self.folder / f"{name}.txt")[0] for name in names]
+
+    def _run(self, name, deck):
+        for looser in (None, *MODEL_RETRIES):
+            text = deck if looser is None else deck.replace(MODEL_OPTIONS, f"{MODEL_OPTIONS}\n.options {looser}")
+            try:
+                return run_deck(text, self.folder, name)
+            except MeasureError as error:
+                if "timestep too small" not in str(error).lower() or looser == MODEL_RETRIES[-1]:
+                    raise
+                print(f"{name}: time step stalled, run again with the next looser tolerance")
 
 
 def relative(phasors, fundamental):

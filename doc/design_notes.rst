@@ -470,5 +470,7 @@ whole sweep gives the model about three times the transistors' small-signal curv
 At 50 mV the sweep's gain lies 1.0 % below its small-signal value and the fitted tanh's 3.3 %.
 With vc fitted to the sweep within 0.1 V of zero (terms in v, v^3 and v^5, vc = 0.33 V), the model slice
 dropped by 0.23 dB at -12.31 dBm (run exp_vc, the same cards otherwise).
-The fix belongs in the characterisation's fit of vc, which should weight the small-signal part of the sweep.
-Until then the model's desensitisation and compression figures are pessimistic.
+The characterisation now fits the tanh only within 0.1 V of zero (about -10 dBm at the antenna), with the
+sweep's step cut to 10 mV so that 21 points lie there.
+In the desens record on the new fit (run desens, seed 1) the model array's 1 dB point moved to -7.64 dBm,
+and at that level one slice dropped by 1.04 dB on transistors and 0.88 dB on the model.
