@@ -100,7 +100,8 @@ def bit_lines(codes=None):
 
 
 def tone_deck(header, netlist, root, order, name, codes=None, bases=(), bits=True, extra=()):
-    saves = " ".join(BUSES + [f"v({node})" for node in bases])
+    lines = [f"v(lo{line})" for line in range(8)] if bases else []
+    saves = " ".join(BUSES + [f"v({node})" for node in bases] + lines)
     return "\n".join([
         *_circuit(header, netlist, root, f"{name}: the four mixers of slice0, one tone near {order} LO"),
         *extra,
@@ -299,16 +300,24 @@ def circular_delay(times, nominal, period=LO_PERIOD):
 
 
 def switch_delays(path, view_name, start=post.SETTLE):
-    """{(mixer, subcell): delay of its switch-base LO behind its line's nominal falling edge} from a tone run."""
+    """{(mixer, subcell): delay of its switch-base LO behind its LO line pair at the driver} from a tone run.
+
+    The model's LO pins see the driver's lines, so only what lies between a line and the switch bases is
+    the subcell's own; a line that the driver itself moves is already in the model's input."""
     nodes, lines = base_nodes(view_name)
     time, data = measure.read_wrdata(path)
-    delays = {}
-    for key, (positive, negative) in nodes.items():
+
+    def delay(positive, negative, line):
         try:
             signal = data[f"v({positive})"] - data[f"v({negative})"]
         except KeyError as error:
             raise MeasureError(f"{path}: no vector {error.args[0]}") from None
-        delays[key] = circular_delay(crossings(time, signal, start), lines[key] * LO_PERIOD / 8)
+        return circular_delay(crossings(time, signal, start), line * LO_PERIOD / 8)
+
+    delays = {}
+    for key, (positive, negative) in nodes.items():
+        line = lines[key]
+        delays[key] = delay(positive, negative, line) - delay(f"lo{line}", f"lo{(line + 4) % 8}", line)
     return delays
 
 
