@@ -138,6 +138,7 @@ TRIM_SWEEP ?= build/records/trim-sweep
 trim-sweep: deps all
 	signoff sim records/records.toml trim_sweep --corner tt --samples 0 --out $(TRIM_SWEEP)
 	cp $(TRIM_SWEEP)/spec/trim_sweep/tt/trim_sweep.csv records/trim_sweep.csv
+	$(PYTHON) doc/plots.py trim-sweep records/trim_sweep.csv "make trim-sweep on commit $$(git describe --always --dirty), model"
 
 # record: HR3 steps per code in switching operation, every corner, into the table that the trim bench reads
 TRIM_SLOPE ?= build/records/trim-slope
@@ -160,3 +161,4 @@ model-beams: deps all
 DESENS ?= build/records/desens
 desens: deps all
 	signoff sim records/records.toml model_desens --corner tt --samples 2 -j 1 --out $(DESENS)
+	$(PYTHON) doc/plots.py desens $(DESENS)/spec/model_desens "make desens on commit $$(git describe --always --dirty), model"

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -293,9 +294,11 @@ def sweep(folder, header, netlist, root):
     # transistor checks: the A code of every mixer moved by -8, +8 and to the far end
     offsets = (-8, 8, 15)
     print("code  mixer  model HR3  transistor HR3  model HR5  transistor HR5")
-    for number, offset in enumerate(offsets[:CHECKS], start=1):
-        moved = {mixer: (min(max(a + offset, 0), 31), c) for mixer, (a, c) in codes.items()}
-        _, checked = trim.verify(moved, prefix=f"check{number}_tone", orders=(1, 3, 5))
+    moves = [{mixer: (min(max(a + offset, 0), 31), c) for mixer, (a, c) in codes.items()} for offset in offsets[:CHECKS]]
+    with ThreadPoolExecutor(max_workers=len(moves)) as pool:
+        jobs = [pool.submit(trim.verify, moved, f"check{number}_tone", (1, 3, 5)) for number, moved in enumerate(moves, 1)]
+        results = [job.result()[1] for job in jobs]
+    for number, (moved, checked) in enumerate(zip(moves, results), start=1):
         for mixer, (a, _) in moved.items():
             model3, model5 = curves["a", a, mixer]
             transistor3, transistor5 = search.hr_db(checked[3][mixer]), search.hr_db(checked[5][mixer])

@@ -468,6 +468,28 @@ The trim bench runs these steps on transistors and the model, then measures HR3 
 the held codes and at the corner's own supply and temperature.
 The mixer model document gives the model's equations and how each parameter is taken.
 
+Typical curves
+--------------
+
+The curves are drawn by doc/plots.py and doc/beam_patterns.py from the records and runs named in their
+titles.
+The beam patterns and the desensitisation come from the model array, whose parameters come from
+transistor runs of slice0 with the extracted core, and the trim sweep from the model slice.
+
+.. image:: img/model_beams.png
+
+.. image:: img/trim_sweep.png
+
+.. image:: img/desens.png
+
+The compression of one slice on transistors with the extracted core, from the p1db bench of run E:
+
+.. image:: img/p1db.png
+
+The drawn mixer_core (mixer_core layout document):
+
+.. image:: img/mixer_core.png
+
 Operating points
 ----------------
 

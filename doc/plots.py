@@ -101,8 +101,32 @@ def trim_sweep(table, run):
     figure.savefig(OUT / "trim_sweep.png", dpi=80)
 
 
+def desens(folder, run):
+    # the model_desens run folder of make desens, one sample a curve
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for log in sorted(Path(folder).glob("tt_sample_*/command.log")):
+        points = [line.split() for line in log.read_text().splitlines() if line.startswith("interferer ")]
+        levels = [float(fields[1]) for fields in points]
+        drops = [float(fields[5]) for fields in points]
+        if not points:
+            raise SystemExit(f"{log}: no interferer levels")
+        axis.semilogy(levels, drops, "o-", ms=3, label=log.parent.name.replace("tt_sample_", "seed "))
+    axis.axhline(1, color="grey", lw=0.5)
+    axis.set_xlabel("interferer in beam 1's null, each antenna (dBm)")
+    axis.set_ylabel("drop of the wanted on bus 1 (dB)")
+    axis.set_title(f"desensitisation of beam 1, model array at tt ({run})", fontsize=7)
+    axis.legend(fontsize=8)
+    axis.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "desens.png", dpi=80)
+
+
 def main():
     OUT.mkdir(exist_ok=True)
+    if sys.argv[1:2] == ["desens"]:
+        desens(sys.argv[2], sys.argv[3])
+        print("wrote desens")
+        return
     if sys.argv[1:2] == ["trim-sweep"]:
         trim_sweep(sys.argv[2], sys.argv[3])
         print("wrote trim_sweep")

@@ -491,35 +491,35 @@ Each drop is taken against that view's own run with the wanted alone, on the sam
 In a single slice there is no beam null, so this point checks the model's compression against the
 transistors, not the array's rejection of the interferer.
 
-.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit 43dbaa3, run desens, model from the extracted core)
+.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit dc150cd, run desens, model from the extracted core)
    :header-rows: 1
 
    * - Interferer an antenna
      - Seed 1
      - Seed 2
    * - -40 dBm
-     - 0.0018 dB
-     - 0.0018 dB
+     - 0.0006 dB
+     - 0.0005 dB
    * - -30 dBm
-     - 0.0185 dB
-     - 0.0183 dB
+     - 0.0061 dB
+     - 0.0058 dB
    * - -20 dBm
-     - 0.180 dB
-     - 0.178 dB
-   * - -16 dBm
-     - 0.448 dB
-     - 0.444 dB
+     - 0.061 dB
+     - 0.058 dB
    * - -14 dBm
-     - 0.701 dB
-     - 0.695 dB
-   * - -12 dBm
-     - 1.088 dB
-     - 1.078 dB
+     - 0.239 dB
+     - 0.228 dB
    * - -10 dBm
-     - 1.668 dB
-     - 1.653 dB
+     - 0.589 dB
+     - 0.563 dB
+   * - -8 dBm
+     - 0.913 dB
+     - 0.875 dB
+   * - -6 dBm
+     - 1.404 dB
+     - 1.348 dB
 
-.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit 43dbaa3, run desens)
+.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit dc150cd, run desens)
    :header-rows: 1
 
    * - Seed
@@ -527,23 +527,85 @@ transistors, not the array's rejection of the interferer.
      - Slice drop at that level, transistors
      - Slice drop at that level, model
    * - 1
-     - -12.46 dBm
-     - 0.29 dB
-     - 0.98 dB
+     - -7.64 dBm
+     - 1.04 dB
+     - 0.88 dB
    * - 2
-     - -12.41 dBm
-     - 0.30 dB
-     - 0.99 dB
+     - -7.47 dBm
+     - not measured
+     - not measured
 
-The sweep ran 16 levels, the last at -10 dBm, two levels side by side at a time.
-With no mismatch the 1 dB point is -12.31 dBm and the slice drops 0.30 dB on transistors and 0.99 dB on
-the model (run desens_dbg).
+The sweep ran 18 levels, the last at -6 dBm, with the model's compression fitted within 0.1 V of the RF
+input.
+Seed 2's transistor check did not finish within the bench's 40 minutes while three other jobs shared the
+machine, so the run reports it as failed and only its sweep is given.
+An earlier run on commit 43dbaa3, with the compression fitted over the whole DC sweep, put the 1 dB point at
+-12.46 dBm with the slice dropping 0.29 dB on transistors against 0.98 dB on the model (design notes).
 The drop grows with the interferer's power, as compression in each mixer's input stage does, and the
 interferer's null on bus 1 does not protect the wanted, because each slice compresses on its own antenna's
 signal before the buses add.
-The model compresses about three times as strongly as the transistors at these levels, so its 1 dB point is
-pessimistic (design notes).
-The transistors' own 1 dB point was not run.
+At the model's 1 dB point the transistor slice drops 0.17 dB more than the model slice.
+The transistors' own 1 dB point of the array was not run.
+
+Trim sweep on the model
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trim-sweep`` runs the production trim at tt with no mismatch, fits the model's corner set at the
+held codes (16 and 16 for every mixer here), and sweeps each outer code from 0 to 31 with the other held,
+at 2.40, 7.12 and 11.84 GHz on the model.
+The curves are written to records/trim_sweep.csv and drawn by ``python3 doc/plots.py trim-sweep``.
+
+.. image:: img/trim_sweep.png
+
+.. list-table:: Worst of the four mixers against one outer code, model (make trim-sweep on commit b00e2c9, run trim_sweep)
+   :header-rows: 1
+
+   * - Code
+     - HR3, A swept
+     - HR5, A swept
+     - HR3, C swept
+     - HR5, C swept
+   * - 0
+     - 38.2 dBc
+     - 38.6 dBc
+     - 38.5 dBc
+     - 38.6 dBc
+   * - 8
+     - 44.1 dBc
+     - 44.6 dBc
+     - 44.5 dBc
+     - 44.3 dBc
+   * - 12
+     - 50.0 dBc
+     - 50.6 dBc
+     - 50.7 dBc
+     - 50.1 dBc
+   * - 16
+     - 74.6 dBc
+     - 75.5 dBc
+     - 74.6 dBc
+     - 75.5 dBc
+   * - 20
+     - 50.3 dBc
+     - 50.4 dBc
+     - 49.6 dBc
+     - 50.9 dBc
+   * - 24
+     - 44.2 dBc
+     - 44.4 dBc
+     - 43.8 dBc
+     - 44.6 dBc
+   * - 31
+     - 38.8 dBc
+     - 39.1 dBc
+     - 38.5 dBc
+     - 39.0 dBc
+
+Four codes off the null cost about 25 dB, and the four mixers lie within 1 dB of each other.
+The transistor checks at three A codes (8 below, 8 above and 15 above the held code) did not run to the
+end: the record's first run took its 90 minutes while the machine ran the whole sign-off and three other
+records, and stopped in the first check, so no transistor point stands beside the curves yet.
+The bench now runs the three checks side by side with 180 minutes; this miss stays in signoff/pending.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
