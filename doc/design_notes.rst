@@ -474,3 +474,17 @@ The characterisation now fits the tanh only within 0.1 V of zero (about -10 dBm 
 sweep's step cut to 10 mV so that 21 points lie there.
 In the desens record on the new fit (run desens, seed 1) the model array's 1 dB point moved to -7.64 dBm,
 and at that level one slice dropped by 1.04 dB on transistors and 0.88 dB on the model.
+
+Model time step at a late LO edge
+---------------------------------
+
+With the model decks at reltol 1e-6, the first trim runs at fast_hot stopped in the corner set's first model
+run with "Timestep too small" at an LO edge (run trim_all, fast_hot, both seeds), and so did every model
+run of the skew record when one LO line started 1 ps after its partner.
+The same decks ran at reltol 2e-6 or 5e-6, while other decks stalled at 2e-6 and ran at 1e-6, so the stall
+is a matter of where the step control lands near an edge, not of the circuit.
+Moving the time shift onto a node of its own, so that the derivative is integrated as a charge, removed the
+stalls but made HR3 move by up to 1e-2 between runs that differ by 0.1 fs, so that form was dropped.
+A model deck that stalls now runs again at reltol 2e-6 and then 5e-6, and its line in the bench's output
+says so.
+The skew record moves both lines of the pair and runs its model decks at 2e-6.

@@ -607,6 +607,48 @@ end: the record's first run took its 90 minutes while the machine ran the whole 
 records, and stopped in the first check, so no transistor point stands beside the curves yet.
 The bench now runs the three checks side by side with 180 minutes; this miss stays in signoff/pending.
 
+LO phase 1 ps late
+~~~~~~~~~~~~~~~~~~
+
+``make trim-skew`` runs the production trim at tt with both seeds while the driver's lines LO1 and LO5, one
+differential LO phase, start 1 ps late in every deck, transistor and model alike.
+That phase feeds subcell C of mixer 1, B of mixer 2 and A of mixer 3.
+Both lines move, because one line 1 ps from its partner's edge stalls the model's time step, and the record's
+model decks run at reltol 2e-6 for the same reason (design notes).
+
+.. list-table:: HR3 with the LO phase 1 ps late, tt (make trim-skew on commit 89ddf45, run trim_skew5, extracted core)
+   :header-rows: 1
+
+   * - Seed
+     - HR3 at mid-code, transistors, worst mixer
+     - Model before its residual fit less the transistors, per mixer
+     - HR3 after trim, transistors, worst mixer
+     - HR3 after trim less before it, per mixer
+     - HR5 after trim, transistors, worst mixer
+   * - 1
+     - 45.2 dBc
+     - -16.3 to -4.8 dB
+     - 67.1 dBc
+     - +13.0 to +25.1 dB
+     - 50.6 dBc
+   * - 2
+     - 42.9 dBc
+     - -11.4 to +4.0 dB
+     - 56.2 dBc
+     - +12.3 to +29.4 dB
+     - 47.3 dBc
+
+HR3 after the trim lies 12 to 29 dB above its value before the trim for every mixer of both seeds, so the
+trim does not write the skew onto the transistors as a false weight.
+The comparison of model and transistors within 1 dB is missed: the model before its residual fit misses by
+up to 16 dB.
+That model also lacks the switching-operation residual of about 2 % that the fit carries (review row 13),
+which alone sits near 40 dBc, so the record as built does not isolate how well the model carries the skew.
+Isolating it needs the residual fitted on runs without the skew and the skew added afterwards, which this
+record does not run yet; the miss stays in signoff/pending.
+The two seeds took 3,811 CPU-seconds (user) and 38 minutes together, while the whole sign-off shared the
+machine.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
