@@ -24,7 +24,7 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - Two characterisation sets per corner and sample on one deck: 27 C and 3.3 V for the trim search, the
        corner's own supply and temperature for the model's gain, patterns and desensitisation.
      - The model bench prints cg_error_db (corner set, the row model_gain) and cg_error_27c_db (the 27 C
-       set) at every corner (doc/results.rst, Mixer model).
+       set) at every corner (results document, Production trim and mixer model).
    * - 2
      - The reference HBT of the beta-helper mirror sits at two Vbe, 1.39 to 1.45 V at 3.6 V and 85 C,
        against a BVCEO of 1.4 V.
@@ -63,7 +63,7 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        (KLU). Applied savings: KLU for every transient, the subcell-B offset as one HBT instead of a DAC,
        three P1dB levels, a 10 ns idle run. Pre-trim is still taken on transistors until the model exists.
        The whole sign-off took 53 to 59 minutes on eight cores; on two it would exceed CI's time (see
-       doc/results.rst and signoff/pending).
+       the results document and signoff/pending).
    * - 7
      - Self-heating stalls transients at -40 C where the switches carry almost no current.
      - medium
@@ -71,7 +71,7 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - idle and stress complete at slow_cold in the sign-off runs, and no report note names a run whose
        operating point fell back to a transient. p1db at slow_cold stopped once at -3 dBm with a time step
        too small in the beta helper, a headroom fault fixed in the bias (design notes); its rerun is in
-       doc/results.rst.
+       the results document.
    * - 8
      - Subcell phase carried as a rotation of the LO inputs moves a trapezoid edge by a quarter of the
        phase, so the trim writes a false skew onto the transistors.
@@ -79,12 +79,12 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - A first-order time shift in the model, tanh((v - dt dv/dt)/Vsw), with dt from the switch-base
        crossings and, for the codes, from the switching-operation step.
      - ``make trim-skew``: the trim with LO0 1 ps late, the model before its residual fit against the
-       transistors, and HR3 after the trim against before it (doc/results.rst).
+       transistors, and HR3 after the trim against before it (results document).
    * - 9
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium
      - Source noise of all four antennas, averaged over the eight frozen LO states.
-     - noise at tt (estimate), see doc/results.rst. The first cut read 11.17 dB with its antenna resistors at
+     - noise at tt (estimate), see the results document. The first cut read 11.17 dB with its antenna resistors at
        317 K; finding 14 corrects it. The noise-figure arithmetic has a unit test with four equal synthetic
        sources.
    * - 10
@@ -118,13 +118,13 @@ The findings below were taken into the plan and built in the second landing.
      - One MOS device a DAC bit, the IF window from 5 ns in 30 ns records, the bias fault aimed at
        bias_loop, the layout fault at LVS.
      - The array bench at tt timed against the first cut's, and the whole sign-off's CPU and wall time, in
-       doc/results.rst (Sign-off time).
+       the results document (Sign-off time).
    * - 12
      - With no mismatch at tt and mid-code, HR3 is 50.2 dBc and HR5 51.0 dBc: a time shift of about
        0.33 degrees between subcell B and subcells A and C.
      - high
      - Removed in the design (design notes), with the subcell-B offset set so that mid-code nulls HR3.
-     - ``make trim-nominal``: the trim bench with no mismatch at every corner (doc/results.rst).
+     - ``make trim-nominal``: the trim bench with no mismatch at every corner (results document).
    * - 13
      - Frozen-LO weights miss the transistors by 2 % in switching operation.
      - medium
@@ -166,7 +166,7 @@ The findings below were taken into the plan and built in the second landing.
      - The run count comes to 260 to 330 CPU-minutes against 200.
      - medium
      - The run-count table with measured costs.
-     - doc/results.rst (Sign-off time).
+     - the results document (Sign-off time).
    * - 20
      - core_conv_gain over one mixer's 4 R_L share reads 12 dB high.
      - medium

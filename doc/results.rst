@@ -642,7 +642,7 @@ HR3 after the trim lies 12 to 29 dB above its value before the trim for every mi
 trim does not write the skew onto the transistors as a false weight.
 The comparison of model and transistors within 1 dB is missed: the model before its residual fit misses by
 up to 16 dB.
-That model also lacks the switching-operation residual of about 2 % that the fit carries (review row 13),
+That model also lacks the switching-operation residual of about 2 % that the fit carries (design review, row 13),
 which alone sits near 40 dBc, so the record as built does not isolate how well the model carries the skew.
 Isolating it needs the residual fitted on runs without the skew and the skew added afterwards, which this
 record does not run yet; the miss stays in signoff/pending.
