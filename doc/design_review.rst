@@ -177,4 +177,4 @@ The findings below were taken into the plan and built in the second landing.
      - medium
      - Identical per-unit leads joined at each quad in the layout, and the schematic's estimated loads per
        unit.
-     - doc/layout.rst gives the extracted per-unit loads; ``make trim-nominal`` on the extracted core.
+     - The mixer_core layout document gives the extracted per-unit loads; ``make trim-nominal`` on the extracted core.

@@ -21,7 +21,7 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
 Run E is the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), and each row names its run and whether it simulated the extracted core or the schematic of mixer_core.
-doc/results.rst names each run and gives every corner.
+The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Two commands do all the set-up, each building what it needs first:
 | `make test` | netlists every schematic, writes the slices and model slices from the tap table, draws and extracts mixer_core, compiles the mixer model, and runs the tests |
 
 `make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
-The records of doc/results.rst are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes) and `make trim-skew` (the trim with one LO line 1 ps late, model against transistors).
+The records of the results document are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes) and `make trim-skew` (the trim with one LO phase 1 ps late, model against transistors).
 The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
