@@ -1,6 +1,5 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ from scipy import optimize
 
 from . import measure, nets, post, taps
 from .measure import MeasureError
-from .stress import FIXTURE, command_bench, run_deck, run_decks
+from .stress import FIXTURE, command_bench, run_decks
 
 MIXERS = (1, 2, 3, 4)
 SUBCELLS = "abc"
@@ -30,7 +29,7 @@ MODEL_RUN = "tran 2p 30n 0 2p"
 # leaves about 1e-3 of step-to-step noise, so model decks tighten it
 MODEL_OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
-# a deck whose time step stalls at an LO edge (seen at fast_hot and with a skewed LO line) runs again at the
+# model runs whose time step stalls at an LO edge (seen at fast_hot and with a skewed LO line) go on at the
 # next looser reltol, and the log says so
 MODEL_RETRIES = ("reltol=2e-6", "reltol=5e-6")
 
@@ -412,29 +411,32 @@ class Runner:
         self.folder, self.header, self.netlist, self.root, self.label = folder, header, netlist, root, label
         self.extra = tuple(extra)
         self.count = 0
+        self.level = 0
 
     def phasors(self, batch):
-        """[(cards, order, codes)] -> [{mixer: IF phasor}], run side by side."""
+        """[(cards, order, codes)] -> [{mixer: IF phasor}], run side by side.
+
+        A batch whose time step stalls runs again whole at the next looser tolerance, which the runner keeps
+        from then on, so that the runs that a fit compares share one tolerance."""
         decks, names = {}, []
         for cards, order, codes in batch:
             self.count += 1
             name = f"model_{self.label}_{self.count:03d}"
             decks[name] = model_deck(self.header, self.netlist, self.root, cards, order, name, codes, self.extra)
             names.append(name)
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            for job in [pool.submit(self._run, name, deck) for name, deck in decks.items()]:
-                job.result()
-        return [bus_phasors(self.folder / f"{name}.txt")[0] for name in names]
-
-    def _run(self, name, deck):
-        for looser in (None, *MODEL_RETRIES):
-            text = deck if looser is None else deck.replace(MODEL_OPTIONS, f"{MODEL_OPTIONS}\n.options {looser}")
+        while True:
+            looser = MODEL_RETRIES[self.level - 1] if self.level else None
+            texts = {name: deck if looser is None else deck.replace(MODEL_OPTIONS, f"{MODEL_OPTIONS}\n.options {looser}")
+                     for name, deck in decks.items()}
             try:
-                return run_deck(text, self.folder, name)
+                run_decks(texts, self.folder)
+                break
             except MeasureError as error:
-                if "timestep too small" not in str(error).lower() or looser == MODEL_RETRIES[-1]:
+                if "timestep too small" not in str(error).lower() or self.level == len(MODEL_RETRIES):
                     raise
-                print(f"{name}: time step stalled, run again with the next looser tolerance")
+                self.level += 1
+                print(f"{self.label}: time step stalled, model runs go on at {MODEL_RETRIES[self.level - 1]}")
+        return [bus_phasors(self.folder / f"{name}.txt")[0] for name in names]
 
 
 def relative(phasors, fundamental):
@@ -486,7 +488,7 @@ def fit_code_slopes(runner, cards, targets, fundamental):
 # fifth harmonic too B's time and an opposite shift of A and C. the steps stand well above the model's
 # numerical floor, about 1e-5 of the fundamental
 WEIGHT_STEP = 1e-2
-TIME_STEP = 1e-13
+TIME_STEP = 5e-13
 WEIGHT_REACH = 0.1
 TIME_REACH = 2e-12
 CORRECTIONS = {
