@@ -435,7 +435,7 @@ The same noise had hidden an error in the code's time basis, which was set at 4e
 four LSBs) in place of 4e-9 (0.18 ps), so the slope fit had read its time column from noise.
 Model decks now run at reltol 1e-6, vntol 1e-9 and abstol 1e-15 (4.5 s of CPU a run against 2.1 s), the
 time basis is 4e-9 s an ampere, the slope runs step four LSBs, and the fits take steps of 1 % of a weight
-and 0.1 ps.
+and (then) 0.1 ps.
 The model's slopes then match the switching-operation targets within 2 to 7 %, the residual fit's second
 pass moves a weight by less than 1e-3 of itself, and the corner set reproduces the transistors at the held
 codes within 0.1 dB.
@@ -485,6 +485,11 @@ The same decks ran at reltol 2e-6 or 5e-6, while other decks stalled at 2e-6 and
 is a matter of where the step control lands near an edge, not of the circuit.
 Moving the time shift onto a node of its own, so that the derivative is integrated as a charge, removed the
 stalls but made HR3 move by up to 1e-2 between runs that differ by 0.1 fs, so that form was dropped.
-A model deck that stalls now runs again at reltol 2e-6 and then 5e-6, and its line in the bench's output
-says so.
+The first retry ran only the stalled deck again at reltol 2e-6 or 5e-6, so a fit compared runs at two
+tolerances, and at fast_hot sample 1 the corner set's residual fit then asked 169 % of a weight and 22 ps
+(run G, the whole sign-off of commit 89ddf45, which was stopped there).
+A batch of model runs that stalls now runs again whole at the next looser tolerance, the runner keeps that
+tolerance for its later batches, and the bench's output says so.
+The residual fit's time step was raised from 0.1 to 0.5 ps at the same time, so that its time columns stand
+further above the looser runs' noise.
 The skew record moves both lines of the pair and runs its model decks at 2e-6.

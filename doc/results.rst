@@ -834,6 +834,19 @@ The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slo
 Sign-off time
 -------------
 
+Run G, the whole ``.ci/run`` of commit 89ddf45 (the mixer model, its bench and fault, and the production
+trim) in a fresh clone beside ../shared with an empty HOME, was stopped after 55 minutes, once its trim
+bench had failed at fast_hot sample 1 (a residual fit on model runs of mixed tolerance, fixed since), so it
+gives no whole time.
+Up to then it printed the same array and idle figures as run E, the same transistor HR3 at mid-code, and the
+trimmed figures below.
+From the measured costs, the trim bench now takes about 1,900 CPU-seconds for each corner and seed (two
+calibration tones, the characterisation of one or two sets, about 60 model runs and three verification
+tones; 3,811 s for the two seeds of the skew record, run trim_skew5, which lacks the corner set's fit)
+against 865 s for its four decks before, so the whole sign-off comes to about 450 CPU-minutes with the
+model bench and its fault, against run F's 291.
+The budget of 200 CPU-minutes and 30 minutes stays missed, and the row stands in signoff/pending.
+
 Run E, the whole ``.ci/run`` of both configurations, took 291 CPU-minutes (user time, children
 included) and 41.5 minutes of wall time on eight cores, against a budget of 200 CPU-minutes and
 30 minutes.
