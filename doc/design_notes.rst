@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each failure met while the first cut was built is kept here with its cause and its fix.
 The runs named are ``signoff sim`` runs at the corner given.
