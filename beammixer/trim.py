@@ -210,9 +210,20 @@ class Trim:
         characterised, cards, runner, correction = self._set(label, self.header, tone, self.corner, "corner")
         cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
                                       fundamental)
-        cards, before = model.fit_residuals(runner, cards, responses, codes,
-                                            ("weight_a", "weight_c", "time_b", "time_ac"))
-        return cards, runner, before
+
+        # HR3 and HR5 where the fit holds, else HR3 alone, else none; the output says which
+        for targets, corrections, carried in (
+                (responses, ("weight_a", "weight_c", "time_b", "time_ac"), "HR3 and HR5"),
+                ({3: responses[3]}, ("weight_a", "weight_c"), "HR3 alone")):
+            try:
+                fitted, _ = model.fit_residuals(runner, cards, targets, codes, corrections)
+            except MeasureError as error:
+                print(f"corner set: the residual fit of {carried} failed: {error}")
+                continue
+            print(f"corner set carries the residual {carried} of the held codes")
+            return fitted, runner
+        print("corner set carries no residual: the pre-trim figures are those of the frozen-LO model")
+        return cards, runner
 
 
 def run(folder, header, netlist, root):
@@ -228,7 +239,7 @@ def run(folder, header, netlist, root):
     for mixer in MIXERS:
         post._say(f"mixer{mixer}_search_model_hr3_db", search.hr_db(trim.held_model[mixer]))
 
-    cards, runner, _ = trim.corner_set(codes, fundamental, responses)
+    cards, runner = trim.corner_set(codes, fundamental, responses)
     found = runner.phasors([(cards, order, None) for order in (1, 3, 5)])
     print("pre-trim figures from the model at mid-code, at the corner's own supply and temperature")
     _worst("hr3_pre_db", model.relative(found[1], found[0]), "model at mid-code")
@@ -271,7 +282,7 @@ def sweep(folder, header, netlist, root):
     trim.calibrate()
     codes = trim.search()
     fundamental, responses = trim.verify(codes)
-    cards, runner, _ = trim.corner_set(codes, fundamental, responses)
+    cards, runner = trim.corner_set(codes, fundamental, responses)
 
     points = [(cell, code) for cell in "ac" for code in SWEEP_CODES]
     batch = []

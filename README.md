@@ -21,6 +21,7 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
 Run E is the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), and each row names its run and whether it simulated the extracted core or the schematic of mixer_core.
+The trim rows come from run G (the whole sign-off of commit 89ddf45, which printed run E's array and idle figures again) at tt and slow_cold and from run trim_fh at fast_hot, after run G stopped there; the model's figures are model runs whose parameters come from transistor runs with the extracted core.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
