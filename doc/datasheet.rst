@@ -257,20 +257,49 @@ The trim codes are 16 unless a row says otherwise.
      - 62.8 deg (slow_cold)
      - at least 45 deg
      - bias_loop, run E, extracted core
+   * - HR3 after trim, worst of four mixers
+     - samples 1 and 2, codes held from the search at 27 C and 3.3 V
+     - 57.3 dBc (tt, sample 1)
+     - 57.3 dBc and 65.5 dBc (samples 1 and 2)
+     - 65.5 dBc (tt, sample 2)
+     - at least 40 dBc (50 dBc stretch)
+     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, transistors, extracted core
+   * - HR5 after trim, worst of four mixers
+     - as above
+     - 53.0 dBc (tt, sample 1)
+     - 53.0 dBc and 57.4 dBc (samples 1 and 2)
+     - 61.5 dBc (fast_hot, sample 2)
+     - at least 40 dBc
+     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, transistors, extracted core
    * - HR3 before trim, worst of four mixers
-     - samples 1 and 2
-     - 45.0 dBc (slow_cold, sample 1)
-     - 46.9 and 51.6 dBc (samples 1 and 2)
+     - samples 1 and 2, mid-code
+     - 36.7 dBc (fast_hot, sample 2)
+     - 46.9 dBc and 51.6 dBc (samples 1 and 2)
      - 51.6 dBc (tt, sample 2)
      - printed
-     - trim, run E, extracted core
+     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, model (corner set)
    * - HR5 before trim, worst of four mixers
-     - samples 1 and 2
-     - 48.4 dBc (slow_cold, sample 1)
-     - 50.8 and 54.6 dBc (samples 1 and 2)
-     - 54.9 dBc (fast_hot, sample 2)
+     - samples 1 and 2, mid-code
+     - 35.9 dBc (fast_hot, sample 1)
+     - 47.7 dBc and 51.9 dBc (samples 1 and 2)
+     - 51.9 dBc (tt, sample 2)
      - printed
-     - trim, run E, extracted core
+     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, model (corner set)
+   * - Held trim codes, both outer DACs of every mixer
+     - samples 1 and 2
+     - 9
+     - 9 to 22
+     - 23
+     - 0 to 31
+     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, extracted core
+   * - Model conversion gain against the transistors, magnitude of the difference
+     - one mixer at mid-code, -30 dBm
+     - 0.095 dB (slow_cold)
+     - 0.120 dB
+     - 0.144 dB (fast_hot)
+     - at most 0.5 dB
+     - model, run G at tt and slow_cold, run trim_fh at fast_hot, model against transistors
+
    * - HR3 without mismatch, worst of four mixers
      - no mismatch drawn
      - 56.8 dBc (fast_hot)
@@ -285,13 +314,6 @@ The trim codes are 16 unless a row says otherwise.
      - 75.4 dBc (tt)
      - none
      - trim (``make trim-nominal``), commit b733cd4, run trim_nominal, extracted core
-   * - Codes that null HR3, both outer DACs of every mixer
-     - samples 1 and 2, and no mismatch
-     - 9.4 (fast_hot, sample 1)
-     - 15.8 to 16.1 (no mismatch)
-     - 22.2 (slow_cold, sample 1)
-     - trim range covers weight quantization and 3-sigma mismatch
-     - trim, run E (samples) and run trim_nominal (no mismatch), extracted core
    * - Area of the drawn mixer_core
      - bounding box, 361.0 um by 159.6 um
      -

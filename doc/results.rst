@@ -110,36 +110,42 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 62.8 deg
      - 51.8 deg
      - 6.8 deg
-   * - HR3 before trim, worst mixer, seeds 1 and 2 (trim)
+   * - HR3 after trim, worst mixer, seeds 1 and 2 (trim, transistors at the held codes)
+     - at least 40 dBc
+     - 57.3, 65.5 dBc
+     - 58.0, 59.8 dBc
+     - 63.0, 63.9 dBc
+     - 17.3 dB
+   * - HR5 after trim, same runs
+     - at least 40 dBc
+     - 53.0, 57.4 dBc
+     - 53.9, 53.8 dBc
+     - 54.7, 61.5 dBc
+     - 13.0 dB
+   * - HR3 before trim, mid-code, model at the corner's supply and temperature (trim)
      - printed
      - 46.9, 51.6 dBc
-     - 45.0, 49.6 dBc
-     - 45.5, 49.1 dBc
+     - 44.9, 49.3 dBc
+     - 39.9, 36.7 dBc
      -
-   * - HR5 before trim, worst mixer, seeds 1 and 2 (trim)
+   * - HR5 before trim, same
      - printed
-     - 50.8, 54.6 dBc
-     - 48.4, 51.8 dBc
-     - 49.2, 54.9 dBc
+     - 47.7, 51.9 dBc
+     - 45.4, 50.1 dBc
+     - 35.9, 36.8 dBc
      -
-   * - HR3 null codes, both DACs of every mixer, seeds 1 and 2 (trim)
-     - inside 2 to 29
-     - 10.3 to 21.4
-     - 11.0 to 22.2
-     - 9.4 to 20.2
-     - 6.8 codes
-   * - HR3 and HR5 after trim
-     - at least 40 dBc
-     - not built
-     - not built
-     - not built
-     -
-   * - Model conversion gain against the transistors
+   * - Held trim codes, both DACs of every mixer, seeds 1 and 2 (trim)
+     - inside 0 to 31
+     - 9 to 22
+     - 10 to 23
+     - 9 to 20
+     - 8 codes
+   * - Model conversion gain against the transistors, worst mixer (model)
      - within 0.5 dB
-     - not built
-     - not built
-     - not built
-     -
+     - 0.120 dB
+     - 0.095 dB
+     - 0.144 dB
+     - 0.36 dB
 
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
 side by side.
@@ -157,6 +163,119 @@ alone reads 3.058 dB from a 290 K source in the same run (3.06 dB expected at 27
 
 The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec "run E, commit 4531e70"``
 from the folders of run E.
+
+Production trim and mixer model
+-------------------------------
+
+The trim bench runs the production trim (datasheet, Trim procedure) at every corner and both seeds, on
+the extracted core.
+Its calibration tones and characterisation run at the corner's process, 27 C and 3.3 V (the search
+set), and the held codes are verified on transistors at the corner's own supply and temperature.
+The pre-trim figures (hr3_pre_db, hr5_pre_db) come from the model's corner set at mid-code, fitted at the
+held codes and carried back by the DAC's slope, and the bench prints them as model figures.
+The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (hr3_pre_27c_transistor_db).
+
+.. list-table:: Production trim, worst of the four mixers (run G at tt and slow_cold, run trim_fh at fast_hot, extracted core)
+   :header-rows: 1
+
+   * - Corner, seed
+     - HR3 at mid-code, transistors, 27 C, 3.3 V
+     - HR3 and HR5 at mid-code, model, corner's supply and temperature
+     - Held codes, lowest to highest
+     - HR3 after trim, transistors
+     - HR5 after trim, transistors
+     - Search set's HR3 at the held codes less the transistors', per mixer
+   * - tt, 1
+     - 46.9 dBc
+     - 46.9 and 47.7 dBc
+     - 9 to 22
+     - 57.3 dBc
+     - 53.0 dBc
+     - -0.1 to +11.5 dB
+   * - tt, 2
+     - 51.6 dBc
+     - 51.6 and 51.9 dBc
+     - 13 to 19
+     - 65.5 dBc
+     - 57.4 dBc
+     - -4.7 to +2.2 dB
+   * - slow_cold, 1
+     - 45.3 dBc
+     - 44.9 and 45.4 dBc
+     - 10 to 23
+     - 58.0 dBc
+     - 53.9 dBc
+     - -4.8 to +19.6 dB
+   * - slow_cold, 2
+     - 50.1 dBc
+     - 49.3 and 50.1 dBc
+     - 13 to 20
+     - 59.8 dBc
+     - 53.8 dBc
+     - +2.9 to +10.8 dB
+   * - fast_hot, 1
+     - 46.3 dBc
+     - 39.9 and 35.9 dBc
+     - 9 to 20
+     - 63.0 dBc
+     - 54.7 dBc
+     - -5.8 to +13.1 dB
+   * - fast_hot, 2
+     - 50.0 dBc
+     - 36.7 and 36.8 dBc
+     - 12 to 17
+     - 63.9 dBc
+     - 61.5 dBc
+     - -9.2 to +2.8 dB
+
+The search set's prediction at the held codes and the transistors sit near 60 to 80 dBc there, where
+residuals of 1e-4 of the fundamental decide the figure, so the last column spreads by several dB.
+HR5 is not searched.
+At fast_hot the model runs of the corner set stall at reltol 1e-6 and go on at 2e-6, and the corner set's
+residual fit does not hold there: in sample 1 it asked 12.6 % of a weight for HR3 and HR5 and 27.9 % for
+HR3 alone, so its pre-trim figures are those of the frozen-LO model without residual (sample 1's model part
+was run again from its transistor logs on the commit that falls back so), and sample 2's fit, on the
+commit before, gave pre-trim figures 9 to 10 dB below the transistors' at 27 C.
+The fast_hot pre-trim figures of the model are therefore not to be used, and this stands in
+signoff/pending; the trimmed rows are transistor figures and do not depend on them.
+
+The model bench characterises slice0 at the corner's own supply and temperature and at 27 C and 3.3 V,
+runs one transistor tone at 2.40 GHz at mid-code, and runs the model of each set at the corner's own supply
+and temperature.
+
+.. list-table:: Mixer model against the transistors, conversion gain of one mixer into its 4 R_L share
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model, corner set
+     - Model, 27 C set
+     - cg_error_db (row model_gain, at most 0.5 dB)
+     - 27 C set's error
+   * - tt
+     - +14.97 dB
+     - +15.09 dB
+     - +15.09 dB
+     - 0.120 dB
+     - 0.12 dB
+   * - slow_cold
+     - +16.89 dB
+     - +16.98 dB
+     - +14.99 dB
+     - 0.095 dB
+     - 1.90 dB
+   * - fast_hot
+     - +13.52 dB
+     - +13.67 dB
+     - +15.20 dB
+     - 0.144 dB
+     - 1.67 dB
+
+The 27 C set misses the extremes by 1.7 to 1.9 dB, because the subcells' transconductance moves with
+temperature, so the row is judged on the corner set.
+The fault dac_gates_crossed (the switch gates of the trim DAC's two top bits crossed) stops the model
+bench at every corner, because the DAC's current at code 8 then misses the sum of its bits by a whole top
+bit, and the model_gain row is left without a value.
 
 mixer_core configuration
 ------------------------

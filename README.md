@@ -38,12 +38,13 @@ The results document names each run and gives every corner.
 | Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) | stress, run E, extracted core |
 | Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) | stress, run E, extracted core |
 | Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) | bias_loop, run E, extracted core |
-| HR3 before trim, mid-code, worst of four mixers, two mismatch seeds | printed | 46.9, 51.6 dBc | 45.0 dBc (slow_cold) | trim, run E, extracted core |
-| HR5 before trim, same conditions | printed | 50.8, 54.6 dBc | 48.4 dBc (slow_cold) | trim, run E, extracted core |
+| HR3 after trim, worst of four mixers, two mismatch seeds | at least 40 dBc (stretch 50) | 57.3, 65.5 dBc | 57.3 dBc (tt, seed 1) | trim, run G (tt, slow_cold) and trim_fh (fast_hot), transistors at the held codes, extracted core |
+| HR5 after trim, same runs | at least 40 dBc | 53.0, 57.4 dBc | 53.0 dBc (tt, seed 1) | trim, run G (tt, slow_cold) and trim_fh (fast_hot), transistors at the held codes, extracted core |
+| HR3 before trim, mid-code, two seeds | printed | 46.9, 51.6 dBc | 36.7 dBc (fast_hot, seed 2) | trim, run G (tt, slow_cold) and trim_fh (fast_hot), model (corner set) |
+| HR5 before trim, mid-code, two seeds | printed | 47.7, 51.9 dBc | 35.9 dBc (fast_hot, seed 1) | trim, run G (tt, slow_cold) and trim_fh (fast_hot), model (corner set) |
+| Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | | 9 to 23 | trim, run G (tt, slow_cold) and trim_fh (fast_hot), extracted core |
+| Model conversion gain against the transistors | within 0.5 dB | 0.120 dB | 0.144 dB (fast_hot) | model, model bench runs of commits 29b7d17 and the trim-stage commit, model against transistors |
 | HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.4 dBc | 56.8 dBc HR3 (fast_hot) | `make trim-nominal` on commit b733cd4 (run trim_nominal), extracted core |
-| Codes that null each mixer's HR3, both DACs, two seeds | inside 2 to 29 | 10.3 to 21.4 | 9.4 to 22.2 (all corners) | trim, run E, extracted core, and 14.7 to 17.1 with no mismatch (run trim_nominal) |
-| HR3 and HR5 after trim | at least 40 dBc | not built | | |
-| Model conversion gain against the transistors | within 0.5 dB | not built | | |
 | Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) | core, run E, extracted core |
 | Area of the drawn mixer_core | reported | 58,336 um2 | | run E, drawn layout |
 
