@@ -587,12 +587,12 @@ def model_gain(folder, header, netlist, root):
         sets["search"] = at_conditions(header, folder, SEARCH_TEMP, SEARCH_VDD, "header_search")
     cards, _ = characterise(folder, header, netlist, root, sets)
 
-    models = {name: model_deck(header, netlist, root, set_cards, 1, f"model_{name}") for name, set_cards in cards.items()}
-    run_decks(models, folder)
+    runner = Runner(folder, header, netlist, root, "gain")
+    runner.phasors([(set_cards, 1, None) for set_cards in cards.values()])
     transistor, amplitude = bus_phasors(folder / "tone1.txt")
     errors = {}
-    for name in cards:
-        model, model_amplitude = bus_phasors(folder / f"model_{name}.txt")
+    for index, name in enumerate(cards, start=1):
+        model, model_amplitude = bus_phasors(folder / f"model_gain_{index:03d}.txt")
         for mixer in MIXERS:
             gain = measure.db20(abs(transistor[mixer]) / amplitude)
             predicted = measure.db20(abs(model[mixer]) / model_amplitude)
