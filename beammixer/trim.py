@@ -110,10 +110,9 @@ class Trim:
     on the model, the held codes on transistors at the corner's own supply and temperature, and the corner
     set fitted there. extra holds deck lines that every transistor and model deck takes (a record's change)."""
 
-    def __init__(self, folder, header, netlist, root, extra=(), model_extra=()):
+    def __init__(self, folder, header, netlist, root, extra=()):
         self.folder, self.header, self.netlist, self.root = Path(folder), Path(header), netlist, Path(root)
         self.extra = tuple(extra)
-        self.model_extra = self.extra + tuple(model_extra)
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         temp, vdd = model._environment_float("SIGNOFF_TEMP"), model._environment_float("SIGNOFF_VDD")
         self.own = (temp, vdd) == (model.SEARCH_TEMP, model.SEARCH_VDD)
@@ -135,7 +134,7 @@ class Trim:
         impedance = model.load_impedance(self.logs[f"load_{label}"], f"load_{label}.log")
         shifts = model.relative_shifts(model.switch_delays(self.folder / f"{tone}.txt", model.view(self.root)))
         cards = model.parameters(characterised, shifts, impedance)
-        runner = model.Runner(self.folder, header, self.netlist, self.root, runner_label, self.model_extra)
+        runner = model.Runner(self.folder, header, self.netlist, self.root, runner_label, self.extra)
         return characterised, cards, runner, read_corrections(self.table, key)
 
     def calibrate(self):
@@ -248,7 +247,6 @@ def run(folder, header, netlist, root):
 
 
 SKEW = 1e-12
-SKEW_OPTIONS = ".options reltol=2e-6"
 SWEEP_CODES = range(32)
 CHECKS = 3
 SWEEP_TABLE = "trim_sweep.csv"
@@ -257,8 +255,8 @@ SWEEP_TABLE = "trim_sweep.csv"
 def skew(folder, header, netlist, root):
     """The trim with the LO phase on lines LO1 and LO5 of the slice's driver 1 ps late: the model, carrying the
     shift from the switch-base crossings, against the transistors at mid-code, and HR3 after the trim against
-    before it. The model decks run at reltol 2e-6, because at 1e-6 the time step stalls at the late edge."""
-    trim = Trim(folder, header, netlist, root, extra=(f".param loskew={SKEW:g}",), model_extra=(SKEW_OPTIONS,))
+    before it. The model runs stall at the late edge at reltol 1e-6 and go on at the runner's looser tolerance."""
+    trim = Trim(folder, header, netlist, root, extra=(f".param loskew={SKEW:g}",))
     trim.calibrate()
     print("mid-code, 27 C and 3.3 V: the model before its residual fit against the transistors")
     for mixer in MIXERS:

@@ -492,4 +492,5 @@ A batch of model runs that stalls now runs again whole at the next looser tolera
 tolerance for its later batches, and the bench's output says so.
 The residual fit's time step was raised from 0.1 to 0.5 ps at the same time, so that its time columns stand
 further above the looser runs' noise.
-The skew record moves both lines of the pair and runs its model decks at 2e-6.
+The skew record moves both lines of the pair; its run trim_skew5 set its model decks to 2e-6 by hand, which
+the runner's retry now does for it.

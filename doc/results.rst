@@ -732,8 +732,9 @@ LO phase 1 ps late
 ``make trim-skew`` runs the production trim at tt with both seeds while the driver's lines LO1 and LO5, one
 differential LO phase, start 1 ps late in every deck, transistor and model alike.
 That phase feeds subcell C of mixer 1, B of mixer 2 and A of mixer 3.
-Both lines move, because one line 1 ps from its partner's edge stalls the model's time step, and the record's
-model decks run at reltol 2e-6 for the same reason (design notes).
+Both lines move, because one line 1 ps from its partner's edge stalls the model's time step, and run
+trim_skew5 set the record's model decks to reltol 2e-6 for the same reason, which the model runner's retry
+now does by itself (design notes).
 
 .. list-table:: HR3 with the LO phase 1 ps late, tt (make trim-skew on commit 89ddf45, run trim_skew5, extracted core)
    :header-rows: 1
