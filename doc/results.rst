@@ -965,6 +965,7 @@ calibration tones, the characterisation of one or two sets, about 60 model runs 
 tones; 3,811 s for the two seeds of the skew record, run trim_skew5, which lacks the corner set's fit)
 against 865 s for its four decks before, so the whole sign-off comes to about 450 CPU-minutes with the
 model bench and its fault, against run F's 291.
+No whole run of the submitted commit (76b5c79) was made, so its CPU and wall time are not recorded here.
 The budget of 200 CPU-minutes and 30 minutes stays missed, and the row stands in signoff/pending.
 
 Run E, the whole ``.ci/run`` of both configurations, took 291 CPU-minutes (user time, children
