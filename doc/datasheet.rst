@@ -298,7 +298,7 @@ The trim codes are 16 unless a row says otherwise.
      - 0.120 dB
      - 0.144 dB (fast_hot)
      - at most 0.5 dB
-     - model, run G at tt and slow_cold, run trim_fh at fast_hot, model against transistors
+     - model bench at tt on commit 29b7d17 (run model_tt) and at slow_cold and fast_hot on commit 8fd3801 (run model_x), model against transistors
 
    * - HR3 without mismatch, worst of four mixers
      - no mismatch drawn

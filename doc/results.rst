@@ -243,7 +243,7 @@ The model bench characterises slice0 at the corner's own supply and temperature 
 runs one transistor tone at 2.40 GHz at mid-code, and runs the model of each set at the corner's own supply
 and temperature.
 
-.. list-table:: Mixer model against the transistors, conversion gain of one mixer into its 4 R_L share
+.. list-table:: Mixer model against the transistors, conversion gain of one mixer into its 4 R_L share (model bench at tt on commit 29b7d17, run model_tt, and at slow_cold and fast_hot on commit 8fd3801, run model_x; model and extracted core)
    :header-rows: 1
 
    * - Corner

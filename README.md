@@ -43,7 +43,7 @@ The results document names each run and gives every corner.
 | HR3 before trim, mid-code, two seeds | printed | 46.9, 51.6 dBc | 36.7 dBc (fast_hot, seed 2) | trim, run G (tt, slow_cold) and trim_fh (fast_hot), model (corner set) |
 | HR5 before trim, mid-code, two seeds | printed | 47.7, 51.9 dBc | 35.9 dBc (fast_hot, seed 1) | trim, run G (tt, slow_cold) and trim_fh (fast_hot), model (corner set) |
 | Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | | 9 to 23 | trim, run G (tt, slow_cold) and trim_fh (fast_hot), extracted core |
-| Model conversion gain against the transistors | within 0.5 dB | 0.120 dB | 0.144 dB (fast_hot) | model, model bench runs of commits 29b7d17 and the trim-stage commit, model against transistors |
+| Model conversion gain against the transistors | within 0.5 dB | 0.120 dB | 0.144 dB (fast_hot) | model, model bench at tt on commit 29b7d17 (run model_tt) and at slow_cold and fast_hot on commit 8fd3801 (run model_x), model against transistors |
 | HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.4 dBc | 56.8 dBc HR3 (fast_hot) | `make trim-nominal` on commit b733cd4 (run trim_nominal), extracted core |
 | Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) | core, run E, extracted core |
 | Area of the drawn mixer_core | reported | 58,336 um2 | | run E, drawn layout |
