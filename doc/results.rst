@@ -147,6 +147,9 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 0.144 dB
      - 0.36 dB
 
+The trim rows come from run G at tt and slow_cold and run trim_fh at fast_hot (transistors at the held
+codes, extracted core; pre-trim from the model), and the model row from runs model_tt and model_x (model
+against the extracted core), as the section below gives.
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
 side by side.
 No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy; the record
