@@ -119,6 +119,25 @@ def tone_deck(header, netlist, root, order, name, codes=None, bases=(), bits=Tru
     ]) + "\n"
 
 
+def code_map_lines():
+    """Control lines that print each DAC's current at the check codes."""
+    lines = []
+    for code in CHECK_CODES:
+        lines += [f"alterparam code={code}", "reset", "op"]
+        for mixer in MIXERS:
+            for cell in "ac":
+                total = " + ".join(BIT_PROBES[mixer, cell, bit] for bit in range(BITS))
+                lines += [f"let dac_{code}_{mixer}{cell} = {total}", f"print dac_{code}_{mixer}{cell}"]
+    return lines
+
+
+def code_map_deck(header, netlist, root, name):
+    """Operating points alone: the DAC bits at full code and each DAC at the check codes."""
+    return "\n".join([*_circuit(header, netlist, root, f"{name}: slice0's DAC code map, LO frozen"),
+                      ".control", "set num_threads=1", "set numdgt=10", *bit_lines(), *code_map_lines(),
+                      ".endc", ".end"]) + "\n"
+
+
 def characterisation_deck(header, netlist, root, name, extra=()):
     """Operating points for the DAC bits, frozen-LO AC for the subcell weights, a DC sweep for compression."""
     lines = [*_circuit(header, netlist, root, f"{name}: slice0 for the mixer model, LO frozen"),
@@ -130,13 +149,8 @@ def characterisation_deck(header, netlist, root, name, extra=()):
              ".control",
              "set num_threads=1",
              "set numdgt=10",
-             *bit_lines()]
-    for code in CHECK_CODES:
-        lines += [f"alterparam code={code}", "reset", "op"]
-        for mixer in MIXERS:
-            for cell in "ac":
-                total = " + ".join(BIT_PROBES[mixer, cell, bit] for bit in range(BITS))
-                lines += [f"let dac_{code}_{mixer}{cell} = {total}", f"print dac_{code}_{mixer}{cell}"]
+             *bit_lines(),
+             *code_map_lines()]
     lines += [f"alterparam code={MID}", "reset", "op"]
     for mixer in MIXERS:
         lines += [f"let icm_{mixer} = v(vcc) - v(if{mixer}p)", f"print icm_{mixer}"]
@@ -611,11 +625,20 @@ def model_gain(folder, header, netlist, root):
     post._say("cg_error_27c_db", max(abs(errors[search, mixer]) for mixer in MIXERS))
 
 
+def code_map(folder, header, netlist, root):
+    """The model's code map alone, a short bench: every DAC of slice0 at the check codes against the sum of
+    its full-code bits, as the model bench checks it before it fits anything."""
+    log = run_decks({"codemap": code_map_deck(header, netlist, root, "codemap")}, folder)["codemap"]
+    post._say("dac_model_miss_lsb", check_dac(log, bit_currents(log, "codemap.log"), "codemap.log"))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
         return command_bench("model", model_gain)
-    print("usage: python3 -m beammixer.model", file=sys.stderr)
+    if argv == ["codemap"]:
+        return command_bench("model codemap", code_map)
+    print("usage: python3 -m beammixer.model [codemap]", file=sys.stderr)
     return 2
 
 
