@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens
+.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens check-codemap
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted model
@@ -87,6 +87,11 @@ array: deps all
 signoff: deps all
 	signoff run signoff/beam_mixer.toml
 
+# the model's code map alone (the model bench's first step), at typical without mismatch
+CODEMAP ?= build/checks/codemap
+check-codemap: deps all
+	signoff sim signoff/beam_mixer.toml model_codemap --corner tt --samples 0 --out $(CODEMAP)
+
 clean:
 	rm -rf build
 
@@ -157,8 +162,9 @@ model-beams: deps all
 	$(PYTHON) doc/beam_patterns.py
 
 # record: desensitisation of beam 1 by an interferer in its null, tt; signoff sim runs two seeds at least,
-# and the record is seed 1
+# side by side, since a run's time-out counts from the start of the command and a second seed queued behind
+# the first ran out of time (run desens)
 DESENS ?= build/records/desens
 desens: deps all
-	signoff sim records/records.toml model_desens --corner tt --samples 2 -j 1 --out $(DESENS)
+	signoff sim records/records.toml model_desens --corner tt --samples 2 -j 2 --out $(DESENS)
 	$(PYTHON) doc/plots.py desens $(DESENS)/spec/model_desens "make desens on commit $$(git describe --always --dirty), model"

@@ -110,9 +110,10 @@ class Trim:
     on the model, the held codes on transistors at the corner's own supply and temperature, and the corner
     set fitted there. extra holds deck lines that every transistor and model deck takes (a record's change)."""
 
-    def __init__(self, folder, header, netlist, root, extra=()):
+    def __init__(self, folder, header, netlist, root, extra=(), tag=""):
         self.folder, self.header, self.netlist, self.root = Path(folder), Path(header), netlist, Path(root)
         self.extra = tuple(extra)
+        self.tag = tag
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         temp, vdd = model._environment_float("SIGNOFF_TEMP"), model._environment_float("SIGNOFF_VDD")
         self.own = (temp, vdd) == (model.SEARCH_TEMP, model.SEARCH_VDD)
@@ -130,7 +131,7 @@ class Trim:
         """Model cards of one set from its characterisation and a tone run's switch-base crossings."""
         characterised = model.read_characterisation(self.logs[f"char_{label}"], self.folder / f"char_{label}_sweep.txt",
                                                     f"char_{label}.log")
-        post._say(f"dac_model_miss_{label}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
+        post._say(f"{self.tag}dac_model_miss_{label}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
         impedance = model.load_impedance(self.logs[f"load_{label}"], f"load_{label}.log")
         shifts = model.relative_shifts(model.switch_delays(self.folder / f"{tone}.txt", model.view(self.root)))
         cards = model.parameters(characterised, shifts, impedance)
@@ -151,20 +152,20 @@ class Trim:
             decks["load_corner"] = model.load_deck(self.header, "load_corner")
         self._run(decks)
         post.forced_currents(self.logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
-        post._say("draw_spread_search_pct",
+        post._say(f"{self.tag}draw_spread_search_pct",
                   100 * model.same_draws({name: self.logs[name] for name in ("cal1", "cal3", "char_search")}))
 
         characterised, cards, self.search_runner, correction = self._set(
             "search", self.search_header, "cal1", _key(self.corner, self.own), "search")
         fundamental, _ = model.bus_phasors(self.folder / "cal1.txt")
         self.pre_transistor = model.relative(model.bus_phasors(self.folder / "cal3.txt")[0], fundamental)
-        _worst("hr3_pre_27c_transistor_db", self.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
+        _worst(f"{self.tag}hr3_pre_27c_transistor_db", self.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
         gains = _gains(characterised)
         for mixer in MIXERS:
             mine = {key: values[mixer] for key, values in gains.items()}
             third = self.pre_transistor[mixer] * abs(fundamental[mixer])
             for cell, code in zip("ac", null_codes(fundamental[mixer], third, mine, correction)):
-                post._say(f"mixer{mixer}_linear_code_{cell}", code)
+                post._say(f"{self.tag}mixer{mixer}_linear_code_{cell}", code)
         cards = model.fit_code_slopes(self.search_runner, cards, _slope_targets(gains, fundamental, correction),
                                       fundamental)
         self.search_cards, before = model.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
@@ -253,19 +254,40 @@ SWEEP_TABLE = "trim_sweep.csv"
 
 
 def skew(folder, header, netlist, root):
-    """The trim with the LO phase on lines LO1 and LO5 of the slice's driver 1 ps late: the model, carrying the
-    shift from the switch-base crossings, against the transistors at mid-code, and HR3 after the trim against
-    before it. The model runs stall at the late edge at reltol 1e-6 and go on at the runner's looser tolerance."""
-    trim = Trim(folder, header, netlist, root, extra=(f".param loskew={SKEW:g}",))
+    """The trim with the LO phase on lines LO1 and LO5 of the slice's driver 1 ps late.
+
+    The model is fitted at mid-code, 27 C and 3.3 V on the slice without the skew (subfolder unskewed), and then
+    run with the late lines, against the transistors with them: the record isolates what the model makes of the
+    skew. The trim then runs on the skewed slice, as production would on such a chip, and HR3 after it is set
+    against HR3 before it. Model runs that stall at the late edge go on at the runner's looser tolerance."""
+    late = f".param loskew={SKEW:g}"
+    plain_folder = Path(folder) / "unskewed"
+    plain_folder.mkdir(exist_ok=True)
+    plain = Trim(plain_folder, header, netlist, root, tag="unskewed_")
+    plain.calibrate()
+    trim = Trim(folder, header, netlist, root, extra=(late,))
     trim.calibrate()
-    print("mid-code, 27 C and 3.3 V: the model before its residual fit against the transistors")
+
+    # the unskewed fit driven by the late lines, against the skewed transistors
+    runner = model.Runner(Path(folder), plain.search_header, netlist, root, "late", (late,))
+    wanted, third = runner.phasors([(plain.search_cards, 1, None), (plain.search_cards, 3, None)])
+    predicted = model.relative(third, wanted)
+    print("mid-code, 27 C and 3.3 V: HR3 of the model fitted without the skew and run with it, against the "
+          "transistors with the skew")
     for mixer in MIXERS:
-        transistor, unfitted = search.hr_db(trim.pre_transistor[mixer]), search.hr_db(trim.pre_unfitted[mixer])
-        post._say(f"mixer{mixer}_hr3_pre_model_db", unfitted)
-        post._say(f"mixer{mixer}_hr3_model_miss_db", unfitted - transistor)
+        transistor = search.hr_db(trim.pre_transistor[mixer])
+        plain_transistor = search.hr_db(plain.pre_transistor[mixer])
+        modelled = search.hr_db(predicted[mixer])
+        post._say(f"mixer{mixer}_hr3_skewed_transistor_db", transistor)
+        post._say(f"mixer{mixer}_hr3_skewed_model_db", modelled)
+        post._say(f"mixer{mixer}_hr3_model_miss_db", modelled - transistor)
+        post._say(f"mixer{mixer}_hr3_skew_shift_transistor_db", transistor - plain_transistor)
+    post._say("hr3_model_miss_worst_db", max(abs(search.hr_db(predicted[mixer]) - search.hr_db(trim.pre_transistor[mixer]))
+                                            for mixer in MIXERS))
+
     codes = trim.search()
     _, responses = trim.verify(codes)
-    print("HR3 after the trim less HR3 before it, transistors")
+    print("HR3 after the trim less HR3 before it, transistors with the skew")
     for mixer in MIXERS:
         gained = search.hr_db(responses[3][mixer]) - search.hr_db(trim.pre_transistor[mixer])
         post._say(f"mixer{mixer}_hr3_trim_gain_db", gained)
