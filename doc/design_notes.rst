@@ -494,3 +494,17 @@ The residual fit's time step was raised from 0.1 to 0.5 ps at the same time, so 
 further above the looser runs' noise.
 The skew record moves both lines of the pair; its run trim_skew5 set its model decks to 2e-6 by hand, which
 the runner's retry now does for it.
+
+Planted model fault stopped a bench instead of failing a row
+------------------------------------------------------------
+
+The fault dac_gates_crossed was first declared as failing the model_gain row, and the model bench stopped
+on it at every corner with the code-map message.
+The post-stop CI of commit 95bd3b9 failed its faults check on that: a bench that stops leaves the row
+without a value, and the sign-off counts a stopped run as no catch.
+The bench keeps its stop, since a model built on a wrong code map must not give a figure, and the code-map
+check now also runs alone as the short bench model_codemap (make check-codemap, about 14 s at tt), which
+the fault names as its own test: it passes on a clean copy and, with the patch, exits with "DAC 1a carries
+175.32 uA at code 8, its bits make 87.65 uA, so the model's code map is wrong".
+A sign-off configuration holding only this fault, run in a copy of the project, passed its faults check in
+27 s; the whole sign-off of the final commit runs it again.

@@ -86,6 +86,7 @@ mixer_core, and the characterisation checks that every forcing source carries cu
 The characterisation deck also reads the DAC's current at codes 1, 2, 4, 8, 16, 10 and 21, and stops
 when any of them misses the sum of its bits by more than a quarter of an LSB, because the model's code map
 would then be wrong.
+The same check runs alone as the short bench model_codemap (make check-codemap).
 
 Frozen-LO weights alone miss the transistors in switching operation, where a code also moves its
 subcell's switching time.

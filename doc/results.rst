@@ -276,9 +276,12 @@ and temperature.
 
 The 27 C set misses the extremes by 1.7 to 1.9 dB, because the subcells' transconductance moves with
 temperature, so the row is judged on the corner set.
-The fault dac_gates_crossed (the switch gates of the trim DAC's two top bits crossed) stops the model
-bench at every corner, because the DAC's current at code 8 then misses the sum of its bits by a whole top
-bit, and the model_gain row is left without a value.
+The fault dac_gates_crossed (the switch gates of the trim DAC's two top bits crossed) is caught by the
+short bench model_codemap (make check-codemap), the model bench's code-map check run alone: the DAC's
+current at code 8 then misses the sum of its bits by a whole top bit.
+The model bench stops on the same check at every corner; a stopped bench leaves its row without a value,
+which the sign-off does not count as a catch (design note "Planted model fault stopped a bench instead of
+failing a row").
 
 mixer_core configuration
 ------------------------

@@ -64,8 +64,8 @@ Two commands do all the set-up, each building what it needs first:
 | `make array` | the main job: beam 1 on four slices at typical, main lobe and null direction side by side, printing the four beams' outputs of both runs |
 | `make test` | netlists every schematic, writes the slices and model slices from the tap table, draws and extracts mixer_core, compiles the mixer model, and runs the tests |
 
-`make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
-The records of the results document are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes) and `make trim-skew` (the trim with one LO phase 1 ps late, model against transistors).
+`make check-codemap` runs the model's DAC code-map check alone at typical (the own test of the planted fault dac_gates_crossed). `make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
+The records of the results document are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes) and `make trim-skew` (the trim with one LO phase 1 ps late: the model fitted without the skew and run with it against the transistors, and HR3 after the trim against before it).
 The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
