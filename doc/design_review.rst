@@ -78,8 +78,10 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - medium
      - A first-order time shift in the model, tanh((v - dt dv/dt)/Vsw), with dt from the switch-base
        crossings and, for the codes, from the switching-operation step.
-     - ``make trim-skew``: the trim with LO0 1 ps late, the model before its residual fit against the
-       transistors, and HR3 after the trim against before it (results document).
+     - ``make trim-skew`` (run trim_skew6): the LO1 and LO5 pair 1 ps late, the model fitted without the
+       skew and run with it against the transistors, and HR3 after the trim 12 to 29 dB above its value
+       before it. The model overstates the skew's change of HR3 by 21 to 27 % and misses the 1 dB
+       agreement by up to 6.4 dB (results document); open in signoff/pending.
    * - 9
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium

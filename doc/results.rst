@@ -616,7 +616,7 @@ Each drop is taken against that view's own run with the wanted alone, on the sam
 In a single slice there is no beam null, so this point checks the model's compression against the
 transistors, not the array's rejection of the interferer.
 
-.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit dc150cd, run desens, model from the extracted core)
+.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit 6cdc0c9, run desens2, model from the extracted core)
    :header-rows: 1
 
    * - Interferer an antenna
@@ -624,7 +624,7 @@ transistors, not the array's rejection of the interferer.
      - Seed 2
    * - -40 dBm
      - 0.0006 dB
-     - 0.0005 dB
+     - 0.0006 dB
    * - -30 dBm
      - 0.0061 dB
      - 0.0058 dB
@@ -635,16 +635,16 @@ transistors, not the array's rejection of the interferer.
      - 0.239 dB
      - 0.228 dB
    * - -10 dBm
-     - 0.589 dB
+     - 0.587 dB
      - 0.563 dB
    * - -8 dBm
-     - 0.913 dB
+     - 0.912 dB
      - 0.875 dB
    * - -6 dBm
      - 1.404 dB
      - 1.348 dB
 
-.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit dc150cd, run desens)
+.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit 6cdc0c9, run desens2)
    :header-rows: 1
 
    * - Seed
@@ -654,16 +654,19 @@ transistors, not the array's rejection of the interferer.
    * - 1
      - -7.64 dBm
      - 1.04 dB
-     - 0.88 dB
+     - 0.98 dB
    * - 2
      - -7.47 dBm
-     - not measured
-     - not measured
+     - 1.09 dB
+     - 0.98 dB
 
-The sweep ran 18 levels, the last at -6 dBm, with the model's compression fitted within 0.1 V of the RF
-input.
-Seed 2's transistor check did not finish within the bench's 40 minutes while three other jobs shared the
-machine, so the run reports it as failed and only its sweep is given.
+The sweep ran 18 levels in each seed, the last at -6 dBm, with the model's compression fitted within 0.1 V
+of the RF input.
+The model's slice drop is 0.06 and 0.11 dB short of the transistors'.
+Run desens on commit dc150cd gave the same sweep and 0.88 dB on the model in seed 1 (1.04 dB on
+transistors), and its seed 2 check did not finish, because signoff sim counts a run's time-out from the start
+of the command and that seed had queued behind seed 1 (-j 1); make desens now runs both seeds side by side,
+and run desens2 took 15 minutes.
 An earlier run on commit 43dbaa3, with the compression fitted over the whole DC sweep, put the 1 dB point at
 -12.46 dBm with the slice dropping 0.29 dB on transistors against 0.98 dB on the model (design notes).
 The drop grows with the interferer's power, as compression in each mixer's input stage does, and the
@@ -735,45 +738,107 @@ The bench now runs the three checks side by side with 180 minutes; this miss sta
 LO phase 1 ps late
 ~~~~~~~~~~~~~~~~~~
 
-``make trim-skew`` runs the production trim at tt with both seeds while the driver's lines LO1 and LO5, one
-differential LO phase, start 1 ps late in every deck, transistor and model alike.
+``make trim-skew`` runs at tt with both seeds while the driver's lines LO1 and LO5, one differential LO
+phase, start 1 ps late.
 That phase feeds subcell C of mixer 1, B of mixer 2 and A of mixer 3.
-Both lines move, because one line 1 ps from its partner's edge stalls the model's time step, and run
-trim_skew5 set the record's model decks to reltol 2e-6 for the same reason, which the model runner's retry
-now does by itself (design notes).
+Both lines move, because one line 1 ps from its partner's edge stalls the model's time step.
+The bench first takes the search set at mid-code, 27 C and 3.3 V on the slice without the skew (its DAC
+bits, weights, switch-base crossings, code slopes and residual fit), and then runs that set with the late
+lines against the transistors with them, so the comparison isolates what the model makes of the skew.
+It then runs the production trim on the skewed slice, as production would on such a chip, and sets HR3
+after the trim against HR3 before it.
 
-.. list-table:: HR3 with the LO phase 1 ps late, tt (make trim-skew on commit 89ddf45, run trim_skew5, extracted core)
+.. list-table:: HR3 at mid-code with the LO phase 1 ps late, model fitted without the skew against transistors, tt (make trim-skew on commit fa73ad7, run trim_skew6, extracted core)
+   :header-rows: 1
+
+   * - Seed, mixer
+     - Transistors, no skew
+     - Transistors, skew
+     - Model, skew
+     - Model less transistors
+   * - 1, 1
+     - 57.4 dBc
+     - 45.2 dBc
+     - 43.9 dBc
+     - -1.32 dB
+   * - 1, 2
+     - 47.0 dBc
+     - 56.0 dBc
+     - 49.5 dBc
+     - -6.41 dB
+   * - 1, 3
+     - 46.9 dBc
+     - 53.4 dBc
+     - 54.2 dBc
+     - +0.88 dB
+   * - 1, 4
+     - 61.1 dBc
+     - 59.9 dBc
+     - 61.3 dBc
+     - +1.32 dB
+   * - 2, 1
+     - 52.5 dBc
+     - 46.4 dBc
+     - 44.1 dBc
+     - -2.28 dB
+   * - 2, 2
+     - 58.9 dBc
+     - 42.9 dBc
+     - 41.4 dBc
+     - -1.58 dB
+   * - 2, 3
+     - 52.1 dBc
+     - 43.8 dBc
+     - 42.4 dBc
+     - -1.42 dB
+   * - 2, 4
+     - 51.6 dBc
+     - 51.1 dBc
+     - 51.7 dBc
+     - +0.62 dB
+
+.. list-table:: The trim on the skewed slice, tt (run trim_skew6, transistors with the extracted core)
    :header-rows: 1
 
    * - Seed
-     - HR3 at mid-code, transistors, worst mixer
-     - Model before its residual fit less the transistors, per mixer
-     - HR3 after trim, transistors, worst mixer
+     - HR3 at mid-code, worst mixer
+     - HR3 after trim, worst mixer
      - HR3 after trim less before it, per mixer
-     - HR5 after trim, transistors, worst mixer
+     - HR5 after trim, worst mixer
    * - 1
      - 45.2 dBc
-     - -16.3 to -4.8 dB
      - 67.1 dBc
      - +13.0 to +25.1 dB
      - 50.6 dBc
    * - 2
      - 42.9 dBc
-     - -11.4 to +4.0 dB
      - 56.2 dBc
      - +12.3 to +29.4 dB
      - 47.3 dBc
 
 HR3 after the trim lies 12 to 29 dB above its value before the trim for every mixer of both seeds, so the
 trim does not write the skew onto the transistors as a false weight.
-The comparison of model and transistors within 1 dB is missed: the model before its residual fit misses by
-up to 16 dB.
-That model also lacks the switching-operation residual of about 2 % that the fit carries (design review, row 13),
-which alone sits near 40 dBc, so the record as built does not isolate how well the model carries the skew.
-Isolating it needs the residual fitted on runs without the skew and the skew added afterwards, which this
-record does not run yet; the miss stays in signoff/pending.
-The two seeds took 3,811 CPU-seconds (user) and 38 minutes together, while the whole sign-off shared the
-machine.
+The trim's figures equal those of the first skew record (run trim_skew5, commit 89ddf45) to the printed
+digit.
+
+The agreement within 1 dB is missed for five of the eight mixers, by up to 6.4 dB.
+The model moves HR3 in the right direction for every mixer, and the miss is systematic: the change that the
+skew makes in the complex HR3 response (third-harmonic IF phasor over the fundamental's magnitude) is 1.21
+to 1.27 times the transistors' in mixers 1 to 3 of both seeds, and lags it by 6 to 12 degrees.
+A miss of 25 % in that change costs several dB where the skew brings the response close to a null, as in
+mixer 2 of seed 1 (56.0 dBc on transistors).
+Part of the excess is the RF input: the model draws no current from the termination, and in the transistor
+run the termination's voltage at 7.12 GHz is 0.907 of the model run's and lags it by 21.8 degrees, against
+0.986 and 7.8 degrees at 2.40 GHz (seed 1).
+That loading accounts for about a third of the magnitude, and it turns the phase the wrong way, so a
+further term in the RF path at the harmonics, not yet characterised, sets the rest.
+The phase also depends on when the collector currents switch: the model switches at its LO lines' crossings
+moved by each subcell's shift from its mixer's mean, and a delay common to a mixer's subcells, which the
+residual fit cannot see, turns the skew's change by three times its LO phase; the switch bases cross 2.7 ps
+ahead of the driver's lines, and the collector currents' own delay behind the bases was not measured.
+The first design of this record compared the model before its residual fit, which misses by up to 16 dB
+without any skew (run trim_skew5); the miss stays in signoff/pending.
+The two seeds took 20 minutes side by side on the shared machine.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
