@@ -117,6 +117,28 @@ def test_bit_lines_restore_the_held_codes():
     assert model.bit_lines()[-2:] == ["alterparam code=16", "reset"]
 
 
+def test_code_map_check_catches_swapped_bits():
+    bits = {(mixer, cell, bit): 1e-6 * 2 ** bit for mixer in model.MIXERS for cell in "ac" for bit in range(model.BITS)}
+    own = [1e-6 * 2 ** bit for bit in range(model.BITS)]
+    lines = [f"dac_{code}_{mixer}{cell} = {model.dac(code, own):.6e}" for code in model.CHECK_CODES
+             for mixer in model.MIXERS for cell in "ac"]
+    assert model.check_dac("\n".join(lines), bits, "codemap.log") < 1e-3
+
+    swapped = [line.replace("= 8.000000e-06", "= 1.600000e-05") if line.startswith("dac_8_1a") else line for line in lines]
+    with pytest.raises(MeasureError, match="code map is wrong"):
+        model.check_dac("\n".join(swapped), bits, "codemap.log")
+    with pytest.raises(MeasureError, match="no DAC current"):
+        model.check_dac("\n".join(lines[1:]), bits, "codemap.log")
+
+
+def test_code_map_deck_runs_operating_points_alone():
+    deck = model.code_map_deck(Path("header.spice"), Path("cells.spice"), ROOT, "codemap")
+    assert deck.splitlines()[0].startswith("codemap:")
+    assert deck.count(" op") + deck.count("\nop") >= len(model.CHECK_CODES) + 1
+    assert "tran" not in deck and "ac lin" not in deck and "dc vant" not in deck
+    assert all(f"alterparam code={code}" in deck for code in model.CHECK_CODES)
+
+
 def test_card_lines_hold_codes():
     cards = {mixer: {"ga": 1e-3, "gb": 1.4e-3} for mixer in model.MIXERS}
     lines = model.card_lines(cards, {2: (20, 11)})
