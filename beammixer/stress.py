@@ -26,8 +26,9 @@ def run_deck(deck, folder, name):
 
 
 def run_decks(decks, folder):
-    """{name: log} of decks that share nothing but their netlist, run side by side, one thread each."""
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    """{name: log} of decks that share nothing but their netlist, run side by side, one thread each and at
+    most one a core."""
+    with ThreadPoolExecutor(max_workers=max(1, min(len(decks), os.cpu_count() or 1))) as pool:
         jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
         return {name: job.result() for name, job in jobs.items()}
 
