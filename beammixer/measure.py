@@ -12,8 +12,30 @@ class MeasureError(ValueError):
     pass
 
 
+# the last few files read, since each bus of a run is measured from the same file
+_READ = {}
+_READ_KEEP = 4
+
+
 def read_wrdata(path, names=None):
     path = Path(path)
+    try:
+        stat = path.stat()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size, None if names is None else tuple(names))
+    if key not in _READ:
+        time, vectors = _read_wrdata(path, names)
+        for array in (time, *vectors.values()):
+            array.setflags(write=False)
+        while len(_READ) >= _READ_KEEP:
+            _READ.pop(next(iter(_READ)))
+        _READ[key] = (time, vectors)
+    time, vectors = _READ[key]
+    return time, dict(vectors)
+
+
+def _read_wrdata(path, names):
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -32,12 +54,14 @@ def read_wrdata(path, names=None):
     width = len(rows[0][1])
     if width % 2:
         raise MeasureError(f"{path} line {rows[0][0]}: {width} columns, expected x y pairs")
-    data = np.empty((len(rows), width))
-    for index, (number, fields) in enumerate(rows):
+    data = _fast_rows(rows, width)
+    for index, (number, fields) in enumerate(rows if data is None else ()):
         if len(fields) != width:
             raise MeasureError(f"{path} line {number}: {len(fields)} columns, expected {width}")
         if not _numeric(fields):
             raise MeasureError(f"{path} line {number}: not numeric: {' '.join(fields)[:60]}")
+        if index == 0:
+            data = np.empty((len(rows), width))
         data[index] = [float(field) for field in fields]
         if not np.all(np.isfinite(data[index])):
             raise MeasureError(f"{path} line {number}: NaN or infinite value")
@@ -73,6 +97,18 @@ def read_wrdata(path, names=None):
             raise MeasureError(f"{path}: vector {name} has a different scale from the first")
         vectors[name] = data[:, 2 * pair + 1]
     return time, vectors
+
+
+def _fast_rows(rows, width):
+    """All rows as one array when every row has the width and finite numbers, else None, and the row by row
+    reading finds the line at fault."""
+    if any(len(fields) != width for _, fields in rows):
+        return None
+    try:
+        data = np.array([field for _, fields in rows for field in fields], dtype=float).reshape(len(rows), width)
+    except ValueError:
+        return None
+    return data if np.all(np.isfinite(data)) else None
 
 
 def _numeric(fields):
