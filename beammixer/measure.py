@@ -83,6 +83,27 @@ def _numeric(fields):
     return True
 
 
+# knots closer than this share of the mean sample spacing are dropped before the spline
+KNOT_FLOOR = 0.02
+
+
+def _spaced(t, v, floor=KNOT_FLOOR):
+    """Samples with every knot at least floor times the mean spacing after the one kept before it.
+
+    A simulator can take steps of a few attoseconds at a sharp edge, near the 10-digit resolution of its
+    printed time, and a cubic spline through such knots rings by far more than the harmonic being measured."""
+    least = floor * (t[-1] - t[0]) / (len(t) - 1)
+    if np.min(np.diff(t)) >= least:
+        return t, v
+    keep = [0]
+    for index in range(1, len(t)):
+        if t[index] - t[keep[-1]] >= least:
+            keep.append(index)
+    if keep[-1] != len(t) - 1:
+        keep[-1] = len(t) - 1
+    return t[keep], v[keep]
+
+
 def fourier_component(t, v, freq, start, periods=1):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -104,6 +125,7 @@ def fourier_component(t, v, freq, start, periods=1):
     # A cubic spline is integrated exactly rather than straight lines, because straight lines lose
     # about 1e-4 at 150 points per period. Value, slope and curvature are continuous at the knots,
     # so only the third-derivative term is summed step by step.
+    t, v = _spaced(t, v)
     spline = interpolate.CubicSpline(t, v)
     omega = 2 * np.pi * freq
     scale = 1 / (-1j * omega)

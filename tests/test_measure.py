@@ -38,6 +38,24 @@ def test_irregular_points():
     assert abs(value / (0.37 * np.exp(-1j * np.radians(40))) - 1) < 1e-4
 
 
+
+def edge_clustered_time(stop, seed=3):
+    """A 2 ps grid with three attosecond steps at every LO edge, times and values printed to 10 digits."""
+    generator = np.random.default_rng(seed)
+    grid = np.linspace(0, stop, round(stop / 2e-12) + 1)
+    edges = np.arange(0.1e-9, stop, 1 / 4.72e9)
+    t = np.unique(np.concatenate([grid, (edges[:, None] + 2.6e-18 * np.arange(1, 4)).ravel()]))
+    t = np.unique([float(f"{x:.10e}") for x in t])
+    return t, generator
+
+
+def test_attosecond_steps():
+    t, generator = edge_clustered_time(30e-9)
+    v = 3e-4 * np.cos(2 * np.pi * FREQ * t + 0.5) + 0.03 * np.sin(2 * np.pi * 2.36e9 * t)
+    v = np.array([float(f"{x:.10e}") for x in v + generator.normal(0, 1e-9, t.size)])
+    value = measure.fourier_component(t, v, FREQ, 5e-9)
+    assert abs(value - 3e-4 * np.exp(0.5j)) < 1e-8
+
 def test_window_outside_data():
     t = np.linspace(0, 2 / FREQ, 200)
     v = np.cos(2 * np.pi * FREQ * t)
