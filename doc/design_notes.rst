@@ -508,3 +508,42 @@ the fault names as its own test: it passes on a clean copy and, with the patch, 
 175.32 uA at code 8, its bits make 87.65 uA, so the model's code map is wrong".
 A sign-off configuration holding only this fault, run in a copy of the project, passed its faults check in
 27 s; the whole sign-off of the final commit runs it again.
+
+Corner set's residual fit out of reach at fast_hot
+--------------------------------------------------
+
+At fast_hot the corner set's residual fit asked 12.6 % of an outer weight and 3.81 ps for HR3 and HR5, and
+27.9 % of a weight for HR3 alone, in sample 1 (run trim_fh), so the bench printed the frozen-LO model's
+pre-trim figures (39.9 and 35.9 dBc).
+The model itself was not the cause.
+Moving subcell B's time by 0.1, 0.2 and 0.3 fs moved the corner set's HR3 and HR5 at mid-code by up to
+6.4e-3 of the fundamental, where the shift accounts for about 2e-6.
+The code-slope fit read its columns from that scatter: it scaled the weight step per code by -3.0 to
++14.0 and set the time step from -2.6e-9 to 4.5e-8 s an ampere over the eight outer subcells, against
+0.69 to 0.88 and 1.0e-8 to 1.3e-8 s an ampere for the same sample's search set at 27 C.
+The residual fit started from those slopes, and its own columns (7e-4 to 3.7e-3 of the fundamental for a
+1 % weight or a 0.5 ps shift at the held codes) lay below the scatter of its runs there (6e-3 to 1.2e-2).
+
+The scatter came from the Fourier measurement, not from the runs (model decks of the corner set of sample 1,
+extracted core, on the transistor logs of run trim_fh).
+At reltol 2e-6 the fast_hot model runs cut their time step to 0.15 fs at a few LO edges inside the IF
+window, at 14.33 ns for instance, and double it back to 2 ps over a dozen steps.
+The output prints time and voltage to 10 digits, so such knots carry percent errors in their spacing, and the
+cubic spline that the measurement integrates rings between them.
+Two runs whose waveforms agreed within 1e-7 V gave third-harmonic IF phasors 1e-4 V apart, against a
+third-harmonic IF of 3e-4 V.
+At 27 C the model runs at reltol 1e-6 took no step shorter than 19 fs inside the window, and the transistor
+runs none shorter than 0.4 ps, so neither was affected.
+
+The measurement now drops every knot that lies closer than 2 % of the record's mean sample spacing to the
+knot kept before it (16 fs on a model run), and then fits the spline.
+On the same runs the 0.1 fs moves then change HR3 and HR5 by at most 2.3e-6, which is what the shift itself
+accounts for, and the transistor figures and 27 C model figures are unchanged.
+The fast_hot code-slope fit then scales the weight step by 0.75 to 0.98 with 1.05e-8 to 1.31e-8 s an
+ampere (sample 1), close to the 27 C set.
+Before the residual fit the corner set still misses the transistors at the held codes by up to 1.2e-2 of
+the fundamental (HR3 38.5 to 56.1 dBc on the model against 63.0 to 82.2 dBc), which is the frozen-LO
+model's own residual and as large as the search set's at 27 C.
+The residual fit now carries it within its reach in both samples, and the worst mixer's pre-trim HR3 and
+HR5 that it gives lie within 2.0 dB of transistor runs at mid-code at 85 C (results, Production trim and
+mixer model).

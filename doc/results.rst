@@ -234,13 +234,42 @@ The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (h
 The search set's prediction at the held codes and the transistors sit near 60 to 80 dBc there, where
 residuals of 1e-4 of the fundamental decide the figure, so the last column spreads by several dB.
 HR5 is not searched.
-At fast_hot the model runs of the corner set stall at reltol 1e-6 and go on at 2e-6, and the corner set's
-residual fit does not hold there: in sample 1 it asked 12.6 % of a weight for HR3 and HR5 and 27.9 % for
-HR3 alone, so its pre-trim figures are those of the frozen-LO model without residual (sample 1's model part
-was run again from its transistor logs on the commit that falls back so), and sample 2's fit, on the
-commit before, gave pre-trim figures 9 to 10 dB below the transistors' at 27 C.
-The fast_hot pre-trim figures of the model are therefore not to be used, and this stands in
-signoff/pending; the trimmed rows are transistor figures and do not depend on them.
+At fast_hot the model runs of the corner set stall at reltol 1e-6 and go on at 2e-6.
+In run trim_fh the corner set's residual fit did not hold there: in sample 1 it asked 12.6 % of a weight for
+HR3 and HR5 and 27.9 % for HR3 alone, so its pre-trim figures are those of the frozen-LO model without
+residual (sample 1's model part was run again from its transistor logs on the commit that falls back so),
+and sample 2's fit, on the commit before, rested on the same unsound columns.
+Those fast_hot pre-trim figures in the table are not to be used; the trimmed rows are transistor figures and
+do not depend on them.
+The cause was the Fourier measurement of model runs that take attosecond steps (design notes, Corner set's
+residual fit out of reach at fast_hot).
+With the measurement fixed (commit 30f37ac), the model part of run trim_fh, run again from its transistor
+logs (run trim_fh_fit), carries the residual HR3 and HR5 in both samples, and its pre-trim figures are set
+below against transistor runs at mid-code at the corner's own 85 C and 3.6 V on the same seeds.
+The trim bench itself has not yet run at fast_hot on that commit, so this stands in signoff/pending.
+
+.. list-table:: fast_hot corner set after the measurement fix, worst of the four mixers (run trim_fh_fit, model; transistor tones at mid-code, 85 C, extracted core)
+   :header-rows: 1
+
+   * - Seed
+     - Largest residual correction, first pass
+     - HR3 and HR5 at mid-code, model
+     - HR3 and HR5 at mid-code, transistors, 85 C
+     - HR3 at mid-code, transistors, 27 C
+   * - 1
+     - 8.3 % of A's weight and 0.52 ps (mixer 2)
+     - 47.5 and 48.1 dBc
+     - 45.5 and 49.2 dBc
+     - 46.3 dBc
+   * - 2
+     - 8.9 % of C's weight (mixer 4) and 0.31 ps (mixer 3)
+     - 50.7 and 53.1 dBc
+     - 49.1 and 54.9 dBc
+     - 50.0 dBc
+
+The fit's second pass moves a weight by less than 0.1 % and a time by less than 0.03 ps in either seed.
+Mixer by mixer the model's pre-trim HR3 lies 0.0 to 2.0 dB above the transistors' and its HR5 0.0 to
+5.7 dB below.
 
 The model bench characterises slice0 at the corner's own supply and temperature and at 27 C and 3.3 V,
 runs one transistor tone at 2.40 GHz at mid-code, and runs the model of each set at the corner's own supply
