@@ -143,7 +143,8 @@ TRIM_SWEEP ?= build/records/trim-sweep
 trim-sweep: deps all
 	signoff sim records/records.toml trim_sweep --corner tt --samples 0 --out $(TRIM_SWEEP)
 	cp $(TRIM_SWEEP)/spec/trim_sweep/tt/trim_sweep.csv records/trim_sweep.csv
-	$(PYTHON) doc/plots.py trim-sweep records/trim_sweep.csv "make trim-sweep on commit $$(git describe --always --dirty), model"
+	$(PYTHON) doc/plots.py trim-sweep records/trim_sweep.csv "make trim-sweep on commit $$(git describe --always --dirty)" \
+	  $(TRIM_SWEEP)/spec/trim_sweep/tt/command.log
 
 # record: HR3 steps per code in switching operation, every corner, into the table that the trim bench reads
 TRIM_SLOPE ?= build/records/trim-slope

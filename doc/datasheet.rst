@@ -496,7 +496,8 @@ Typical curves
 The curves are drawn by doc/plots.py and doc/beam_patterns.py from the records and runs named in their
 titles.
 The beam patterns and the desensitisation come from the model array, whose parameters come from
-transistor runs of slice0 with the extracted core, and the trim sweep from the model slice.
+transistor runs of slice0 with the extracted core, and the trim sweep from the model slice with three
+transistor checks beside it.
 
 .. image:: img/model_beams.png
 

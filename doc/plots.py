@@ -80,10 +80,16 @@ def settle(folder, run):
     figure.savefig(OUT / "settle.png", dpi=80)
 
 
-def trim_sweep(table, run):
-    # records/trim_sweep.csv, written by make trim-sweep
+def trim_sweep(table, run, log=None):
+    # records/trim_sweep.csv, written by make trim-sweep, and the bench's printed transistor checks
     rows = [line.split(",") for line in Path(table).read_text().splitlines()
             if line and not line.startswith("#") and not line.startswith("subcell")]
+    checks = []
+    if log is not None:
+        checks = [line.split() for line in Path(log).read_text().splitlines()
+                  if len(line.split()) == 7 and line.split()[0] == "a" and line.split()[1].isdigit()]
+        if not checks:
+            raise SystemExit(f"{log}: no transistor checks")
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
     for axis, cell in zip(axes, "ac"):
         for mixer in sorted({int(row[2]) for row in rows}):
@@ -94,9 +100,17 @@ def trim_sweep(table, run):
                       label=f"HR5, mixer {mixer}")
         axis.set_xlabel(f"code of subcell {cell.upper()}, the other held")
         axis.grid(lw=0.3)
+    if checks:
+        codes = [int(fields[1]) for fields in checks]
+        points = [axes[0].plot(codes, [float(fields[4]) for fields in checks], "ko", ms=4, mfc="none",
+                               label="HR3, transistors")[0],
+                  axes[0].plot(codes, [float(fields[6]) for fields in checks], "ks", ms=4, mfc="none",
+                               label="HR5, transistors")[0]]
+        axes[0].legend(handles=points, fontsize=6)
     axes[0].set_ylabel("rejection (dBc)")
     axes[1].legend(fontsize=6, ncol=2)
-    figure.suptitle(f"trim sweep on the model, corner set at tt, no mismatch ({run})", fontsize=9)
+    figure.suptitle("trim sweep at tt, no mismatch: curves from the model's corner set, points from transistors "
+                    f"with the extracted core\n({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "trim_sweep.png", dpi=80)
 
@@ -128,7 +142,7 @@ def main():
         print("wrote desens")
         return
     if sys.argv[1:2] == ["trim-sweep"]:
-        trim_sweep(sys.argv[2], sys.argv[3])
+        trim_sweep(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else None)
         print("wrote trim_sweep")
         return
     if sys.argv[1:2] == ["settle"]:

@@ -710,7 +710,9 @@ Trim sweep on the model
 ``make trim-sweep`` runs the production trim at tt with no mismatch, fits the model's corner set at the
 held codes (16 and 16 for every mixer here), and sweeps each outer code from 0 to 31 with the other held,
 at 2.40, 7.12 and 11.84 GHz on the model.
-The curves are written to records/trim_sweep.csv and drawn by ``python3 doc/plots.py trim-sweep``.
+The curves are written to records/trim_sweep.csv and drawn by ``python3 doc/plots.py trim-sweep`` with the
+bench's transistor checks: the held codes with A moved to 8, 24 and 31, each at the three tones on
+transistors with the extracted core, side by side.
 
 .. image:: img/trim_sweep.png
 
@@ -759,10 +761,38 @@ The curves are written to records/trim_sweep.csv and drawn by ``python3 doc/plot
      - 39.0 dBc
 
 Four codes off the null cost about 25 dB, and the four mixers lie within 1 dB of each other.
-The transistor checks at three A codes (8 below, 8 above and 15 above the held code) did not run to the
-end: the record's first run took its 90 minutes while the machine ran the whole sign-off and three other
-records, and stopped in the first check, so no transistor point stands beside the curves yet.
-The bench now runs the three checks side by side with 180 minutes; this miss stays in signoff/pending.
+Run trim_sweep2 (commit 6cdc0c9) wrote the same curves to the printed digit.
+
+.. list-table:: Transistor checks of the A sweep, every mixer alike to 0.1 dB (make trim-sweep on commit 6cdc0c9, run trim_sweep2, extracted core)
+   :header-rows: 1
+
+   * - Code of A
+     - HR3, model
+     - HR3, transistors
+     - HR5, model
+     - HR5, transistors
+   * - 8
+     - 44.1 to 44.2 dBc
+     - 43.2 dBc
+     - 44.5 to 44.6 dBc
+     - 46.7 dBc
+   * - 24
+     - 44.2 to 44.3 dBc
+     - 44.5 dBc
+     - 44.4 to 44.5 dBc
+     - 47.7 to 47.8 dBc
+   * - 31
+     - 38.8 to 38.9 dBc
+     - 39.5 dBc
+     - 39.1 dBc
+     - 42.7 dBc
+
+The model's HR3 lies within 0.94 dB of the transistors' at the three codes, and its HR5 2.1 to 3.7 dB below
+them: away from the null the model's fifth-harmonic response is larger than the transistors', so its HR5 is
+pessimistic there, as before the trim at fast_hot.
+The first run of the record (trim_sweep, commit b00e2c9) took its 90 minutes while the machine ran the whole
+sign-off and three other records, and stopped in the first check; run trim_sweep2 took 55 minutes, of which
+about 26 went to reading the 192 model runs' files before the measurement read each file once (Sign-off time).
 
 LO phase 1 ps late
 ~~~~~~~~~~~~~~~~~~
