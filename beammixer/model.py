@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
+from scipy import signal as signal_filter
 
 from . import measure, nets, post, taps
 from .measure import MeasureError
@@ -138,6 +139,172 @@ def code_map_deck(header, netlist, root, name):
                       ".endc", ".end"]) + "\n"
 
 
+# the RF drive enters rfp alone through 1 Mohm, so half its current is differential
+RF_ORDERS = (1, 3)
+INPUT_IMPEDANCE = "(v(rfp) - v(rfn)) / ((1 - v(rfp)) / 1e6)"
+
+
+# the model slice's own LO lines: a short run, read on a uniform grid of 0.05 ps for the line pole
+LINE_RUN = "tran 0.2p 3n 0 0.2p"
+LINE_SETTLE = 1e-9
+LINE_GRID = 5e-14
+LINE_POLE_REACH = 2e-10
+
+# the switching lag is read at the LO and its third harmonic against 40 MHz, with about 50 mV of RF held
+LAG_FREQUENCIES = (40e6, post.LO_FREQUENCY, 3 * post.LO_FREQUENCY)
+LAG_OFFSET = 0.1
+
+
+def _complex_lines(name, expression):
+    return [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})", f"print {name}_re {name}_im"]
+
+
+def _complex(printed, key, source):
+    try:
+        return complex(printed[(*key, "re")], printed[(*key, "im")])
+    except KeyError:
+        raise MeasureError(f"{source}: no {'_'.join(key)} printed") from None
+
+
+def termination_deck(header, netlist, root, name, extra=()):
+    """The model slice's RF termination and wire loads at the tone frequencies, its mixers drawing nothing."""
+    lines = [*_circuit(header, netlist, root, f"{name}: slice0's RF termination without mixer current",
+                       fixture=(MODEL_FIXTURE,)),
+             *extra,
+             *(f".model {taps.model_card(0, mixer)} mixer" for mixer in MIXERS),
+             "vrfac rfac 0 dc 0 ac 1",
+             "rrfac rfac rfp 1meg",
+             ".control", "set num_threads=1", "set numdgt=10"]
+    for order in RF_ORDERS:
+        lines.append(f"ac lin 1 {TONES[order]:.6g} {TONES[order]:.6g}")
+        lines += _complex_lines(f"zin_{order}", INPUT_IMPEDANCE)
+    lo_lines = " ".join(f"v(lo{line})" for line in range(8))
+    lines += ["set wr_vecnames", LINE_RUN, f"wrdata {name}_lo.txt {lo_lines}"]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def _line_delay(time, data, start):
+    """Mean delay of the eight LO line pairs' crossings behind their nominal instants."""
+    return float(np.mean([circular_delay(crossings(time, data[f"v(lo{line})"] - data[f"v(lo{(line + 4) % 8})"], start),
+                                         line * LO_PERIOD / 8) for line in range(8)]))
+
+
+def _filtered(time, signal, pole):
+    """A signal on a uniform grid through one pole of time constant pole."""
+    if pole <= 0:
+        return signal
+    factor = math.exp(-(time[1] - time[0]) / pole)
+    out, _ = signal_filter.lfilter([1 - factor], [1, -factor], signal, zi=[factor * signal[0]])
+    return out
+
+
+def lo_timing(tone_path, lines_path, delays):
+    """{mixer: {tlo, tsw}}: the pole that delays the model's unloaded LO lines as far as the switch bases load
+    the transistors' lines, and each mixer's mean base crossing behind its loaded lines."""
+    time, data = measure.read_wrdata(tone_path)
+    try:
+        loaded = _line_delay(time, data, post.SETTLE)
+    except KeyError as error:
+        raise MeasureError(f"{tone_path}: no vector {error.args[0]}") from None
+    time, data = measure.read_wrdata(lines_path)
+    try:
+        bare = _line_delay(time, data, LINE_SETTLE)
+    except KeyError as error:
+        raise MeasureError(f"{lines_path}: no vector {error.args[0]}") from None
+    grid = np.arange(time[0], time[-1], LINE_GRID)
+    uniform = {f"v(lo{line})": np.interp(grid, time, data[f"v(lo{line})"]) for line in range(8)}
+
+    def extra(pole):
+        moved = {key: _filtered(grid, values, pole) for key, values in uniform.items()}
+        return _line_delay(grid, moved, LINE_SETTLE) - bare - (loaded - bare)
+
+    if loaded - bare <= 0:
+        pole = 0.0
+    else:
+        try:
+            pole = optimize.brentq(extra, 0.0, LINE_POLE_REACH, xtol=1e-15)
+        except ValueError:
+            raise MeasureError(f"the transistors' LO lines cross {1e12 * (loaded - bare):.1f} ps after the model's, "
+                               f"past what a pole of {1e12 * LINE_POLE_REACH:.0f} ps gives") from None
+    post._say("lo_line_delay_ps", 1e12 * (loaded - bare))
+    post._say("lo_line_pole_ps", 1e12 * pole)
+    found = {}
+    for mixer in MIXERS:
+        common = float(np.mean([delays[mixer, cell] for cell in SUBCELLS]))
+        post._say(f"mixer{mixer}_base_delay_ps", 1e12 * common)
+        found[mixer] = {"tlo": pole, "tsw": common}
+    return found
+
+
+def rf_path(char_log, termination_log, source):
+    """{mixer: {gin, cin, trf}} from the frozen-LO runs at the tone frequencies.
+
+    The four mixers' input admittance is what the transistor slice adds to the model slice's termination,
+    shared equally, and taken at the third harmonic's frequency where the trim is most sensitive to it. The
+    RF pole comes from the magnitude of the Norton IF current per RF voltage at 7.12 GHz over that at 2.40 GHz."""
+    printed = _printed(char_log, r"(zin|rf|zif)_(\d)(?:_(\d))?_(re|im)", source)
+    printed = {(name, order, mixer or "", part): value for (name, order, mixer, part), value in printed.items()}
+    bare = _printed(termination_log, r"(zin)_(\d)_(re|im)", source)
+    bare = {(name, order, "", part): value for (name, order, part), value in bare.items()}
+    omega = {order: 2 * math.pi * TONES[order] for order in RF_ORDERS}
+    admittance = {order: (1 / (2 * _complex(printed, ("zin", str(order), ""), source))
+                          - 1 / (2 * _complex(bare, ("zin", str(order), ""), source))) / len(MIXERS)
+                  for order in RF_ORDERS}
+    gin, cin = admittance[3].real, admittance[3].imag / omega[3]
+    if gin < 0 or cin <= 0:
+        raise MeasureError(f"{source}: mixer input admittance {admittance[3]:.4g} S at 7.12 GHz is not a lossy capacitance")
+    post._say("mixer_input_g_us", 1e6 * gin)
+    post._say("mixer_input_c_ff", 1e15 * cin)
+    post._say("mixer_input_c_2g4_ff", 1e15 * admittance[1].imag / omega[1])
+    found = {}
+    for mixer in MIXERS:
+        current = {order: _complex(printed, ("rf", str(order), str(mixer)), source)
+                   / _complex(printed, ("zif", str(order), str(mixer)), source) for order in RF_ORDERS}
+        ratio = current[3] / current[1]
+        pole = _pole(abs(ratio), omega[1], omega[3])
+        pole_phase = math.degrees(math.atan(omega[1] * pole) - math.atan(omega[3] * pole))
+        post._say(f"mixer{mixer}_rf_ratio", abs(ratio))
+        post._say(f"mixer{mixer}_rf_phase_deg", math.degrees(np.angle(ratio)))
+        post._say(f"mixer{mixer}_rf_pole_phase_deg", pole_phase)
+        found[mixer] = {"gin": gin, "cin": cin, "trf": pole}
+    return found
+
+
+def _pole(ratio, low, high):
+    """Time constant of the one pole whose magnitude at angular frequency high over that at low is ratio."""
+    squared = min(ratio, 1.0) ** 2
+    return math.sqrt(max(0.0, (1 - squared) / (squared * high ** 2 - low ** 2)))
+
+
+def switch_lag(char_log, source):
+    """{mixer: {tsp}}: the pole of the switch currents behind their bases, from the balanced pairs' Norton IF
+    current per base voltage at the LO and at its third harmonic."""
+    printed = _printed(char_log, r"(lo|zlo)_(\d)_(\d)_(re|im)", source)
+    omega = [2 * math.pi * frequency for frequency in LAG_FREQUENCIES]
+    found = {}
+    for mixer in MIXERS:
+        current = [_complex(printed, (name, str(index), str(mixer)), source)
+                   / _complex(printed, ("zlo", str(index), str(mixer)), source)
+                   for index, name in enumerate(("lo",) * len(LAG_FREQUENCIES))]
+        wanted, third = current[1] / current[0], current[2] / current[0]
+        pole = _pole(abs(third) / abs(wanted), omega[1], omega[2])
+        excess = -(np.angle(third) + math.atan(omega[2] * pole)) / omega[2]
+        post._say(f"mixer{mixer}_switch_ratio", abs(third) / abs(wanted))
+        post._say(f"mixer{mixer}_switch_lag_lo_ps", -1e12 * np.angle(wanted) / omega[1])
+        post._say(f"mixer{mixer}_switch_pole_ps", 1e12 * pole)
+        post._say(f"mixer{mixer}_switch_excess_ps", 1e12 * excess)
+        found[mixer] = {"tsp": pole}
+    return found
+
+
+def frequency_response(char_log, termination_log, source, tone_path, lines_path, delays):
+    """{mixer: card values} of the RF input load, the RF pole, the LO lines' pole, the bases' common delay
+    and the switching pole."""
+    parts = (rf_path(char_log, termination_log, source), switch_lag(char_log, source),
+             lo_timing(tone_path, lines_path, delays))
+    return {mixer: {key: value for part in parts for key, value in part[mixer].items()} for mixer in MIXERS}
+
+
 def characterisation_deck(header, netlist, root, name, extra=()):
     """Operating points for the DAC bits, frozen-LO AC for the subcell weights, a DC sweep for compression."""
     lines = [*_circuit(header, netlist, root, f"{name}: slice0 for the mixer model, LO frozen"),
@@ -146,6 +313,7 @@ def characterisation_deck(header, netlist, root, name, extra=()):
              ".param rfon=0",
              "vrfac rfac 0 dc 0 ac 1",
              "rrfac rfac rfp 1meg",
+             *(f"izif{mixer} if{mixer}n if{mixer}p dc 0 ac 0" for mixer in MIXERS),
              ".control",
              "set num_threads=1",
              "set numdgt=10",
@@ -164,6 +332,40 @@ def characterisation_deck(header, netlist, root, name, extra=()):
         for mixer in MIXERS:
             lines += [f"let weight_{cell}{step}_{mixer} = abs((v(if{mixer}p) - v(if{mixer}n)) / (v(rfp) - v(rfn)))",
                       f"print weight_{cell}{step}_{mixer}"]
+
+    # the RF path at the tone frequencies, every subcell forced: the input impedance, the IF voltage per RF
+    # voltage, and each IF pin pair's impedance with the core on it
+    for parameter in ("fa=1", "fb=1", "fc=1", "stepa=0", "stepc=0"):
+        lines.append(f"alterparam {parameter}")
+    lines.append("reset")
+    for order in RF_ORDERS:
+        lines.append(f"ac lin 1 {TONES[order]:.6g} {TONES[order]:.6g}")
+        lines += _complex_lines(f"zin_{order}", INPUT_IMPEDANCE)
+        for mixer in MIXERS:
+            lines += _complex_lines(f"rf_{order}_{mixer}", f"(v(if{mixer}p) - v(if{mixer}n)) / (v(rfp) - v(rfn))")
+    lines += ["alter @vrfac[acmag] = 0", *(f"alter @izif{mixer}[acmag] = 1" for mixer in MIXERS)]
+    for order in RF_ORDERS:
+        lines.append(f"ac lin 1 {TONES[order]:.6g} {TONES[order]:.6g}")
+        for mixer in MIXERS:
+            lines += _complex_lines(f"zif_{order}_{mixer}", f"v(if{mixer}p) - v(if{mixer}n)")
+
+    # every switch pair balanced and the RF input held off centre, so that a base voltage steers current to
+    # the IF: its transfer at the LO and its third harmonic against 40 MHz, then each IF pin pair's impedance
+    forcing = [f"vw{mixer}{cell}{side}" for mixer in MIXERS for cell in SUBCELLS for side in "pn"]
+    for parameter in ("fa=0", "fb=0", "fc=0"):
+        lines.append(f"alterparam {parameter}")
+    lines += ["reset", f"alter @vant[dc] = {LAG_OFFSET:g}", "alter @vrfac[acmag] = 0",
+              *(f"alter @{name}[acmag] = 0.5" for name in forcing),
+              *(f"alter @{name}[acphase] = 180" for name in forcing if name.endswith("n"))]
+    for index, frequency in enumerate(LAG_FREQUENCIES):
+        lines.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+        for mixer in MIXERS:
+            lines += _complex_lines(f"lo_{index}_{mixer}", f"v(if{mixer}p) - v(if{mixer}n)")
+    lines += [*(f"alter @{name}[acmag] = 0" for name in forcing), *(f"alter @izif{mixer}[acmag] = 1" for mixer in MIXERS)]
+    for index, frequency in enumerate(LAG_FREQUENCIES):
+        lines.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+        for mixer in MIXERS:
+            lines += _complex_lines(f"zlo_{index}_{mixer}", f"v(if{mixer}p) - v(if{mixer}n)")
 
     # the antenna's own source carries the sweep
     for parameter in ("fa=1", "fb=1", "fc=1", "stepa=0", "stepc=0"):
@@ -364,8 +566,9 @@ def load_impedance(log, source):
     return impedance
 
 
-def parameters(characterised, shifts, impedance):
-    """Model card values of the four mixers at mid-code, before the switching-run corrections."""
+def parameters(characterised, shifts, impedance, rf=None):
+    """Model card values of the four mixers at mid-code, before the switching-run corrections; rf holds each
+    mixer's input load and RF pole (rf_path), else they stay off."""
     cards = {}
     for mixer, found in characterised.items():
         gain, values = found["gain"], found["values"]
@@ -379,6 +582,7 @@ def parameters(characterised, shifts, impedance):
         slope, vc = compression(*found["sweep"])
         card["vc"] = vc
         card["icm"] = found["icm_volts"] / impedance.real
+        card.update({"gin": 0.0, "cin": 0.0, "trf": 0.0, "tsp": 0.0, "tlo": 0.0, "tsw": 0.0, **(rf[mixer] if rf else {})})
         cards[mixer] = card
     return cards
 
@@ -451,6 +655,26 @@ class Runner:
                 self.level += 1
                 print(f"{self.label}: time step stalled, model runs go on at {MODEL_RETRIES[self.level - 1]}")
         return [bus_phasors(self.folder / f"{name}.txt")[0] for name in names]
+
+
+def fit_delay(runner, cards, transistor, codes=None, passes=2):
+    """Moves each mixer's common switching delay so that the model's wanted IF output takes the phase of the
+    transistors' {mixer: phasor}.
+
+    The switch currents do not turn over where the bases cross: the wanted output of a tone run puts the
+    effective switching about 9 ps ahead of the crossings, so the crossings only start the fit. A delay common
+    to a mixer's subcells leaves its harmonic rejection alone, so the residual fits cannot see it, but it turns
+    the third harmonic's response to one late LO line three times as far as the wanted output."""
+    start = {mixer: card["tsw"] for mixer, card in cards.items()}
+    for _ in range(passes):
+        found = runner.phasors([(cards, 1, codes)])[0]
+        step = {mixer: np.angle(transistor[mixer] / found[mixer]) / (2 * math.pi * post.LO_FREQUENCY) for mixer in MIXERS}
+        cards = _changed(cards, {mixer: {"tsw": step[mixer]} for mixer in MIXERS})
+    for mixer in MIXERS:
+        post._say(f"mixer{mixer}_tsw_ps", 1e12 * cards[mixer]["tsw"])
+        post._say(f"mixer{mixer}_tsw_from_crossings_ps", 1e12 * (cards[mixer]["tsw"] - start[mixer]))
+        post._say(f"mixer{mixer}_tsw_last_step_ps", 1e12 * step[mixer])
+    return cards
 
 
 def relative(phasors, fundamental):
@@ -579,17 +803,21 @@ def characterise(folder, header, netlist, root, sets, tone_bases=True):
     for name, set_header in sets.items():
         decks[f"char_{name}"] = characterisation_deck(set_header, netlist, root, f"char_{name}")
         decks[f"load_{name}"] = load_deck(set_header, f"load_{name}")
+        decks[f"term_{name}"] = termination_deck(set_header, netlist, root, f"term_{name}")
     logs = run_decks(decks, folder)
     own = f"char_{next(iter(sets))}"
     post.forced_currents(logs[own], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
     post._say("draw_spread_pct", 100 * same_draws({name: logs[name] for name in ("tone1", own)}))
-    shifts = relative_shifts(switch_delays(folder / "tone1.txt", view_name))
+    delays = switch_delays(folder / "tone1.txt", view_name)
+    shifts = relative_shifts(delays)
     cards = {}
     for name in sets:
         characterised = read_characterisation(logs[f"char_{name}"], folder / f"char_{name}_sweep.txt", f"char_{name}.log")
         post._say(f"dac_model_miss_{name}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
         impedance = load_impedance(logs[f"load_{name}"], f"load_{name}.log")
-        cards[name] = parameters(characterised, shifts, impedance)
+        rf = frequency_response(logs[f"char_{name}"], logs[f"term_{name}"], f"char_{name}.log", folder / "tone1.txt",
+                                folder / f"term_{name}_lo.txt", delays)
+        cards[name] = parameters(characterised, shifts, impedance, rf)
     return cards, logs
 
 
@@ -602,11 +830,13 @@ def model_gain(folder, header, netlist, root):
     cards, _ = characterise(folder, header, netlist, root, sets)
 
     runner = Runner(folder, header, netlist, root, "gain")
-    runner.phasors([(set_cards, 1, None) for set_cards in cards.values()])
     transistor, amplitude = bus_phasors(folder / "tone1.txt")
+    cards = {name: fit_delay(runner, set_cards, transistor) for name, set_cards in cards.items()}
+    start = runner.count
+    runner.phasors([(set_cards, 1, None) for set_cards in cards.values()])
     errors = {}
     for index, name in enumerate(cards, start=1):
-        model, model_amplitude = bus_phasors(folder / f"model_gain_{index:03d}.txt")
+        model, model_amplitude = bus_phasors(folder / f"model_gain_{start + index:03d}.txt")
         for mixer in MIXERS:
             gain = measure.db20(abs(transistor[mixer]) / amplitude)
             predicted = measure.db20(abs(model[mixer]) / model_amplitude)

@@ -133,8 +133,11 @@ class Trim:
                                                     f"char_{label}.log")
         post._say(f"{self.tag}dac_model_miss_{label}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
         impedance = model.load_impedance(self.logs[f"load_{label}"], f"load_{label}.log")
-        shifts = model.relative_shifts(model.switch_delays(self.folder / f"{tone}.txt", model.view(self.root)))
-        cards = model.parameters(characterised, shifts, impedance)
+        delays = model.switch_delays(self.folder / f"{tone}.txt", model.view(self.root))
+        shifts = model.relative_shifts(delays)
+        rf = model.frequency_response(self.logs[f"char_{label}"], self.logs[f"term_{label}"], f"char_{label}.log",
+                                      self.folder / f"{tone}.txt", self.folder / f"term_{label}_lo.txt", delays)
+        cards = model.parameters(characterised, shifts, impedance, rf)
         runner = model.Runner(self.folder, header, self.netlist, self.root, runner_label, self.extra)
         return characterised, cards, runner, read_corrections(self.table, key)
 
@@ -145,11 +148,14 @@ class Trim:
                  "cal3": model.tone_deck(self.search_header, self.netlist, self.root, 3, "cal3", extra=self.extra),
                  "char_search": model.characterisation_deck(self.search_header, self.netlist, self.root, "char_search",
                                                             self.extra),
-                 "load_search": model.load_deck(self.search_header, "load_search")}
+                 "load_search": model.load_deck(self.search_header, "load_search"),
+                 "term_search": model.termination_deck(self.search_header, self.netlist, self.root, "term_search",
+                                                       self.extra)}
         if not self.own:
             decks["char_corner"] = model.characterisation_deck(self.header, self.netlist, self.root, "char_corner",
                                                                self.extra)
             decks["load_corner"] = model.load_deck(self.header, "load_corner")
+            decks["term_corner"] = model.termination_deck(self.header, self.netlist, self.root, "term_corner", self.extra)
         self._run(decks)
         post.forced_currents(self.logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
         post._say(f"{self.tag}draw_spread_search_pct",
@@ -160,6 +166,7 @@ class Trim:
         fundamental, _ = model.bus_phasors(self.folder / "cal1.txt")
         self.pre_transistor = model.relative(model.bus_phasors(self.folder / "cal3.txt")[0], fundamental)
         _worst(f"{self.tag}hr3_pre_27c_transistor_db", self.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
+        cards = model.fit_delay(self.search_runner, cards, fundamental)
         gains = _gains(characterised)
         for mixer in MIXERS:
             mine = {key: values[mixer] for key, values in gains.items()}
@@ -171,6 +178,9 @@ class Trim:
         self.search_cards, before = model.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
         self.pre_unfitted = before[3]
         self.search_fundamental = self.search_runner.phasors([(self.search_cards, 1, None)])[0]
+        for mixer in MIXERS:
+            post._say(f"{self.tag}mixer{mixer}_wanted_phase_miss_deg",
+                      math.degrees(np.angle(self.search_fundamental[mixer] / fundamental[mixer])))
 
     def search_model(self, batch, order=3, cards=None):
         """HR responses of the search set at each code set of batch, side by side."""
@@ -208,6 +218,7 @@ class Trim:
         """The model at the corner's own supply and temperature, its residuals fitted at the held codes."""
         label = "search" if self.own else "corner"
         characterised, cards, runner, correction = self._set(label, self.header, tone, self.corner, "corner")
+        cards = model.fit_delay(runner, cards, fundamental, codes)
         cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
                                       fundamental)
 

@@ -19,13 +19,17 @@ Subcell s of a mixer (A, B or C) carries the current
 
 .. math::
 
-   i_s = g_s(\mathrm{code}) \cdot V_c \tanh\frac{v_x}{V_c}
-         \cdot \tanh\frac{v_{LO,s} - \Delta t_s(\mathrm{code}) \, \dot v_{LO,s}}{V_{sw}}
+   i_s = g_s(\mathrm{code}) \cdot V_c \tanh\frac{v_x}{V_c} \cdot u_s, \qquad
+   u_s + t_{sp} \dot u_s = \tanh\frac{v_{L,s} - (t_{sw} + \Delta t_s(\mathrm{code})) \, \dot v_{L,s}}{V_{sw}}
 
 where v_x is the differential RF voltage at the termination after one pole of time constant trf, and
-v_LO,s is the differential voltage of the subcell's LO pair.
+v_L,s is the differential voltage of the subcell's LO pair after one pole of time constant tlo.
+That pole stands for the switch bases' load on the LO lines, which the model's pins do not draw, and tsw is
+the mean delay of the mixer's switch bases behind its loaded lines.
+The switching function u_s follows its tanh through the switch pair's own pole tsp.
 V_sw is 2 Vt at the simulation temperature unless the card sets it.
 The IF output draws icm plus half the sum of the three currents from IFP and icm less half of it from IFN.
+The RF pins draw the mixer's input current, gin and cin in parallel between RFP and RFN.
 
 The outer subcells depend on their codes through the DAC current, which is the sum of the bit currents
 whose code bits are set:
@@ -67,9 +71,24 @@ writes the shift as a time.
    * - vc
      - RF compression voltage
      - a tanh fitted to a frozen-LO DC sweep of the RF input
-   * - vsw, trf
-     - LO switching voltage and RF pole
-     - defaults (2 Vt and none)
+   * - gin, cin
+     - differential RF input conductance and capacitance
+     - frozen-LO AC at 7.12 GHz, the transistor slice's input admittance less the model slice's, over four
+   * - trf
+     - RF path pole
+     - frozen-LO AC, Norton IF current per RF voltage at 7.12 GHz over that at 2.40 GHz
+   * - tlo
+     - LO line pole
+     - the pole that moves the model slice's LO line crossings onto those of a transistor tone run
+   * - tsw
+     - switch bases' mean delay behind the loaded LO lines
+     - switch-base LO crossings of a transistor tone run
+   * - tsp
+     - switch pair pole
+     - frozen-LO AC with the pairs balanced, IF current per base voltage at 7.08 GHz over that at 2.36 GHz
+   * - vsw
+     - LO switching voltage
+     - default (2 Vt)
    * - icm
      - quiescent current of each IF pin
      - operating point at code 16
@@ -87,6 +106,14 @@ The characterisation deck also reads the DAC's current at codes 1, 2, 4, 8, 16, 
 when any of them misses the sum of its bits by more than a quarter of an LSB, because the model's code map
 would then be wrong.
 The same check runs alone as the short bench model_codemap (make check-codemap).
+
+The characterisation deck also runs frozen-LO AC at the tone frequencies.
+With every subcell forced it reads the slice's input impedance, the IF voltage per RF voltage and each IF
+pin pair's impedance with the core on it, so that the RF path is read as a Norton current.
+With every switch pair balanced and the RF input held off centre by 0.1 V at the antenna, it reads the IF
+current per switch-base voltage at 40 MHz, 2.36 GHz and 7.08 GHz.
+A short deck (term) runs the model slice without mixer current for its bare input impedance and its own LO
+lines.
 
 Frozen-LO weights alone miss the transistors in switching operation, where a code also moves its
 subcell's switching time.

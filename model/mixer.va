@@ -6,7 +6,7 @@
 module mixer(rfp, rfn, loap, loan, lobp, lobn, locp, locn, ifp, ifn, vss);
     inout rfp, rfn, loap, loan, lobp, lobn, locp, locn, ifp, ifn, vss;
     electrical rfp, rfn, loap, loan, lobp, lobn, locp, locn, ifp, ifn, vss;
-    electrical rfx;
+    electrical rfx, la, lb, lc, sa, sb, sc;
 
     // outer trim codes
     parameter real codea = 16 from [0:31];
@@ -45,6 +45,16 @@ module mixer(rfp, rfn, loap, loan, lobp, lobn, locp, locn, ifp, ifn, vss);
     parameter real vc = 1 from (0:inf);
     parameter real trf = 0 from [0:inf);
 
+    // pole of the LO lines as the switch bases load them, the bases' common delay behind the loaded lines,
+    // and the pole of the switch currents behind their bases
+    parameter real tlo = 0 from [0:inf);
+    parameter real tsw = 0;
+    parameter real tsp = 0 from [0:inf);
+
+    // differential RF input conductance and capacitance
+    parameter real gin = 0 from [0:inf);
+    parameter real cin = 0 from [0:inf);
+
     // quiescent current of each IF pin
     parameter real icm = 0 from [0:inf);
 
@@ -74,16 +84,35 @@ module mixer(rfp, rfn, loap, loan, lobp, lobn, locp, locn, ifp, ifn, vss);
         shift_a = ta + qa * (dac_a - mid_a);
         shift_c = tc + qc * (dac_c - mid_c);
 
+        // RF input load
+        I(rfp, rfn) <+ gin * V(rfp, rfn) + cin * ddt(V(rfp, rfn));
+
         // RF path: one pole, then the compressive input
         I(rfx) <+ V(rfx) - V(rfp, rfn);
         I(rfx) <+ trf * ddt(V(rfx));
         rf = vc * tanh(V(rfx) / vc);
 
+        // LO lines loaded by the switch bases
+        I(la) <+ V(la) - V(loap, loan);
+        I(lb) <+ V(lb) - V(lobp, lobn);
+        I(lc) <+ V(lc) - V(locp, locn);
+        I(la) <+ tlo * ddt(V(la));
+        I(lb) <+ tlo * ddt(V(lb));
+        I(lc) <+ tlo * ddt(V(lc));
+
         // LO switching, each edge moved by its subcell's time shift
         swing = vsw > 0 ? vsw : 2 * $vt;
-        switch_a = tanh((V(loap, loan) - shift_a * ddt(V(loap, loan))) / swing);
-        switch_b = tanh((V(lobp, lobn) - tb * ddt(V(lobp, lobn))) / swing);
-        switch_c = tanh((V(locp, locn) - shift_c * ddt(V(locp, locn))) / swing);
+        I(sa) <+ V(sa) - tanh((V(la) - (tsw + shift_a) * ddt(V(la))) / swing);
+        I(sb) <+ V(sb) - tanh((V(lb) - (tsw + tb) * ddt(V(lb))) / swing);
+        I(sc) <+ V(sc) - tanh((V(lc) - (tsw + shift_c) * ddt(V(lc))) / swing);
+
+        // switch currents one pole behind
+        I(sa) <+ tsp * ddt(V(sa));
+        I(sb) <+ tsp * ddt(V(sb));
+        I(sc) <+ tsp * ddt(V(sc));
+        switch_a = V(sa);
+        switch_b = V(sb);
+        switch_c = V(sc);
 
         // IF currents drawn from the bus
         I(ifp, vss) <+ icm + 0.5 * rf * (weight_a * switch_a + gb * switch_b + weight_c * switch_c);

@@ -227,3 +227,116 @@ def test_residual_fit_of_the_third_alone_moves_only_the_outer_weights():
     for mixer in model.MIXERS:
         assert cards[mixer]["tb"] == 0 and cards[mixer]["ta"] == 0
         assert cards[mixer]["ga"] != 1e-3 and cards[mixer]["gc"] != 1e-3
+
+
+class DelayRunner:
+    """A stand-in whose wanted output turns with the common switching delay as a delay of the LO would."""
+
+    def __init__(self):
+        self.count = 0
+
+    def phasors(self, batch):
+        self.count += len(batch)
+        omega = 2 * np.pi * model.post.LO_FREQUENCY
+        return [{mixer: 0.01 * np.exp(1j * (0.4 * mixer + omega * card["tsw"])) for mixer, card in cards.items()}
+                for cards, _, _ in batch]
+
+
+def test_delay_fit_takes_the_transistors_phase():
+    omega = 2 * np.pi * model.post.LO_FREQUENCY
+    delays = {mixer: (3 + mixer) * 1e-12 for mixer in model.MIXERS}
+    transistor = {mixer: 0.02 * np.exp(1j * (0.4 * mixer + omega * delays[mixer])) for mixer in model.MIXERS}
+    cards = {mixer: {"tsw": -2.7e-12} for mixer in model.MIXERS}
+    fitted = model.fit_delay(DelayRunner(), cards, transistor)
+    for mixer in model.MIXERS:
+        assert fitted[mixer]["tsw"] == pytest.approx(delays[mixer], abs=1e-16)
+
+
+def _write_lines(path, end, pole=0.0, step=5e-14, keep=10):
+    """Eight trapezoid LO lines, line p a p/8 period late, 30 ps edges, through one pole if asked."""
+    from scipy import signal
+    time = np.arange(0, end, step)
+    phase = (time / model.LO_PERIOD) % 1.0
+    lines = {}
+    for line in range(8):
+        shifted = (phase - line / 8) % 1.0 * model.LO_PERIOD
+        edge = 30e-12
+        wave = np.clip(shifted / edge, 0, 1) - np.clip((shifted - model.LO_PERIOD / 2) / edge, 0, 1)
+        wave = 0.5 * wave - 0.25
+        if pole:
+            _, wave, _ = signal.lsim(([1], [pole, 1]), wave, time, X0=[wave[0] * pole])
+        lines[line] = wave
+    rows = [" ".join(["time v(lo%d)" % line for line in range(8)])]
+    for index in range(0, time.size, keep):
+        rows.append(" ".join(f"{time[index]:.10e} {lines[line][index]:.10e}" for line in range(8)))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_lo_timing_finds_the_line_pole(tmp_path):
+    _write_lines(tmp_path / "tone.txt", 7e-9, pole=12e-12)
+    _write_lines(tmp_path / "lines.txt", 3e-9)
+    delays = {(mixer, cell): 1e-12 * (mixer - {"a": 1, "b": 0, "c": -1}[cell]) for mixer in model.MIXERS for cell in "abc"}
+    found = model.lo_timing(tmp_path / "tone.txt", tmp_path / "lines.txt", delays)
+    for mixer in model.MIXERS:
+        assert found[mixer]["tlo"] == pytest.approx(12e-12, rel=2e-3)
+        assert found[mixer]["tsw"] == pytest.approx(1e-12 * mixer, abs=1e-18)
+
+
+def _rf_logs(conductance, capacitance, pole, missing=None):
+    bare = {1: 30 + 4j, 3: 28 + 9j}
+    char, term = [], []
+    for order in model.RF_ORDERS:
+        omega = 2 * np.pi * model.TONES[order]
+        loaded = 1 / (1 / (2 * bare[order]) + 4 * (conductance + 1j * omega * capacitance)) / 2
+        values = {f"zin_{order}": loaded}
+        for mixer in model.MIXERS:
+            pin = 300 / (1 + 1j * omega * 0.5e-12 * mixer)
+            values[f"rf_{order}_{mixer}"] = 0.7 * mixer * pin / (1 + 1j * omega * pole)
+            values[f"zif_{order}_{mixer}"] = pin
+        for name, value in values.items():
+            if name != missing:
+                char += [f"{name}_re = {value.real:.12e}", f"{name}_im = {value.imag:.12e}"]
+        term += [f"zin_{order}_re = {bare[order].real:.12e}", f"zin_{order}_im = {bare[order].imag:.12e}"]
+    return "\n".join(char), "\n".join(term)
+
+
+def test_rf_path_finds_the_input_load_and_pole():
+    found = model.rf_path(*_rf_logs(1e-4, 40e-15, 12e-12), "test")
+    for mixer in model.MIXERS:
+        assert found[mixer]["gin"] == pytest.approx(1e-4, rel=1e-6)
+        assert found[mixer]["cin"] == pytest.approx(40e-15, rel=1e-6)
+        assert found[mixer]["trf"] == pytest.approx(12e-12, rel=1e-6)
+
+
+def test_rf_path_fails_on_a_missing_line():
+    with pytest.raises(MeasureError, match="zif_3_2"):
+        model.rf_path(*_rf_logs(1e-4, 40e-15, 12e-12, missing="zif_3_2"), "test")
+
+
+def test_characterisation_deck_measures_the_rf_path():
+    deck = model.characterisation_deck("h.spice", "n.spice", ROOT, "char")
+    for order in model.RF_ORDERS:
+        assert f"ac lin 1 {model.TONES[order]:.6g}" in deck
+        assert f"print zif_{order}_4_re zif_{order}_4_im" in deck
+    assert deck.index("alter @izif1[acmag] = 1") < deck.index("dc vant")
+
+
+def test_termination_deck_writes_the_model_lines():
+    deck = model.termination_deck("h.spice", "n.spice", ROOT, "term")
+    assert "wrdata term_lo.txt v(lo0)" in deck
+    assert ".model mixer_s0m4 mixer" in deck
+
+
+def test_switch_lag_finds_a_known_pole():
+    lines = []
+    for index, frequency in enumerate(model.LAG_FREQUENCIES):
+        omega = 2 * np.pi * frequency
+        for mixer in model.MIXERS:
+            pin = 300 / (1 + 1j * omega * 0.6e-12)
+            values = {f"lo_{index}_{mixer}": 1e-3 * pin * np.exp(-1j * omega * 2e-12) / (1 + 1j * omega * 9e-12),
+                      f"zlo_{index}_{mixer}": pin}
+            for name, value in values.items():
+                lines += [f"{name}_re = {value.real:.12e}", f"{name}_im = {value.imag:.12e}"]
+    found = model.switch_lag("\n".join(lines), "test")
+    for mixer in model.MIXERS:
+        assert found[mixer]["tsp"] == pytest.approx(9e-12, rel=1e-6)
