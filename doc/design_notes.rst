@@ -547,3 +547,63 @@ model's own residual and as large as the search set's at 27 C.
 The residual fit now carries it within its reach in both samples, and the worst mixer's pre-trim HR3 and
 HR5 that it gives lie within 2.0 dB of transistor runs at mid-code at 85 C (results, Production trim and
 mixer model).
+
+Model's response to a late LO line
+----------------------------------
+
+The skew record (results, LO phase 1 ps late) found the model's change of the HR3 response 1.21 to 1.27
+times the transistors' and 6 to 12 degrees behind it (run trim_skew6).
+The model lacked four effects that the fit without skew cannot see, and each was measured on transistors
+at 27 C and 3.3 V with the extracted core (char_search and term_search decks of the skew record's folders,
+both seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effect
+     - Measurement
+     - Value
+   * - RF input load
+     - frozen-LO AC at 2.40 and 7.12 GHz, the transistor slice's input admittance less the model slice's
+     - 89.2 and 89.8 fF with 66 uS a mixer, differential (0.3 % more at 2.40 GHz)
+   * - RF path
+     - Norton IF current per RF voltage, 7.12 GHz over 2.40 GHz, every subcell forced
+     - 0.977 to 0.985 and -10.0 to -10.7 degrees, a pole of 4 to 5 ps
+   * - Switch pair
+     - IF current per balanced base voltage, 7.08 GHz over 2.36 GHz
+     - 0.9996 to 0.9998, a pole of 0.48 to 0.64 ps
+   * - LO lines
+     - line crossings of the tone run cal1 against the model slice's own lines
+     - 27.1 ps later on transistors, a pole of 37.8 and 37.9 ps on the model's lines
+
+The switch bases load each LO line through the driver's 50 ohm, which the model's pins do not, so the
+transistors' lines cross 27 ps after the model's.
+With the input load the termination voltages of model and transistor runs agree within 0.5 % and 0.3
+degrees at both tones, where they differed by 9.3 % and 21.8 degrees at 7.12 GHz.
+
+The model then switched at the bases' mean crossing (2.7 ps ahead of the loaded lines), and its wanted IF
+output led the transistors' by 7 to 9 degrees in every mixer of both seeds, which is 8 to 11 ps of switching
+time.
+Run with the skew (folder skew_c), its HR3 change was 1.07 to 1.14 times the transistors' and 19 to 25
+degrees ahead of it, so the misses fell to 0.7 dB or less in seed 2 but grew to 5.5 dB in mixer 3 of seed 1.
+The turn is three times the wanted output's phase error, as a common delay gives.
+The switch currents therefore turn over about 9 ps ahead of the base crossings, which the small-signal
+measurement of the balanced pair cannot show.
+The common delay tsw now starts at the base crossings and is moved until the model's wanted output takes
+the tone run's phase (two model runs), which leaves 1 degree or less after the residual fit.
+The choice between the crossings and the wanted output's phase was made after run skew_c; no parameter is
+fitted to the skew record's own HR3.
+
+With this model (commit 53e6588, the skew record's Python run again on copies of run trim_skew6's folders,
+its transistor decks taken from their logs and the characterisation decks run anew, folder skew_d) the
+miss falls in every mixer of both seeds, from 6.41 to 3.14 dB at worst (table in results, LO phase 1 ps
+late).
+The change of the HR3 response now lies within 7 degrees of the transistors' but is still 1.08 to 1.14
+times as large in mixers 1 to 3.
+That excess is not in the RF input, the RF path or the switch pair as measured here, and it costs most where
+the skew brings HR3 near a null (mixer 2 of seed 1, 56.0 dBc on transistors, 52.8 dBc on the model).
+Mixer 4, which no late line feeds, moves by 1.2 dB on transistors and not at all on the model, because the
+model carries no coupling between mixers other than the RF input.
+The model bench's conversion-gain error at tt falls from 0.129 to 0.101 dB on the same transistor tone run
+(run model_base with the model before, and the bench's Python run again with this model on a copy of it,
+folder model_d).

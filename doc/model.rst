@@ -25,7 +25,7 @@ Subcell s of a mixer (A, B or C) carries the current
 where v_x is the differential RF voltage at the termination after one pole of time constant trf, and
 v_L,s is the differential voltage of the subcell's LO pair after one pole of time constant tlo.
 That pole stands for the switch bases' load on the LO lines, which the model's pins do not draw, and tsw is
-the mean delay of the mixer's switch bases behind its loaded lines.
+the mixer's common switching delay behind its loaded lines.
 The switching function u_s follows its tanh through the switch pair's own pole tsp.
 V_sw is 2 Vt at the simulation temperature unless the card sets it.
 The IF output draws icm plus half the sum of the three currents from IFP and icm less half of it from IFN.
@@ -81,8 +81,9 @@ writes the shift as a time.
      - LO line pole
      - the pole that moves the model slice's LO line crossings onto those of a transistor tone run
    * - tsw
-     - switch bases' mean delay behind the loaded LO lines
-     - switch-base LO crossings of a transistor tone run
+     - common switching delay behind the loaded LO lines
+     - the mean switch-base crossing of a transistor tone run, then moved until the model's wanted IF output
+       has the tone run's phase
    * - tsp
      - switch pair pole
      - frozen-LO AC with the pairs balanced, IF current per base voltage at 7.08 GHz over that at 2.36 GHz
@@ -114,6 +115,13 @@ With every switch pair balanced and the RF input held off centre by 0.1 V at the
 current per switch-base voltage at 40 MHz, 2.36 GHz and 7.08 GHz.
 A short deck (term) runs the model slice without mixer current for its bare input impedance and its own LO
 lines.
+
+The switch currents do not turn over where the bases cross.
+The switch pairs themselves lag their bases by only 0.6 ps in small signal, but the wanted output of a tone
+run puts the effective switching 7 to 9 ps ahead of the base crossings, so the crossings only start tsw,
+and the wanted output's phase sets it.
+A delay common to a mixer's subcells leaves its harmonic rejection alone, so no residual fit can see it,
+but it turns the third harmonic's response to a late LO line by three times its LO phase.
 
 Frozen-LO weights alone miss the transistors in switching operation, where a code also moves its
 subcell's switching time.

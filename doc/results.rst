@@ -896,8 +896,71 @@ moved by each subcell's shift from its mixer's mean, and a delay common to a mix
 residual fit cannot see, turns the skew's change by three times its LO phase; the switch bases cross 2.7 ps
 ahead of the driver's lines, and the collector currents' own delay behind the bases was not measured.
 The first design of this record compared the model before its residual fit, which misses by up to 16 dB
-without any skew (run trim_skew5); the miss stays in signoff/pending.
+without any skew (run trim_skew5).
 The two seeds took 20 minutes side by side on the shared machine.
+
+The model now carries the RF input load, the RF path's pole, the switch bases' load on the LO lines, the
+switch pairs' pole and a common switching delay set by the wanted output's phase (mixer model document;
+design notes, Model's response to a late LO line).
+The record's Python was run again with that model on copies of run trim_skew6's folders, with the
+transistor tone runs taken from their logs and the characterisation decks run anew (folder skew_d, commit
+53e6588, extracted core), up to the model-against-transistor comparison; the trim that follows it was not
+run again.
+
+.. list-table:: HR3 at mid-code with the LO phase 1 ps late, the model with its frequency response (folder skew_d, tt, extracted core)
+   :header-rows: 1
+
+   * - Seed, mixer
+     - Transistors, skew
+     - Model, skew
+     - Model less transistors
+     - Before (run trim_skew6)
+   * - 1, 1
+     - 45.2 dBc
+     - 44.5 dBc
+     - -0.70 dB
+     - -1.32 dB
+   * - 1, 2
+     - 56.0 dBc
+     - 52.8 dBc
+     - -3.14 dB
+     - -6.41 dB
+   * - 1, 3
+     - 53.4 dBc
+     - 53.0 dBc
+     - -0.36 dB
+     - +0.88 dB
+   * - 1, 4
+     - 59.9 dBc
+     - 61.1 dBc
+     - +1.18 dB
+     - +1.32 dB
+   * - 2, 1
+     - 46.4 dBc
+     - 45.1 dBc
+     - -1.24 dB
+     - -2.28 dB
+   * - 2, 2
+     - 42.9 dBc
+     - 42.2 dBc
+     - -0.77 dB
+     - -1.58 dB
+   * - 2, 3
+     - 43.8 dBc
+     - 43.2 dBc
+     - -0.65 dB
+     - -1.42 dB
+   * - 2, 4
+     - 51.1 dBc
+     - 51.6 dBc
+     - +0.54 dB
+     - +0.62 dB
+
+The miss falls in every mixer, but three of the eight stay outside 1 dB, at worst 3.14 dB in mixer 2 of
+seed 1, and the row stays in signoff/pending.
+The skew's change of the HR3 response on the model now lies within 7 degrees of the transistors' and is
+1.08 to 1.14 times as large in mixers 1 to 3, which sets the rest of the miss.
+Mixer 4, which no late line feeds, moves on transistors and not on the model.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
