@@ -216,7 +216,7 @@ def lo_timing(tone_path, lines_path, delays):
 
     def extra(pole):
         moved = {key: _filtered(grid, values, pole) for key, values in uniform.items()}
-        return _line_delay(grid, moved, LINE_SETTLE) - bare - (loaded - bare)
+        return _line_delay(grid, moved, LINE_SETTLE) - loaded
 
     if loaded - bare <= 0:
         pole = 0.0
@@ -283,9 +283,8 @@ def switch_lag(char_log, source):
     omega = [2 * math.pi * frequency for frequency in LAG_FREQUENCIES]
     found = {}
     for mixer in MIXERS:
-        current = [_complex(printed, (name, str(index), str(mixer)), source)
-                   / _complex(printed, ("zlo", str(index), str(mixer)), source)
-                   for index, name in enumerate(("lo",) * len(LAG_FREQUENCIES))]
+        current = [_complex(printed, ("lo", str(index), str(mixer)), source)
+                   / _complex(printed, ("zlo", str(index), str(mixer)), source) for index in range(len(LAG_FREQUENCIES))]
         wanted, third = current[1] / current[0], current[2] / current[0]
         pole = _pole(abs(third) / abs(wanted), omega[1], omega[2])
         excess = -(np.angle(third) + math.atan(omega[2] * pole)) / omega[2]
@@ -568,7 +567,7 @@ def load_impedance(log, source):
 
 def parameters(characterised, shifts, impedance, rf=None):
     """Model card values of the four mixers at mid-code, before the switching-run corrections; rf holds each
-    mixer's input load and RF pole (rf_path), else they stay off."""
+    mixer's frequency response (frequency_response), else it stays off."""
     cards = {}
     for mixer, found in characterised.items():
         gain, values = found["gain"], found["values"]
