@@ -604,6 +604,6 @@ That excess is not in the RF input, the RF path or the switch pair as measured h
 the skew brings HR3 near a null (mixer 2 of seed 1, 56.0 dBc on transistors, 52.8 dBc on the model).
 Mixer 4, which no late line feeds, moves by 1.2 dB on transistors and not at all on the model, because the
 model carries no coupling between mixers other than the RF input.
-The model bench's conversion-gain error at tt falls from 0.129 to 0.101 dB on the same transistor tone run
-(run model_base with the model before, and the bench's Python run again with this model on a copy of it,
-folder model_d).
+The model bench's conversion-gain error at tt falls from 0.129 dB (run model_base, commit 555b5bb) to
+0.101 dB (run model_tt_new, commit cfcc169), both against the schematic-view transistor tone run of their
+own folders; slow_cold and fast_hot were not run again with this model.
