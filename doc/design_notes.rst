@@ -605,5 +605,5 @@ the skew brings HR3 near a null (mixer 2 of seed 1, 56.0 dBc on transistors, 52.
 Mixer 4, which no late line feeds, moves by 1.2 dB on transistors and not at all on the model, because the
 model carries no coupling between mixers other than the RF input.
 The model bench's conversion-gain error at tt falls from 0.129 dB (run model_base, commit 555b5bb) to
-0.101 dB (run model_tt_new, commit cfcc169), both against the schematic-view transistor tone run of their
+0.101 dB (run model_tt_new, commit cfcc169), both against the transistor tone run (extracted core) of their
 own folders; slow_cold and fast_hot were not run again with this model.
