@@ -263,35 +263,35 @@ The trim codes are 16 unless a row says otherwise.
      - 57.3 dBc and 65.5 dBc (samples 1 and 2)
      - 65.5 dBc (tt, sample 2)
      - at least 40 dBc (50 dBc stretch)
-     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, transistors, extracted core
+     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, transistors, extracted core
    * - HR5 after trim, worst of four mixers
      - as above
      - 53.0 dBc (tt, sample 1)
      - 53.0 dBc and 57.4 dBc (samples 1 and 2)
      - 61.5 dBc (fast_hot, sample 2)
      - at least 40 dBc
-     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, transistors, extracted core
+     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, transistors, extracted core
    * - HR3 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 36.7 dBc (fast_hot, sample 2)
+     - 44.9 dBc (slow_cold, sample 1)
      - 46.9 dBc and 51.6 dBc (samples 1 and 2)
      - 51.6 dBc (tt, sample 2)
      - printed
-     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, model (corner set)
+     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, model (corner set)
    * - HR5 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 35.9 dBc (fast_hot, sample 1)
+     - 45.4 dBc (slow_cold, sample 1)
      - 47.7 dBc and 51.9 dBc (samples 1 and 2)
-     - 51.9 dBc (tt, sample 2)
+     - 53.1 dBc (fast_hot, sample 2)
      - printed
-     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, model (corner set)
+     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, model (corner set)
    * - Held trim codes, both outer DACs of every mixer
      - samples 1 and 2
      - 9
      - 9 to 22
      - 23
      - 0 to 31
-     - trim, run G at tt and slow_cold, run trim_fh at fast_hot, extracted core
+     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, extracted core
    * - Model conversion gain against the transistors, magnitude of the difference
      - one mixer at mid-code, -30 dBm
      - 0.095 dB (slow_cold)

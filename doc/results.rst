@@ -147,7 +147,7 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 0.144 dB
      - 0.36 dB
 
-The trim rows come from run G at tt and slow_cold and run trim_fh at fast_hot (transistors at the held
+The trim rows come from run G at tt and slow_cold and run trim_fh2 at fast_hot (transistors at the held
 codes, extracted core; pre-trim from the model), and the model row from runs model_tt and model_x (model
 against the extracted core), as the section below gives.
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
@@ -178,7 +178,7 @@ The pre-trim figures (hr3_pre_db, hr5_pre_db) come from the model's corner set a
 held codes and carried back by the DAC's slope, and the bench prints them as model figures.
 The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (hr3_pre_27c_transistor_db).
 
-.. list-table:: Production trim, worst of the four mixers (run G at tt and slow_cold, run trim_fh at fast_hot, extracted core)
+.. list-table:: Production trim, worst of the four mixers (run G at tt and slow_cold, run trim_fh2 at fast_hot, extracted core)
    :header-rows: 1
 
    * - Corner, seed
@@ -218,14 +218,14 @@ The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (h
      - +2.9 to +10.8 dB
    * - fast_hot, 1
      - 46.3 dBc
-     - 39.9 and 35.9 dBc
+     - 47.5 and 48.1 dBc
      - 9 to 20
      - 63.0 dBc
      - 54.7 dBc
      - -5.8 to +13.1 dB
    * - fast_hot, 2
      - 50.0 dBc
-     - 36.7 and 36.8 dBc
+     - 50.7 and 53.1 dBc
      - 12 to 17
      - 63.9 dBc
      - 61.5 dBc
@@ -246,7 +246,11 @@ residual fit out of reach at fast_hot).
 With the measurement fixed (commit 30f37ac), the model part of run trim_fh, run again from its transistor
 logs (run trim_fh_fit), carries the residual HR3 and HR5 in both samples, and its pre-trim figures are set
 below against transistor runs at mid-code at the corner's own 85 C and 3.6 V on the same seeds.
-The trim bench itself has not yet run at fast_hot on that commit, so this stands in signoff/pending.
+Run trim_fh2, the trim bench at fast_hot with both seeds on commit 5b6cb15 (which holds the fix), gave the
+same transistor figures as run trim_fh and the same pre-trim figures as run trim_fh_fit, and its rows
+stand in the table above.
+The two seeds took 12 minutes side by side, against about 30 for run trim_fh before the measurement read
+each file once.
 
 .. list-table:: fast_hot corner set after the measurement fix, worst of the four mixers (run trim_fh_fit, model; transistor tones at mid-code, 85 C, extracted core)
    :header-rows: 1
