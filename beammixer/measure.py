@@ -1,5 +1,6 @@
 import math
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +13,11 @@ class MeasureError(ValueError):
     pass
 
 
-# the last few files read, since each bus of a run is measured from the same file
+# the last few files read, since each bus of a run is measured from the same file; benches read from
+# several threads
 _READ = {}
 _READ_KEEP = 4
+_READ_LOCK = threading.Lock()
 
 
 def read_wrdata(path, names=None):
@@ -24,14 +27,17 @@ def read_wrdata(path, names=None):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
     key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size, None if names is None else tuple(names))
-    if key not in _READ:
-        time, vectors = _read_wrdata(path, names)
-        for array in (time, *vectors.values()):
+    with _READ_LOCK:
+        found = _READ.get(key)
+    if found is None:
+        found = _read_wrdata(path, names)
+        for array in (found[0], *found[1].values()):
             array.setflags(write=False)
-        while len(_READ) >= _READ_KEEP:
-            _READ.pop(next(iter(_READ)))
-        _READ[key] = (time, vectors)
-    time, vectors = _READ[key]
+        with _READ_LOCK:
+            while len(_READ) >= _READ_KEEP:
+                _READ.pop(next(iter(_READ)))
+            _READ[key] = found
+    time, vectors = found
     return time, dict(vectors)
 
 
