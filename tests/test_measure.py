@@ -119,6 +119,18 @@ def test_read_wrdata_failures(tmp_path):
             measure.read_wrdata(tmp_path / name, ["v(a)"])
 
 
+
+def test_read_wrdata_drops_a_repeated_time(tmp_path):
+    # a step below the printed time's resolution repeats the time of the row before
+    write_wrdata(tmp_path / "good.dat")
+    lines = (tmp_path / "good.dat").read_text().splitlines()
+    repeated = lines[:6] + [lines[5].replace(lines[5].split()[1], "9.75", 1)] + lines[6:]
+    (tmp_path / "repeated.dat").write_text("\n".join(repeated) + "\n")
+    time, vectors = measure.read_wrdata(tmp_path / "repeated.dat", ["v(a)"])
+    good_time, good = measure.read_wrdata(tmp_path / "good.dat", ["v(a)"])
+    assert np.array_equal(time, good_time)
+    assert np.array_equal(vectors["v(a)"], good["v(a)"])
+
 def test_decibels():
     assert measure.db20(10) == pytest.approx(20)
     assert measure.db10(100) == pytest.approx(20)
