@@ -259,46 +259,46 @@ The trim codes are 16 unless a row says otherwise.
      - bias_loop, run E, extracted core
    * - HR3 after trim, worst of four mixers
      - samples 1 and 2, codes held from the search at 27 C and 3.3 V
-     - 57.3 dBc (tt, sample 1)
-     - 57.3 dBc and 65.5 dBc (samples 1 and 2)
-     - 65.5 dBc (tt, sample 2)
+     - 58.0 dBc (slow_cold, sample 1)
+     - 65.5 dBc and 64.3 dBc (samples 1 and 2)
+     - 65.5 dBc (tt, sample 1)
      - at least 40 dBc (50 dBc stretch)
-     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, transistors, extracted core
+     - trim, runs trim_rf (commits 28fde13 and 02adb85), transistors, extracted core
    * - HR5 after trim, worst of four mixers
      - as above
-     - 53.0 dBc (tt, sample 1)
-     - 53.0 dBc and 57.4 dBc (samples 1 and 2)
+     - 53.9 dBc (slow_cold, sample 1)
+     - 54.7 dBc and 59.9 dBc (samples 1 and 2)
      - 61.5 dBc (fast_hot, sample 2)
      - at least 40 dBc
-     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, transistors, extracted core
+     - trim, runs trim_rf (commits 28fde13 and 02adb85), transistors, extracted core
    * - HR3 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 44.9 dBc (slow_cold, sample 1)
-     - 46.9 dBc and 51.6 dBc (samples 1 and 2)
-     - 51.6 dBc (tt, sample 2)
+     - 44.8 dBc (slow_cold, sample 1)
+     - 46.9 dBc and 51.4 dBc (samples 1 and 2)
+     - 51.4 dBc (tt, sample 2)
      - printed
-     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, model (corner set)
+     - trim, runs trim_rf (commits 28fde13 and 02adb85), model (corner set)
    * - HR5 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 45.4 dBc (slow_cold, sample 1)
-     - 47.7 dBc and 51.9 dBc (samples 1 and 2)
-     - 53.1 dBc (fast_hot, sample 2)
+     - 46.7 dBc (slow_cold, sample 1)
+     - 49.1 dBc and 53.6 dBc (samples 1 and 2)
+     - 54.9 dBc (fast_hot, sample 2)
      - printed
-     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, model (corner set)
+     - trim, runs trim_rf (commits 28fde13 and 02adb85), model (corner set)
    * - Held trim codes, both outer DACs of every mixer
      - samples 1 and 2
      - 9
-     - 9 to 22
-     - 23
+     - 10 to 21
+     - 22
      - 0 to 31
-     - trim, run G at tt and slow_cold, run trim_fh2 at fast_hot, extracted core
+     - trim, runs trim_rf (commits 28fde13 and 02adb85), extracted core
    * - Model conversion gain against the transistors, magnitude of the difference
      - one mixer at mid-code, -30 dBm
-     - 0.095 dB (slow_cold)
-     - 0.120 dB
-     - 0.144 dB (fast_hot)
+     - 0.085 dB (slow_cold)
+     - 0.101 dB
+     - 0.113 dB (fast_hot)
      - at most 0.5 dB
-     - model bench at tt on commit 29b7d17 (run model_tt) and at slow_cold and fast_hot on commit 8fd3801 (run model_x), model against transistors
+     - model bench at each corner on commit 28fde13 (runs model_rf), model against transistors
 
    * - HR3 without mismatch, worst of four mixers
      - no mismatch drawn
@@ -331,7 +331,8 @@ The 60 dBc at tt and 55 dBc at the extremes that HR3 and HR5 should reach withou
 window for the null codes, are targets of the architecture (Budgets section), not limits of the
 specification.
 Trimmed harmonic rejection (HR3 and HR5 after trim, at least 40 dBc at every corner with the kit's
-mismatch) is listed in signoff/pending until the production trim is built.
+mismatch) is met at every corner with both seeds on transistors at the held codes (runs trim_rf, extracted
+core), with 13.9 dB of margin on HR5 at slow_cold.
 
 Operation
 ---------

@@ -606,4 +606,26 @@ Mixer 4, which no late line feeds, moves by 1.2 dB on transistors and not at all
 model carries no coupling between mixers other than the RF input.
 The model bench's conversion-gain error at tt falls from 0.129 dB (run model_base, commit 555b5bb) to
 0.101 dB (run model_tt_new, commit cfcc169), both against the transistor tone run (extracted core) of their
-own folders; slow_cold and fast_hot were not run again with this model.
+own folders.
+On commit 28fde13 the model bench gives 0.101, 0.085 and 0.113 dB at tt, slow_cold and fast_hot (runs
+model_rf), against 0.120, 0.095 and 0.144 dB before.
+The trim bench at the three corners (runs trim_rf) meets HR3 and HR5 after trim everywhere; the worst
+figures move by -1.2 to +8.2 dB against the model before, and the search set's HR3 at the held codes lies
+nearer the transistors' at tt (results, Production trim and mixer model).
+
+Repeated time in a model run's wave file
+----------------------------------------
+
+The trim bench at fast_hot with the model above (run trim_rf on commit 28fde13) stopped in sample 2: the
+wave reader found the time of a search-set model run (27 C, 3.3 V) at 15.92 ns printed twice, and took
+the file for garbled.
+The run had taken a step shorter than an attosecond, below the 10 digits of the printed time, so two rows
+carried the same time and voltages that differed in the tenth digit.
+Sample 1 and the other corners took no such step.
+The reader now drops a row whose time repeats the row before it and keeps the earlier one; time that goes
+back still fails as garbled (commit 02adb85, with its test).
+The measurement already drops knots closer than 2 % of the mean spacing before the spline (design note
+above, Corner set's residual fit out of reach at fast_hot), so the figures do not change.
+Run again on that commit, the fast_hot trim bench passed in both samples, with the same range of held
+codes and the same worst HR3 and HR5 after trim as run trim_fh2 (the folders of run trim_fh2 were not kept,
+so the codes were not compared mixer by mixer).

@@ -112,43 +112,44 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 6.8 deg
    * - HR3 after trim, worst mixer, seeds 1 and 2 (trim, transistors at the held codes)
      - at least 40 dBc
-     - 57.3, 65.5 dBc
-     - 58.0, 59.8 dBc
+     - 65.5, 64.3 dBc
+     - 58.0, 61.2 dBc
      - 63.0, 63.9 dBc
-     - 17.3 dB
+     - 18.0 dB
    * - HR5 after trim, same runs
      - at least 40 dBc
-     - 53.0, 57.4 dBc
-     - 53.9, 53.8 dBc
+     - 54.7, 59.9 dBc
+     - 53.9, 55.3 dBc
      - 54.7, 61.5 dBc
-     - 13.0 dB
+     - 13.9 dB
    * - HR3 before trim, mid-code, model at the corner's supply and temperature (trim)
      - printed
-     - 46.9, 51.6 dBc
-     - 44.9, 49.3 dBc
-     - 39.9, 36.7 dBc
+     - 46.9, 51.4 dBc
+     - 44.8, 49.3 dBc
+     - 47.4, 50.5 dBc
      -
    * - HR5 before trim, same
      - printed
-     - 47.7, 51.9 dBc
-     - 45.4, 50.1 dBc
-     - 35.9, 36.8 dBc
+     - 49.1, 53.6 dBc
+     - 46.7, 50.7 dBc
+     - 49.0, 54.9 dBc
      -
    * - Held trim codes, both DACs of every mixer, seeds 1 and 2 (trim)
      - inside 0 to 31
-     - 9 to 22
-     - 10 to 23
+     - 10 to 21
+     - 10 to 22
      - 9 to 20
-     - 8 codes
+     - 9 codes
    * - Model conversion gain against the transistors, worst mixer (model)
      - within 0.5 dB
-     - 0.120 dB
-     - 0.095 dB
-     - 0.144 dB
-     - 0.36 dB
+     - 0.101 dB
+     - 0.085 dB
+     - 0.113 dB
+     - 0.39 dB
 
-The trim rows come from run G at tt and slow_cold and run trim_fh2 at fast_hot (transistors at the held
-codes, extracted core; pre-trim from the model), and the model row from runs model_tt and model_x (model
+The trim rows come from runs trim_rf (the trim bench at each corner with both seeds: tt and slow_cold on
+commit 28fde13, fast_hot on commit 02adb85; transistors at the held codes, extracted core; pre-trim from
+the model), and the model row from runs model_rf (the model bench at each corner on commit 28fde13, model
 against the extracted core), as the section below gives.
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
 side by side.
@@ -178,7 +179,7 @@ The pre-trim figures (hr3_pre_db, hr5_pre_db) come from the model's corner set a
 held codes and carried back by the DAC's slope, and the bench prints them as model figures.
 The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (hr3_pre_27c_transistor_db).
 
-.. list-table:: Production trim, worst of the four mixers (run G at tt and slow_cold, run trim_fh2 at fast_hot, extracted core)
+.. list-table:: Production trim, worst of the four mixers (runs trim_rf, extracted core)
    :header-rows: 1
 
    * - Corner, seed
@@ -190,50 +191,62 @@ The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (h
      - Search set's HR3 at the held codes less the transistors', per mixer
    * - tt, 1
      - 46.9 dBc
-     - 46.9 and 47.7 dBc
-     - 9 to 22
-     - 57.3 dBc
-     - 53.0 dBc
-     - -0.1 to +11.5 dB
+     - 46.9 and 49.1 dBc
+     - 10 to 21
+     - 65.5 dBc
+     - 54.7 dBc
+     - -2.6 to +4.7 dB
    * - tt, 2
      - 51.6 dBc
-     - 51.6 and 51.9 dBc
-     - 13 to 19
-     - 65.5 dBc
-     - 57.4 dBc
-     - -4.7 to +2.2 dB
+     - 51.4 and 53.6 dBc
+     - 13 to 18
+     - 64.3 dBc
+     - 59.9 dBc
+     - -0.2 to +3.8 dB
    * - slow_cold, 1
      - 45.3 dBc
-     - 44.9 and 45.4 dBc
-     - 10 to 23
+     - 44.8 and 46.7 dBc
+     - 10 to 22
      - 58.0 dBc
      - 53.9 dBc
-     - -4.8 to +19.6 dB
+     - -3.4 to +15.8 dB
    * - slow_cold, 2
      - 50.1 dBc
-     - 49.3 and 50.1 dBc
-     - 13 to 20
-     - 59.8 dBc
-     - 53.8 dBc
-     - +2.9 to +10.8 dB
+     - 49.3 and 50.7 dBc
+     - 13 to 19
+     - 61.2 dBc
+     - 55.3 dBc
+     - +0.8 to +8.6 dB
    * - fast_hot, 1
      - 46.3 dBc
-     - 47.5 and 48.1 dBc
+     - 47.4 and 49.0 dBc
      - 9 to 20
      - 63.0 dBc
      - 54.7 dBc
-     - -5.8 to +13.1 dB
+     - -6.1 to +8.1 dB
    * - fast_hot, 2
      - 50.0 dBc
-     - 50.7 and 53.1 dBc
+     - 50.5 and 54.9 dBc
      - 12 to 17
      - 63.9 dBc
      - 61.5 dBc
-     - -9.2 to +2.8 dB
+     - -9.8 to +2.7 dB
 
 The search set's prediction at the held codes and the transistors sit near 60 to 80 dBc there, where
 residuals of 1e-4 of the fundamental decide the figure, so the last column spreads by several dB.
 HR5 is not searched.
+Runs trim_rf carry the model's RF input load, RF and switch poles, LO line pole and common switching delay
+(mixer model document); against the model before them (run G at tt and slow_cold, run trim_fh2 at
+fast_hot, commits 89ddf45 and 5b6cb15) the worst HR3 after trim moves from 57.3 to 65.5 dBc at tt seed 1,
+from 65.5 to 64.3 dBc at tt seed 2 and from 59.8 to 61.2 dBc at slow_cold seed 2, and the worst HR5 from
+53.0 to 54.7 dBc and from 57.4 to 59.9 dBc at tt and from 53.8 to 55.3 dBc at slow_cold seed 2.
+Slow_cold seed 1 and fast_hot give the same figures after trim to the digit given, the held codes' range
+narrows by at most one code at each end, and the search set's HR3 at the held codes of tt seed 1 lies
+-2.6 to +4.7 dB from the transistors' where it lay -0.1 to +11.5 dB.
+The first trim_rf run at fast_hot stopped in sample 2 on a wave file whose printed time repeated (design
+notes, Repeated time in a model run's wave file), and the table gives the run after the fix.
+The three corners took 9.7, 8.4 and 11.4 minutes with both seeds side by side (2,822, 2,458 and 3,635
+CPU-seconds).
 At fast_hot the model runs of the corner set stall at reltol 1e-6 and go on at 2e-6.
 In run trim_fh the corner set's residual fit did not hold there: in sample 1 it asked 12.6 % of a weight for
 HR3 and HR5 and 27.9 % for HR3 alone, so its pre-trim figures are those of the frozen-LO model without
@@ -247,8 +260,7 @@ With the measurement fixed (commit 30f37ac), the model part of run trim_fh, run 
 logs (run trim_fh_fit), carries the residual HR3 and HR5 in both samples, and its pre-trim figures are set
 below against transistor runs at mid-code at the corner's own 85 C and 3.6 V on the same seeds.
 Run trim_fh2, the trim bench at fast_hot with both seeds on commit 5b6cb15 (which holds the fix), gave the
-same transistor figures as run trim_fh and the same pre-trim figures as run trim_fh_fit, and its rows
-stand in the table above.
+same transistor figures as run trim_fh and the same pre-trim figures as run trim_fh_fit.
 The two seeds took 12 minutes side by side, against about 30 for run trim_fh before the measurement read
 each file once.
 
@@ -274,39 +286,43 @@ each file once.
 The fit's second pass moves a weight by less than 0.1 % and a time by less than 0.03 ps in either seed.
 Mixer by mixer the model's pre-trim HR3 lies 0.0 to 2.0 dB above the transistors' and its HR5 0.0 to
 5.7 dB below.
+With the model's frequency response (runs trim_rf) the worst mixer's pre-trim HR3 and HR5 at fast_hot are
+47.4 and 49.0 dBc (seed 1) and 50.5 and 54.9 dBc (seed 2), against 45.5 and 49.2 dBc and 49.1 and
+54.9 dBc on those transistor runs; the mixers were not compared one by one again.
 
 The model bench characterises slice0 at the corner's own supply and temperature and at 27 C and 3.3 V,
 runs one transistor tone at 2.40 GHz at mid-code, and runs the model of each set at the corner's own supply
 and temperature.
 
-.. list-table:: Mixer model against the transistors, conversion gain of one mixer into its 4 R_L share (model bench at tt on commit 29b7d17, run model_tt, and at slow_cold and fast_hot on commit 8fd3801, run model_x; model and extracted core)
+.. list-table:: Mixer model against the transistors, conversion gain of one mixer into its 4 R_L share, worst mixer (model bench at each corner on commit 28fde13, runs model_rf; model and extracted core)
    :header-rows: 1
 
    * - Corner
      - Transistors
      - Model, corner set
-     - Model, 27 C set
      - cg_error_db (row model_gain, at most 0.5 dB)
      - 27 C set's error
+     - cg_error_db before (runs model_tt and model_x)
    * - tt
      - +14.97 dB
-     - +15.09 dB
-     - +15.09 dB
+     - +15.07 dB
+     - 0.101 dB
+     - 0.10 dB
      - 0.120 dB
-     - 0.12 dB
    * - slow_cold
      - +16.89 dB
-     - +16.98 dB
-     - +14.99 dB
+     - +16.97 dB
+     - 0.085 dB
+     - 1.92 dB
      - 0.095 dB
-     - 1.90 dB
    * - fast_hot
      - +13.52 dB
-     - +13.67 dB
-     - +15.20 dB
+     - +13.63 dB
+     - 0.113 dB
+     - 1.66 dB
      - 0.144 dB
-     - 1.67 dB
 
+Runs model_tt (commit 29b7d17) and model_x (commit 8fd3801) ran the model before its frequency response.
 The 27 C set misses the extremes by 1.7 to 1.9 dB, because the subcells' transconductance moves with
 temperature, so the row is judged on the corner set.
 The fault dac_gates_crossed (the switch gates of the trim DAC's two top bits crossed) is caught by the
@@ -333,6 +349,9 @@ Records are make targets outside CI.
 The records configuration (records/records.toml) includes the main configuration and adds the crossed
 corners, the array lit from each beam's direction with mismatch, the settling record and the time-step
 candidates.
+The model records (model beams, desensitisation, trim sweep and the LO skew record's trim) were run on the
+model before its frequency response (commits before 28fde13, each named with its record) and were not run
+again on it; the skew record's comparison of model and transistors was (folder skew_d).
 
 Mid-code harmonic rejection without mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

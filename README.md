@@ -21,7 +21,7 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
 Run E is the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), and each row names its run and whether it simulated the extracted core or the schematic of mixer_core.
-The trim rows come from run G (the whole sign-off of commit 89ddf45, which printed run E's array and idle figures again) at tt and slow_cold and from run trim_fh2 at fast_hot, after run G stopped there; the model's figures are model runs whose parameters come from transistor runs with the extracted core.
+The trim rows come from runs trim_rf (the trim bench at each corner with both seeds, on commit 28fde13 at tt and slow_cold and on commit 02adb85 at fast_hot) and the model row from runs model_rf (the model bench at each corner on commit 28fde13); the model's figures are model runs whose parameters come from transistor runs with the extracted core.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
@@ -38,12 +38,12 @@ The results document names each run and gives every corner.
 | Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) | stress, run E, extracted core |
 | Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) | stress, run E, extracted core |
 | Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) | bias_loop, run E, extracted core |
-| HR3 after trim, worst of four mixers, two mismatch seeds | at least 40 dBc (stretch 50) | 57.3, 65.5 dBc | 57.3 dBc (tt, seed 1) | trim, run G (tt, slow_cold) and trim_fh2 (fast_hot), transistors at the held codes, extracted core |
-| HR5 after trim, same runs | at least 40 dBc | 53.0, 57.4 dBc | 53.0 dBc (tt, seed 1) | trim, run G (tt, slow_cold) and trim_fh2 (fast_hot), transistors at the held codes, extracted core |
-| HR3 before trim, mid-code, two seeds | printed | 46.9, 51.6 dBc | 44.9 dBc (slow_cold, seed 1) | trim, run G (tt, slow_cold) and trim_fh2 (fast_hot), model (corner set) |
-| HR5 before trim, mid-code, two seeds | printed | 47.7, 51.9 dBc | 45.4 dBc (slow_cold, seed 1) | trim, run G (tt, slow_cold) and trim_fh2 (fast_hot), model (corner set) |
-| Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | | 9 to 23 | trim, run G (tt, slow_cold) and trim_fh2 (fast_hot), extracted core |
-| Model conversion gain against the transistors | within 0.5 dB | 0.120 dB | 0.144 dB (fast_hot) | model, model bench at tt on commit 29b7d17 (run model_tt) and at slow_cold and fast_hot on commit 8fd3801 (run model_x), model against transistors |
+| HR3 after trim, worst of four mixers, two mismatch seeds | at least 40 dBc (stretch 50) | 65.5, 64.3 dBc | 58.0 dBc (slow_cold, seed 1) | trim, runs trim_rf, transistors at the held codes, extracted core |
+| HR5 after trim, same runs | at least 40 dBc | 54.7, 59.9 dBc | 53.9 dBc (slow_cold, seed 1) | trim, runs trim_rf, transistors at the held codes, extracted core |
+| HR3 before trim, mid-code, two seeds | printed | 46.9, 51.4 dBc | 44.8 dBc (slow_cold, seed 1) | trim, runs trim_rf, model (corner set) |
+| HR5 before trim, mid-code, two seeds | printed | 49.1, 53.6 dBc | 46.7 dBc (slow_cold, seed 1) | trim, runs trim_rf, model (corner set) |
+| Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | 10 to 21 | 9 to 22 | trim, runs trim_rf, extracted core |
+| Model conversion gain against the transistors | within 0.5 dB | 0.101 dB | 0.113 dB (fast_hot) | model, model bench at each corner on commit 28fde13 (runs model_rf), model against transistors |
 | HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.4 dBc | 56.8 dBc HR3 (fast_hot) | `make trim-nominal` on commit b733cd4 (run trim_nominal), extracted core |
 | Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) | core, run E, extracted core |
 | Area of the drawn mixer_core | reported | 58,336 um2 | | run E, drawn layout |
