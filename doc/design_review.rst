@@ -81,7 +81,10 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
      - ``make trim-skew`` (run trim_skew6): the LO1 and LO5 pair 1 ps late, the model fitted without the
        skew and run with it against the transistors, and HR3 after the trim 12 to 29 dB above its value
        before it. The model overstates the skew's change of HR3 by 21 to 27 % and misses the 1 dB
-       agreement by up to 6.4 dB (results document); open in signoff/pending.
+       agreement by up to 6.4 dB (results document). With the model's RF input load, RF and switch poles,
+       LO line pole and common switching delay (folder skew_d, commit 53e6588, the comparison only) the
+       miss falls to 3.14 dB at worst, three of eight mixers outside 1 dB; open in signoff/pending after
+       three attempts.
    * - 9
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium

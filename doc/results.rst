@@ -13,15 +13,19 @@ the records marked model simulate it in place of the mixers.
 Sign-off run
 ------------
 
-The figures of this section come from run E: one ``bash .ci/run`` of commit 4531e70 in a fresh clone
-with an empty HOME on 2026-12-21, on this machine's eight cores.
-Every figure without mismatch equals that of run D (commit 92b9aba) to the digits given, except the
+The figures of this section come from run H2: one ``bash .ci/run`` of commit caf8ae3 in a fresh clone
+with an empty HOME on 2026-12-21, on this machine's eight cores, in which both configurations ended
+SIGNOFF PASS (Sign-off time below).
+Its figures without mismatch equal those of run E (commit 4531e70) to the digits given, and its trim and
+model rows those of runs trim_rf and model_rf, which the section on the production trim and the model
+describes.
+In run E every figure without mismatch equalled that of run D (commit 92b9aba) to the digits given, except the
 nulls, which are figures of the simulator's floor (slow_cold moved from 93.6 to 93.3 dB), and the reverse
 Veb, which the dropped dummies held at 0 V.
 The seeds' figures changed, because the extracted copy no longer holds the dummies and so draws mismatch
 in another order.
-The slice's configuration ended SIGNOFF OPEN (lock and faults passed, 10 of 13 spec items passed, the
-other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ended SIGNOFF PASS.
+Run E's slice configuration ended SIGNOFF OPEN (10 of 13 spec items passed, the other three, hr3, hr5 and
+model_gain, then on the pending list), and mixer_core's ended SIGNOFF PASS.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -47,7 +51,7 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 85 C
      - bcs
 
-.. list-table:: Rows of the specification (run E, extracted core)
+.. list-table:: Rows of the specification (run H2, extracted core)
    :header-rows: 1
 
    * - Row
@@ -147,9 +151,9 @@ other three on the pending list: hr3, hr5 and model_gain), and mixer_core's ende
      - 0.113 dB
      - 0.39 dB
 
-The trim rows come from runs trim_rf (the trim bench at each corner with both seeds: tt and slow_cold on
+The trim rows equal those of runs trim_rf (the trim bench at each corner with both seeds: tt and slow_cold on
 commit 28fde13, fast_hot on commit 02adb85; transistors at the held codes, extracted core; pre-trim from
-the model), and the model row from runs model_rf (the model bench at each corner on commit 28fde13, model
+the model), and the model row those of runs model_rf (the model bench at each corner on commit 28fde13, model
 against the extracted core), as the section below gives.
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
 side by side.
@@ -1170,6 +1174,30 @@ The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slo
 Sign-off time
 -------------
 
+Run H2, the whole ``.ci/run`` of commit caf8ae3 in a fresh clone beside a copy of ../shared with an empty
+HOME on 2026-12-21, took 18,917 CPU-seconds of user time (315 CPU-minutes, children included), 407 s of
+system time and 44.4 minutes of wall time on eight cores, and exited 0.
+Both configurations ended SIGNOFF PASS: beam_mixer with the lock, 13 of 13 spec items (2,448 s) and both
+faults (130 s), and mixer_core with its lock, DRC, LVS, extraction, spec and fault.
+It printed every row of run E without mismatch to the digits that run E gives, and the trim and model rows
+of runs trim_rf and model_rf.
+Run H, the same of commit c9d3e39, was cut off when the machine was shut down and gave no time.
+
+The budget of 200 CPU-minutes and 30 minutes is missed by 115 CPU-minutes and 14.4 minutes, and the row
+stands in signoff/pending.
+The transistor runs that the specification and the production trim ask for already take about 240
+CPU-minutes before any model run: the array's six transients (about 94), the trim's calibration tones,
+characterisation and verification tones (865 s a corner and seed in run trim_e, about 87), the P1dB's
+nine transients (about 36), the stress bench (about 14), the noise estimate (6), and idle, bias_loop and
+the core bench (about 5).
+The trim bench as a whole takes 8,915 CPU-seconds over the three corners and two seeds (runs trim_rf, each
+corner alone on the machine: 2,822, 2,458 and 3,635 s), about 1,490 s a corner and seed against 865 s for
+its transistor decks in run trim_e; the difference is the model part, about 60 model runs a corner and
+seed with their fits.
+The model bench takes 693 s over the three corners (runs model_rf).
+Four timed changes took cost out (table below), and the measured run count shows the budget out of reach
+without dropping runs that the specification asks for.
+
 Run G, the whole ``.ci/run`` of commit 89ddf45 (the mixer model, its bench and fault, and the production
 trim) in a fresh clone beside ../shared with an empty HOME, was stopped after 55 minutes, once its trim
 bench had failed at fast_hot sample 1 (a residual fit on model runs of mixed tolerance, fixed since), so it
@@ -1181,8 +1209,7 @@ calibration tones, the characterisation of one or two sets, about 60 model runs 
 tones; 3,811 s for the two seeds of the skew record, run trim_skew5, which lacks the corner set's fit)
 against 865 s for its four decks before, so the whole sign-off comes to about 450 CPU-minutes with the
 model bench and its fault, against run F's 291.
-No whole run of the submitted commit (76b5c79) was made, so its CPU and wall time are not recorded here.
-The budget of 200 CPU-minutes and 30 minutes stays missed, and the row stands in signoff/pending.
+No whole run of that session's submitted commit (76b5c79) was made.
 
 Run E, the whole ``.ci/run`` of both configurations, took 291 CPU-minutes (user time, children
 included) and 41.5 minutes of wall time on eight cores, against a budget of 200 CPU-minutes and
@@ -1236,7 +1263,7 @@ On a two-core machine the run would take about 2.4 hours, past CI's 120 minutes.
 The trim and p1db figures were taken side by side, and the older figures while other runs shared the
 machine, so they may be 10 to 20 % high.
 
-Three changes were timed against the design before them, one run after the other on this machine.
+Four changes were timed against the design before them, one run after the other on this machine.
 
 .. list-table:: Changes timed for the sign-off
    :header-rows: 1
@@ -1257,7 +1284,13 @@ Three changes were timed against the design before them, one run after the other
      - array transient at tt, extracted core
      - 1,214 s, commit 94d2f2b (array_prev)
      - 938 s, commit b733cd4 (array_e)
+   * - Wave files read once a run and parsed as one array (commit 81c19d7)
+     - the measurement's reads of the 57 wave files of one trim folder, as the trim makes them
+     - 385.5 s, the commit before
+     - 35.1 s
 
+The reader's timing script was a working file and was not kept; the commit's message records the two
+figures.
 Of the decks timed, only the core bench's ran a second OpenMP thread by default, which spun while it
 waited.
 A 3 ns slice transient took 27.3 s with one thread and 26.9 s with the default, so the slice and array
