@@ -82,9 +82,9 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        skew and run with it against the transistors, and HR3 after the trim 12 to 29 dB above its value
        before it. The model overstates the skew's change of HR3 by 21 to 27 % and misses the 1 dB
        agreement by up to 6.4 dB (results document). With the model's RF input load, RF and switch poles,
-       LO line pole and common switching delay (folder skew_d, commit 53e6588, the comparison only) the
-       miss falls to 3.14 dB at worst, three of eight mixers outside 1 dB; open in signoff/pending after
-       three attempts.
+       LO line pole and common switching delay (run trim_skew7, commit 165bbb8) the miss falls to
+       3.14 dB at worst, three of eight mixers outside 1 dB, and HR3 after the trim is 12.3 to 29.3 dB
+       above its value before; open in signoff/pending after three attempts.
    * - 9
      - The noise budget referred the output to one antenna's source, which reads 17.5 dB.
      - medium

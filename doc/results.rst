@@ -354,8 +354,9 @@ The records configuration (records/records.toml) includes the main configuration
 corners, the array lit from each beam's direction with mismatch, the settling record and the time-step
 candidates.
 The model records (model beams, desensitisation, trim sweep and the LO skew record's trim) were run on the
-model before its frequency response (commits before 28fde13, each named with its record) and were not run
-again on it; the skew record's comparison of model and transistors was (folder skew_d).
+model before its frequency response (commits before 28fde13, each named with its record), except the
+desensitisation (run desens3) and the LO skew record (run trim_skew7), which were run again on commit
+165bbb8.
 
 Mid-code harmonic rejection without mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -672,7 +673,7 @@ Each drop is taken against that view's own run with the wanted alone, on the sam
 In a single slice there is no beam null, so this point checks the model's compression against the
 transistors, not the array's rejection of the interferer.
 
-.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit 6cdc0c9, run desens2, model from the extracted core)
+.. list-table:: Wanted drop on bus 1 against the interferer level, model array, tt (make desens on commit 165bbb8, run desens3, model from the extracted core)
    :header-rows: 1
 
    * - Interferer an antenna
@@ -682,25 +683,25 @@ transistors, not the array's rejection of the interferer.
      - 0.0006 dB
      - 0.0006 dB
    * - -30 dBm
-     - 0.0061 dB
      - 0.0058 dB
+     - 0.0056 dB
    * - -20 dBm
-     - 0.061 dB
      - 0.058 dB
+     - 0.056 dB
    * - -14 dBm
-     - 0.239 dB
-     - 0.228 dB
+     - 0.230 dB
+     - 0.220 dB
    * - -10 dBm
-     - 0.587 dB
-     - 0.563 dB
+     - 0.565 dB
+     - 0.541 dB
    * - -8 dBm
-     - 0.912 dB
-     - 0.875 dB
+     - 0.879 dB
+     - 0.843 dB
    * - -6 dBm
-     - 1.404 dB
-     - 1.348 dB
+     - 1.354 dB
+     - 1.299 dB
 
-.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit 6cdc0c9, run desens2)
+.. list-table:: 1 dB desensitisation of beam 1 and one slice's check (make desens on commit 165bbb8, run desens3)
    :header-rows: 1
 
    * - Seed
@@ -708,17 +709,22 @@ transistors, not the array's rejection of the interferer.
      - Slice drop at that level, transistors
      - Slice drop at that level, model
    * - 1
-     - -7.64 dBm
-     - 1.04 dB
+     - -7.49 dBm
+     - 1.09 dB
      - 0.98 dB
    * - 2
-     - -7.47 dBm
-     - 1.09 dB
+     - -7.31 dBm
+     - 1.14 dB
      - 0.98 dB
 
 The sweep ran 18 levels in each seed, the last at -6 dBm, with the model's compression fitted within 0.1 V
 of the RF input.
-The model's slice drop is 0.06 and 0.11 dB short of the transistors'.
+The model's slice drop is 0.11 and 0.16 dB short of the transistors'.
+Run desens3 is the first on the model with its RF input load and frequency response (commit 28fde13 and
+after); run desens2 on commit 6cdc0c9, before them, put the 1 dB point at -7.64 and -7.47 dBm with slice
+drops of 1.04 and 1.09 dB on transistors against 0.98 dB on the model, so the new model puts the 1 dB point
+0.15 and 0.16 dB higher and its slice check lies 0.05 dB further from the transistors.
+Run desens3 took 11 minutes beside the skew record.
 Run desens on commit dc150cd gave the same sweep and 0.88 dB on the model in seed 1 (1.04 dB on
 transistors), and its seed 2 check did not finish, because signoff sim counts a run's time-out from the start
 of the command and that seed had queued behind seed 1 (-j 1); make desens now runs both seeds side by side,
@@ -931,10 +937,12 @@ switch pairs' pole and a common switching delay set by the wanted output's phase
 design notes, Model's response to a late LO line).
 The record's Python was run again with that model on copies of run trim_skew6's folders, with the
 transistor tone runs taken from their logs and the characterisation decks run anew (folder skew_d, commit
-53e6588, extracted core), up to the model-against-transistor comparison; the trim that follows it was not
-run again.
+53e6588, extracted core), up to the model-against-transistor comparison.
+Run trim_skew7, the whole record (``make trim-skew`` on commit 165bbb8, extracted core), then ran it with
+that model from the start, the trim on the skewed slice included, and gave the same comparison to the digits
+below.
 
-.. list-table:: HR3 at mid-code with the LO phase 1 ps late, the model with its frequency response (folder skew_d, tt, extracted core)
+.. list-table:: HR3 at mid-code with the LO phase 1 ps late, the model with its frequency response (folder skew_d and run trim_skew7, tt, extracted core)
    :header-rows: 1
 
    * - Seed, mixer
@@ -988,6 +996,34 @@ seed 1, and the row stays in signoff/pending.
 The skew's change of the HR3 response on the model now lies within 7 degrees of the transistors' and is
 1.08 to 1.14 times as large in mixers 1 to 3, which sets the rest of the miss.
 Mixer 4, which no late line feeds, moves on transistors and not on the model.
+
+.. list-table:: The trim on the skewed slice with the model's frequency response, tt (run trim_skew7, transistors with the extracted core)
+   :header-rows: 1
+
+   * - Seed
+     - HR3 at mid-code, worst mixer
+     - Held codes
+     - HR3 after trim, worst mixer
+     - HR3 after trim less before it, per mixer
+     - HR5 after trim, worst mixer
+   * - 1
+     - 45.2 dBc
+     - 11 to 18
+     - 59.2 dBc
+     - +13.0 to +19.0 dB
+     - 49.2 dBc
+   * - 2
+     - 42.9 dBc
+     - 7 to 25
+     - 56.2 dBc
+     - +12.3 to +29.3 dB
+     - 47.3 dBc
+
+HR3 after the trim is 12.3 to 29.3 dB above its value before it in every mixer, as the record asks.
+Against run trim_skew6 (the model before) seed 2 gives the same figures to the digit, and seed 1's worst HR3
+after trim falls from 67.1 to 59.2 dBc and its HR5 from 50.6 to 49.2 dBc, both at mixer 1, whose HR3 rose by
+13.96 dB.
+The two seeds took 14 minutes side by side, beside run desens3.
 
 Crossed corners
 ~~~~~~~~~~~~~~~

@@ -31,7 +31,7 @@ The results document names each run and gives every corner.
 | Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) | array, run E, extracted core |
 | Beam 1 null with the kit's mismatch, two draws | stretch 30 dB | 59.7 and 43.9 dB | tt only | `make beams` on commit b6dfa93, schematic core |
 | Shallowest beam null of the model array, every slice on slice0's cards, two seeds | record | 64.5 and 60.7 dB | 60.4 dB (fast_hot, seed 2) | `make model-beams` on commit 43dbaa3 (run model_beams), model from the extracted core |
-| Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -7.64 dBm (seed 1) | tt only | `make desens` on commit 6cdc0c9 (run desens2), model from the extracted core; one slice at that level drops 1.04 dB on transistors and 0.98 dB on the model (seed 2: -7.47 dBm, 1.09 and 0.98 dB) |
+| Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -7.49 dBm (seed 1) | tt only | `make desens` on commit 165bbb8 (run desens3), model from the extracted core; one slice at that level drops 1.09 dB on transistors and 0.98 dB on the model (seed 2: -7.31 dBm, 1.14 and 0.98 dB) |
 | Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) | p1db, run E, extracted core |
 | DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only | noise, run E, extracted core |
 | Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) | idle, run E, extracted core |
