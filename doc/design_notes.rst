@@ -597,7 +597,7 @@ fitted to the skew record's own HR3.
 With this model (commit 53e6588, the skew record's Python run again on copies of run trim_skew6's folders,
 its transistor decks taken from their logs and the characterisation decks run anew, folder skew_d) the
 miss falls in every mixer of both seeds, from 6.41 to 3.14 dB at worst (table in results, LO phase 1 ps
-late).
+late); the whole record run from the start on commit 165bbb8 (run trim_skew7) gives the same misses.
 The change of the HR3 response now lies within 7 degrees of the transistors' but is still 1.08 to 1.14
 times as large in mixers 1 to 3.
 That excess is not in the RF input, the RF path or the switch pair as measured here, and it costs most where
