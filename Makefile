@@ -126,6 +126,11 @@ build/study/%.sp: benches/%.sp
 	    -e 's#\.\./spice/#../../spice/#; s#\.\./build/#../../build/#; s#^\.include fixtures/#.include ../../benches/fixtures/#' $< > $@
 	grep -Eq '^ *tran 10p 30n 0 10p$$' $@
 
+# the tree as make found it, before a record copies its outputs into it (a describe taken after the copy
+# reads dirty); the records' labels name it and the record's run folder
+COMMIT := $(shell git describe --always --dirty 2>/dev/null)
+SOURCE := $(if $(COMMIT),commit $(COMMIT),a tree outside git)
+
 # record: mid-code HR3 and HR5 and the HR3 null codes of the four mixers with no mismatch drawn, every corner
 JOBS ?= 3
 TRIM_NOMINAL ?= build/records/trim-nominal
@@ -143,7 +148,7 @@ TRIM_SWEEP ?= build/records/trim-sweep
 trim-sweep: deps all
 	signoff sim records/records.toml trim_sweep --corner tt --samples 0 --out $(TRIM_SWEEP)
 	cp $(TRIM_SWEEP)/spec/trim_sweep/tt/trim_sweep.csv records/trim_sweep.csv
-	$(PYTHON) doc/plots.py trim-sweep records/trim_sweep.csv "make trim-sweep on commit $$(git describe --always --dirty)" \
+	$(PYTHON) doc/plots.py trim-sweep records/trim_sweep.csv "make trim-sweep on $(SOURCE), run $(notdir $(TRIM_SWEEP))" \
 	  $(TRIM_SWEEP)/spec/trim_sweep/tt/command.log
 
 # record: HR3 steps per code in switching operation, every corner, into the table that the trim bench reads
@@ -159,7 +164,7 @@ MODEL_BEAMS ?= build/records/model-beams
 model-beams: deps all
 	signoff sim records/records.toml model_beams --corner tt,slow_cold,fast_hot --samples 2 -j 1 --out $(MODEL_BEAMS)
 	$(PYTHON) -m beammixer.patterns collect records/model_beams.csv $(MODEL_BEAMS)/spec/model_beams \
-	  "make model-beams on commit $$(git describe --always --dirty)"
+	  "make model-beams on $(SOURCE), run $(notdir $(MODEL_BEAMS))"
 	$(PYTHON) doc/beam_patterns.py
 
 # record: desensitisation of beam 1 by an interferer in its null, tt; signoff sim runs two seeds at least,
@@ -168,4 +173,4 @@ model-beams: deps all
 DESENS ?= build/records/desens
 desens: deps all
 	signoff sim records/records.toml model_desens --corner tt --samples 2 -j 2 --out $(DESENS)
-	$(PYTHON) doc/plots.py desens $(DESENS)/spec/model_desens "make desens on commit $$(git describe --always --dirty), model"
+	$(PYTHON) doc/plots.py desens $(DESENS)/spec/model_desens "make desens on $(SOURCE), run $(notdir $(DESENS)), model"

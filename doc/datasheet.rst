@@ -412,7 +412,7 @@ A tap of 180 degrees or more uses the tap less 180 degrees with LOP and LON cros
 lines.
 
 The beam patterns below are those of the model array at tt with both mismatch seeds (``make model-beams`` on
-commit 43dbaa3, run model_beams, model from the extracted core).
+commit a7639a2, run model_beams2, model from the extracted core).
 Every slice carries slice0's model cards, so the nulls show only the terminations' mismatch.
 The null with the mixers' own mismatch is the transistor row of the electrical characteristics.
 

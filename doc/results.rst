@@ -353,10 +353,11 @@ Records are make targets outside CI.
 The records configuration (records/records.toml) includes the main configuration and adds the crossed
 corners, the array lit from each beam's direction with mismatch, the settling record and the time-step
 candidates.
-The model records (model beams, desensitisation, trim sweep and the LO skew record's trim) were run on the
-model before its frequency response (commits before 28fde13, each named with its record), except the
-desensitisation (run desens3) and the LO skew record (run trim_skew7), which were run again on commit
-165bbb8.
+The model records (model beams, desensitisation, trim sweep and the LO skew record) were first run on the
+model before its frequency response (commits before 28fde13) and were all run again on the model as it
+stands: the desensitisation (run desens3), the LO skew record (run trim_skew7) and the trim sweep (run
+trim_sweep3) on commit 165bbb8, and the model beams (run model_beams2) on commit a7639a2, which differs from
+it in documents only; each section gives the earlier run's figures beside the new.
 
 Mid-code harmonic rejection without mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -577,7 +578,7 @@ The bench fails if the sum misses any bus of a direct run by more than 0.1 dB of
 (design notes).
 A null's depth is the beam's peak over its response at another beam's direction.
 
-.. list-table:: Model array at -30 dBm an antenna (make model-beams on commit 43dbaa3, run model_beams, model from the extracted core)
+.. list-table:: Model array at -30 dBm an antenna (make model-beams on commit a7639a2, run model_beams2, model with its frequency response from the extracted core)
    :header-rows: 1
 
    * - Corner, seed
@@ -587,52 +588,55 @@ A null's depth is the beam's peak over its response at another beam's direction.
      - Shallowest null, all beams
      - Gain, bus 1 over the four inputs
    * - tt, 1
-     - 10.077 to 10.096 mV
-     - 57.30 to 60.49 mV
-     - 71.6 dB
-     - 64.5 dB
-     - +3.05 dB
+     - 9.906 to 9.924 mV
+     - 56.19 to 59.29 mV
+     - 71.7 dB
+     - 64.6 dB
+     - +3.03 dB
    * - tt, 2
-     - 10.066 to 10.102 mV
-     - 57.29 to 60.94 mV
-     - 60.7 dB
-     - 60.7 dB
-     - +3.05 dB
+     - 9.894 to 9.928 mV
+     - 56.16 to 59.70 mV
+     - 60.9 dB
+     - 60.9 dB
+     - +3.02 dB
    * - slow_cold, 1
-     - 10.478 to 10.497 mV
-     - 74.37 to 77.79 mV
-     - 71.9 dB
-     - 64.8 dB
-     - +4.97 dB
+     - 10.280 to 10.298 mV
+     - 72.87 to 76.21 mV
+     - 72.0 dB
+     - 65.0 dB
+     - +4.96 dB
    * - slow_cold, 2
-     - 10.467 to 10.502 mV
-     - 73.45 to 78.13 mV
-     - 61.1 dB
-     - 61.1 dB
-     - +4.95 dB
+     - 10.268 to 10.301 mV
+     - 71.94 to 76.48 mV
+     - 61.2 dB
+     - 61.2 dB
+     - +4.93 dB
    * - fast_hot, 1
-     - 9.650 to 9.669 mV
-     - 46.41 to 49.42 mV
-     - 71.3 dB
-     - 64.2 dB
-     - +1.59 dB
+     - 9.504 to 9.522 mV
+     - 45.54 to 48.46 mV
+     - 71.4 dB
+     - 64.3 dB
+     - +1.56 dB
    * - fast_hot, 2
-     - 9.640 to 9.674 mV
-     - 46.57 to 49.91 mV
-     - 60.4 dB
-     - 60.4 dB
-     - +1.62 dB
+     - 9.493 to 9.527 mV
+     - 45.68 to 48.91 mV
+     - 60.6 dB
+     - 60.6 dB
+     - +1.59 dB
 
-Every beam peaks at its own direction within 4e-6 in u, and the sum reproduces every bus of both direct runs
-with an error vector 138 to 201 dB below the lit bus.
-The beam 1 null at u = -0.25 is printed by ``python3 -m beammixer.patterns report`` (commit 0b9ea04) on the
-same run folders, which prints every beam's depth at each other beam's direction.
+Every beam peaks at its own direction within 4e-5 in u, and the sum reproduces every bus of both direct runs
+with an error vector 130 to 163 dB below the lit bus.
+The figures are printed by ``python3 -m beammixer.patterns report`` on each run folder, which prints every
+beam's depth at each other beam's direction.
+Run model_beams (commit 43dbaa3), on the model before its RF input load and frequency response, gave input
+amplitudes 1.7 % higher (10.077 to 10.096 mV at tt seed 1), since that model drew no input current, the
+same nulls within 0.2 dB (64.5 and 60.7 dB at tt) and peaks within 4e-6 in u.
 
 Because every slice carries the same cards, the four contributions to a bus differ only by their taps and
 by the input amplitude of their slice.
 A subcell error (a weight or a switching time) changes its mixer's complex gain in all four slices alike,
 so it scales a beam without moving its nulls.
-The draw's subcell errors show instead in the beam peaks, which differ by up to 0.54 dB between the four
+The draw's subcell errors show instead in the beam peaks, which differ by up to 0.59 dB between the four
 beams, against 0.0003 dB with no mismatch (run beams_dbg at tt).
 The nulls of 60 to 72 dB are set by the four terminations, whose amplitudes differ by up to 0.35 %, and
 every beam has the same shallowest null because the termination errors are common to all buses.
@@ -640,8 +644,8 @@ With no mismatch at all the nulls lie about 145 dB down, at the simulator's floo
 The null with the mixers' own mismatch is the transistor record of the section above (59.7 and 43.9 dB at
 tt, schematic core).
 A model record of it needs each slice characterised with its own draw.
-The model array's gain agrees with the transistor array's of run E (+2.99, +4.90 and +1.54 dB, no
-mismatch) within 0.09 dB at every corner.
+The model array's gain agrees with the transistor array's of runs E and H2 (+2.99, +4.90 and +1.54 dB, no
+mismatch) within 0.06 dB at every corner (0.09 dB in run model_beams).
 
 .. image:: img/model_beams.png
 
@@ -749,7 +753,7 @@ transistors with the extracted core, side by side.
 
 .. image:: img/trim_sweep.png
 
-.. list-table:: Worst of the four mixers against one outer code, model (make trim-sweep on commit b00e2c9, run trim_sweep)
+.. list-table:: Worst of the four mixers against one outer code, model with its frequency response (make trim-sweep on commit 165bbb8, run trim_sweep3)
    :header-rows: 1
 
    * - Code
@@ -758,45 +762,47 @@ transistors with the extracted core, side by side.
      - HR3, C swept
      - HR5, C swept
    * - 0
-     - 38.2 dBc
-     - 38.6 dBc
      - 38.5 dBc
-     - 38.6 dBc
+     - 40.8 dBc
+     - 38.8 dBc
+     - 40.8 dBc
    * - 8
-     - 44.1 dBc
-     - 44.6 dBc
+     - 44.2 dBc
+     - 46.4 dBc
      - 44.5 dBc
-     - 44.3 dBc
+     - 46.2 dBc
    * - 12
-     - 50.0 dBc
+     - 49.9 dBc
+     - 52.2 dBc
      - 50.6 dBc
-     - 50.7 dBc
-     - 50.1 dBc
+     - 51.7 dBc
    * - 16
-     - 74.6 dBc
+     - 74.7 dBc
      - 75.5 dBc
-     - 74.6 dBc
+     - 74.7 dBc
      - 75.5 dBc
    * - 20
-     - 50.3 dBc
-     - 50.4 dBc
-     - 49.6 dBc
-     - 50.9 dBc
+     - 50.0 dBc
+     - 52.1 dBc
+     - 49.3 dBc
+     - 52.5 dBc
    * - 24
-     - 44.2 dBc
-     - 44.4 dBc
      - 43.8 dBc
-     - 44.6 dBc
+     - 45.9 dBc
+     - 43.4 dBc
+     - 46.0 dBc
    * - 31
-     - 38.8 dBc
-     - 39.1 dBc
-     - 38.5 dBc
-     - 39.0 dBc
+     - 38.2 dBc
+     - 40.3 dBc
+     - 37.8 dBc
+     - 40.2 dBc
 
-Four codes off the null cost about 25 dB, and the four mixers lie within 1 dB of each other.
-Run trim_sweep2 (commit 6cdc0c9) wrote the same curves to the printed digit.
+Four codes off the null cost about 25 dB, and the four mixers lie within 0.21 dB of each other.
+Runs trim_sweep (commit b00e2c9) and trim_sweep2 (commit 6cdc0c9), on the model before its frequency
+response, gave HR5 curves 1.2 to 2.2 dB lower away from the null (38.6, 44.6 and 39.1 dBc at A codes 0, 8 and
+31) and HR3 curves within 0.7 dB of these.
 
-.. list-table:: Transistor checks of the A sweep, every mixer alike to 0.1 dB (make trim-sweep on commit 6cdc0c9, run trim_sweep2, extracted core)
+.. list-table:: Transistor checks of the A sweep, every mixer alike to 0.1 dB (make trim-sweep on commit 165bbb8, run trim_sweep3, extracted core)
    :header-rows: 1
 
    * - Code of A
@@ -804,28 +810,34 @@ Run trim_sweep2 (commit 6cdc0c9) wrote the same curves to the printed digit.
      - HR3, transistors
      - HR5, model
      - HR5, transistors
+     - HR5, model before (run trim_sweep2)
    * - 8
-     - 44.1 to 44.2 dBc
-     - 43.2 dBc
-     - 44.5 to 44.6 dBc
-     - 46.7 dBc
-   * - 24
      - 44.2 to 44.3 dBc
+     - 43.2 dBc
+     - 46.4 to 46.5 dBc
+     - 46.7 dBc
+     - 44.5 to 44.6 dBc
+   * - 24
+     - 43.8 to 43.9 dBc
      - 44.5 dBc
-     - 44.4 to 44.5 dBc
+     - 45.9 to 46.0 dBc
      - 47.7 to 47.8 dBc
+     - 44.4 to 44.5 dBc
    * - 31
-     - 38.8 to 38.9 dBc
+     - 38.2 to 38.3 dBc
      - 39.5 dBc
-     - 39.1 dBc
+     - 40.3 to 40.4 dBc
      - 42.7 dBc
+     - 39.1 dBc
 
-The model's HR3 lies within 0.94 dB of the transistors' at the three codes, and its HR5 2.1 to 3.7 dB below
-them: away from the null the model's fifth-harmonic response is larger than the transistors', so its HR5 is
-pessimistic there, as before the trim at fast_hot.
+The model's HR3 lies within 1.30 dB of the transistors' at the three codes (0.94 dB in run trim_sweep2),
+and its HR5 0.24 to 2.47 dB below them, where it lay 2.1 to 3.7 dB below: away from the null the model's
+fifth-harmonic response is still larger than the transistors', so its HR5 stays pessimistic there.
+The transistor checks equal those of run trim_sweep2 to the digit.
 The first run of the record (trim_sweep, commit b00e2c9) took its 90 minutes while the machine ran the whole
 sign-off and three other records, and stopped in the first check; run trim_sweep2 took 55 minutes, of which
-about 26 went to reading the 192 model runs' files before the measurement read each file once (Sign-off time).
+about 26 went to reading the 192 model runs' files before the measurement read each file once (Sign-off time),
+and run trim_sweep3 took 25 minutes beside the model beam record.
 
 LO phase 1 ps late
 ~~~~~~~~~~~~~~~~~~
