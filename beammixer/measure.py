@@ -94,12 +94,13 @@ def _read_wrdata(path, names):
         pairs = range(len(names))
 
     time = data[:, 0]
-    steps = np.nonzero(np.diff(time) < 0)[0]
-    if steps.size:
-        raise MeasureError(f"{path} line {rows[steps[0] + 1][0]}: time does not increase")
+    steps = np.diff(time)
+    back = np.nonzero(steps < 0)[0]
+    if back.size:
+        raise MeasureError(f"{path} line {rows[back[0] + 1][0]}: time does not increase")
     # a step shorter than the printed time's resolution (10 digits, an attosecond near 16 ns) prints the
     # time of the row before; such a row adds no time and is dropped, the earlier one kept
-    repeated = np.nonzero(np.diff(time) == 0)[0] + 1
+    repeated = np.nonzero(steps == 0)[0] + 1
     if repeated.size:
         data = np.delete(data, repeated, axis=0)
         time = data[:, 0]

@@ -189,6 +189,15 @@ def _line_delay(time, data, start):
                                          line * LO_PERIOD / 8) for line in range(8)]))
 
 
+def _read_line_delay(path, start):
+    """time, vectors and the LO lines' mean delay of a wave file."""
+    time, data = measure.read_wrdata(path)
+    try:
+        return time, data, _line_delay(time, data, start)
+    except KeyError as error:
+        raise MeasureError(f"{path}: no vector {error.args[0]}") from None
+
+
 def _filtered(time, signal, pole):
     """A signal on a uniform grid through one pole of time constant pole."""
     if pole <= 0:
@@ -201,16 +210,8 @@ def _filtered(time, signal, pole):
 def lo_timing(tone_path, lines_path, delays):
     """{mixer: {tlo, tsw}}: the pole that delays the model's unloaded LO lines as far as the switch bases load
     the transistors' lines, and each mixer's mean base crossing behind its loaded lines."""
-    time, data = measure.read_wrdata(tone_path)
-    try:
-        loaded = _line_delay(time, data, post.SETTLE)
-    except KeyError as error:
-        raise MeasureError(f"{tone_path}: no vector {error.args[0]}") from None
-    time, data = measure.read_wrdata(lines_path)
-    try:
-        bare = _line_delay(time, data, LINE_SETTLE)
-    except KeyError as error:
-        raise MeasureError(f"{lines_path}: no vector {error.args[0]}") from None
+    loaded = _read_line_delay(tone_path, post.SETTLE)[2]
+    time, data, bare = _read_line_delay(lines_path, LINE_SETTLE)
     grid = np.arange(time[0], time[-1], LINE_GRID)
     uniform = {f"v(lo{line})": np.interp(grid, time, data[f"v(lo{line})"]) for line in range(8)}
 

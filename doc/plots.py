@@ -86,8 +86,8 @@ def trim_sweep(table, run, log=None):
             if line and not line.startswith("#") and not line.startswith("subcell")]
     checks = []
     if log is not None:
-        checks = [line.split() for line in Path(log).read_text().splitlines()
-                  if len(line.split()) == 7 and line.split()[0] == "a" and line.split()[1].isdigit()]
+        checks = [fields for fields in map(str.split, Path(log).read_text().splitlines())
+                  if len(fields) == 7 and fields[0] == "a" and fields[1].isdigit()]
         if not checks:
             raise SystemExit(f"{log}: no transistor checks")
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)

@@ -119,7 +119,6 @@ def test_read_wrdata_failures(tmp_path):
             measure.read_wrdata(tmp_path / name, ["v(a)"])
 
 
-
 def test_read_wrdata_drops_a_repeated_time(tmp_path):
     # a step below the printed time's resolution repeats the time of the row before
     write_wrdata(tmp_path / "good.dat")
@@ -130,6 +129,7 @@ def test_read_wrdata_drops_a_repeated_time(tmp_path):
     good_time, good = measure.read_wrdata(tmp_path / "good.dat", ["v(a)"])
     assert np.array_equal(time, good_time)
     assert np.array_equal(vectors["v(a)"], good["v(a)"])
+
 
 def test_decibels():
     assert measure.db20(10) == pytest.approx(20)
