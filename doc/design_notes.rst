@@ -629,3 +629,14 @@ above, Corner set's residual fit out of reach at fast_hot), so the figures do no
 Run again on that commit, the fast_hot trim bench passed in both samples, with the same range of held
 codes and the same worst HR3 and HR5 after trim as run trim_fh2 (the folders of run trim_fh2 were not kept,
 so the codes were not compared mixer by mixer).
+
+Record labels read a dirty tree
+-------------------------------
+
+The trim sweep and model beam plots of runs trim_sweep3 and model_beams2 came out labelled with a commit
+marked dirty.
+The Makefile asked git for the commit in the recipe's last step, after the record had copied its own CSV
+into records/, so the record's output made its own tree read dirty; the model beams' label also caught the
+trim sweep's outputs, which were not yet committed.
+The Makefile now reads the commit once when make starts and names the record's run folder beside it, and
+the three plots of this session were redrawn from their run folders with the commit each run started on.

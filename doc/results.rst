@@ -1230,9 +1230,17 @@ faults (130 s), and mixer_core with its lock, DRC, LVS, extraction, spec and fau
 It printed every row of run E without mismatch to the digits that run E gives, and the trim and model rows
 of runs trim_rf and model_rf.
 Run H, the same of commit c9d3e39, was cut off when the machine was shut down and gave no time.
+Run I, the whole ``.ci/run`` of commit 2c16912 in a fresh clone made in an empty folder outside the
+checkout with an empty HOME and nothing beside it (so its lock check was not applicable; run H2 compared
+the lock), took 20,621 CPU-seconds of user time (344 CPU-minutes), 437 s of system time and 48.4 minutes of
+wall time, exited 0, ended SIGNOFF PASS in both configurations and printed every figure of run H2 to the
+last digit.
+The commits between them add no run and change no deck (documents, records and a tidy of the model's
+readers), so the 9 % more CPU time is the spread between two runs on this machine; the commit submitted
+after run I changes documents only.
 
-The budget of 200 CPU-minutes and 30 minutes is missed by 115 CPU-minutes and 14.4 minutes, and the row
-stands in signoff/pending.
+The budget of 200 CPU-minutes and 30 minutes is missed by 115 to 144 CPU-minutes and 14.4 to 18.4
+minutes, and the row stands in signoff/pending.
 The transistor runs that the specification and the production trim ask for already take about 240
 CPU-minutes before any model run: the array's six transients (about 94), the trim's calibration tones,
 characterisation and verification tones (865 s a corner and seed in run trim_e, about 87), the P1dB's

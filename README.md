@@ -22,7 +22,7 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
 Run E is the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), and each row names its run and whether it simulated the extracted core or the schematic of mixer_core.
 The trim rows come from runs trim_rf (the trim bench at each corner with both seeds, on commit 28fde13 at tt and slow_cold and on commit 02adb85 at fast_hot) and the model row from runs model_rf (the model bench at each corner on commit 28fde13); the model's figures are model runs whose parameters come from transistor runs with the extracted core.
-Run H2, the whole sign-off of commit caf8ae3 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), ended SIGNOFF PASS for both configurations and printed every sign-off row below to the digits given, those of run E and of runs trim_rf and model_rf alike; it took 315 CPU-minutes and 44.4 minutes on eight cores against a budget of 200 CPU-minutes and 30 minutes, which stays unmet in signoff/pending.
+Run H2, the whole sign-off of commit caf8ae3 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), ended SIGNOFF PASS for both configurations and printed every sign-off row below to the digits given, those of run E and of runs trim_rf and model_rf alike; it took 315 CPU-minutes and 44.4 minutes on eight cores against a budget of 200 CPU-minutes and 30 minutes, which stays unmet in signoff/pending. Run I, the same of commit 2c16912 in a fresh clone made in an empty folder with nothing beside it, printed the same figures, ended SIGNOFF PASS in both configurations and took 344 CPU-minutes and 48.4 minutes.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
