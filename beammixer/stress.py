@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure
+from .extracted import view_note
 from .measure import MeasureError
 
 FIXTURE = ("build/slices/slice0.spice", "benches/fixtures/slice_fixture.spice")
@@ -75,6 +76,7 @@ def command_bench(name, run, *extra):
         print(f"{name}: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
         return 2
     try:
+        print(view_note(Path(netlist).read_text()))
         run(folder, header, netlist, Path.cwd(), *extra)
     except (MeasureError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -106,3 +106,53 @@ def test_built_core_reduced():
         if extracted._is_capacitor(line):
             pairs.append(frozenset(element[1]))
     assert len(pairs) == len(set(pairs)) > 0
+
+
+MERGED_VIEW = ROOT / "build" / "layout" / "mixer_core.merged.spice"
+
+PARALLEL = """* parallel
+.subckt mixer_core IFP IFN VSS
+X0 IFP bp cp VSS npn13g2 nx=1 selft=0
+X1 IFN bp cp VSS npn13g2 nx=1 selft=0
+X2 IFP bp cp VSS npn13g2 nx=1 selft=0 m=2
+X3 IFP bp cp VSS npn13g2 nx=2 selft=0
+X4 IFP bp
++ cp VSS npn13g2 nx=1 selft=0
+Cw0 IFP VSS 1e-15
+.ends mixer_core
+.subckt other IFP VSS
+X5 IFP bp cp VSS npn13g2 nx=1 selft=0
+.ends other
+"""
+
+
+def test_parallel_devices_merged():
+    lines = extracted.with_parallel_devices_merged(PARALLEL).splitlines()
+    npn = [line for line in lines if extracted.is_npn(line)]
+    assert npn == ["X0 IFP bp cp VSS npn13g2 nx=1 selft=0 m=4", "X1 IFN bp cp VSS npn13g2 nx=1 selft=0",
+                   "X3 IFP bp cp VSS npn13g2 nx=2 selft=0", "X5 IFP bp cp VSS npn13g2 nx=1 selft=0"]
+    assert "Cw0 IFP VSS 1e-15" in lines
+
+
+def test_garbled_device_fails_the_merge():
+    with pytest.raises(ExtractedError):
+        extracted.with_parallel_devices_merged(PARALLEL.replace("X1 IFN bp cp VSS", "X1 IFN bp cp=VSS"))
+    with pytest.raises(ExtractedError):
+        extracted.with_parallel_devices_merged(PARALLEL.replace("selft=0 m=2", "selft=0 m=two"))
+
+
+def test_view_note_names_the_view():
+    merged = extracted.with_parallel_devices_merged(PARALLEL)
+    assert extracted.view_note(merged) == extracted.VIEW_NOTES["merged"]
+    assert extracted.view_note(PARALLEL.replace(" m=2", "").replace("nx=2", "nx=1")) == extracted.VIEW_NOTES["units"]
+    assert extracted.view_note("X1 IFP BP CP VSS npn13G2 Nx={5} selft=0\n") == extracted.VIEW_NOTES["nx"]
+
+
+def test_built_merged_view_keeps_every_unit():
+    assert MERGED_VIEW.exists(), f"{MERGED_VIEW} is missing: run make extracted"
+    units = [line for line in BUILT.read_text().splitlines() if extracted.is_npn(line)]
+    merged = [line.split() for line in MERGED_VIEW.read_text().splitlines() if extracted.is_npn(line)]
+    assert len(units) == 119 and len(merged) == 63
+    assert sum(extracted._multiplier(words) for words in merged) == len(units)
+    assert sorted(extracted._multiplier(words) for words in merged if extracted._multiplier(words) > 1) == [5] * 8 + [7] * 4
+    assert not extracted.lacking_selft(MERGED_VIEW.read_text())
