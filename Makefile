@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens check-codemap
+.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens check-codemap source-study search-compare
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted model
@@ -108,7 +108,7 @@ sweeps: deps all
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
 
 # records for doc/results.rst, outside CI
-records: beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens
+records: beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens source-study
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
@@ -181,3 +181,26 @@ DESENS ?= build/records/desens
 desens: deps all
 	signoff sim records/records.toml model_desens --corner tt --samples 2 -j 2 --out $(DESENS)
 	$(PYTHON) doc/plots.py desens $(DESENS)/spec/model_desens "make desens on $(SOURCE), run $(notdir $(DESENS)), model"
+
+# record: every sign-off bench at typical without mismatch on the tanh-limited LO driver and on the trapezoid
+# driver it replaced, in a copy of the tree that differs in the driver alone; the trapezoid's trim reads the
+# step table that make trim-slope wrote for it (commit c711e5c)
+SOURCE_STUDY ?= build/records/source-study
+STUDY_BENCHES := array p1db trim model idle stress bias_loop noise
+source-study: deps all
+	rm -rf $(SOURCE_STUDY)/trapezoid-tree
+	mkdir -p $(SOURCE_STUDY)/trapezoid-tree
+	git ls-files | grep -v '^build/' | rsync -a --files-from=- . $(SOURCE_STUDY)/trapezoid-tree/
+	ln -s $(CURDIR)/build $(SOURCE_STUDY)/trapezoid-tree/build
+	cp benches/fixtures/lo_driver_pulse.spice $(SOURCE_STUDY)/trapezoid-tree/benches/fixtures/lo_driver.spice
+	sed -n '/^\* trim pins/,$$p' benches/fixtures/lo_driver.spice >> $(SOURCE_STUDY)/trapezoid-tree/benches/fixtures/lo_driver.spice
+	cp records/trim_steps_trapezoid.csv $(SOURCE_STUDY)/trapezoid-tree/records/trim_steps.csv
+	signoff sim signoff/beam_mixer.toml $(STUDY_BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(SOURCE_STUDY)/tanh
+	cd $(SOURCE_STUDY)/trapezoid-tree && signoff sim signoff/beam_mixer.toml $(STUDY_BENCHES) --corner tt --samples 0 -j $(JOBS) \
+	  --out $(CURDIR)/$(SOURCE_STUDY)/trapezoid
+
+# record: the neighbour-grid search on the search set of every trim folder of a sign-off run, against the codes
+# that the plane search held there; differing codes are run on transistors
+SEARCH_RUN ?= build/signoff/beam_mixer
+search-compare: deps all
+	$(PYTHON) -m beammixer.trim compare $(wildcard $(SEARCH_RUN)/spec/trim/*/)

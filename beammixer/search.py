@@ -91,6 +91,10 @@ class _Search:
             found.append(values)
         return found
 
+    def lowest(self, mixer):
+        seen = self.seen[mixer]
+        return min(seen, key=lambda codes: abs(seen[codes]))
+
     def best(self, mixer, centre):
         seen = self.seen[mixer]
         least = min(seen, key=lambda codes: abs(seen[codes]))
@@ -113,18 +117,46 @@ def _solve(middle, slope_a, slope_c, mixer):
     return np.linalg.solve(matrix, [-middle.real, -middle.imag])
 
 
-def search_codes(evaluate, mixers=(1, 2, 3, 4), step=4, low=0, high=31, rounds=3, evaluate_many=None, start=None):
+def _fit(points, centre):
+    """(H3 at centre, slope A, slope C) of the plane through {(a, c): H3} in the least-squares sense."""
+    rows = np.array([[1, a - centre[0], c - centre[1]] for a, c in points], dtype=complex)
+    values = np.array(list(points.values()))
+    solution, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    return complex(solution[0]), complex(solution[1]), complex(solution[2])
+
+
+def _lowest(middle, slope_a, slope_c, centre, low, high, reach=2):
+    """The code pair within reach of the plane's real null, or of centre, that the plane puts lowest."""
+    try:
+        offset_a, offset_c = _solve(middle, slope_a, slope_c, None)
+        target = (centre[0] + offset_a, centre[1] + offset_c)
+    except MeasureError:
+        target = centre
+    base = (math.floor(target[0]), math.floor(target[1]))
+    pairs = {(min(high, max(low, base[0] + da)), min(high, max(low, base[1] + dc)))
+             for da in range(1 - reach, reach + 1) for dc in range(1 - reach, reach + 1)}
+    return min(sorted(pairs), key=lambda pair: abs(middle + slope_a * (pair[0] - centre[0]) + slope_c * (pair[1] - centre[1])))
+
+
+def search_codes(evaluate, mixers=(1, 2, 3, 4), step=4, low=0, high=31, rounds=3, evaluate_many=None, start=None,
+                 method="plane"):
     """Outer codes (A, C) of every mixer that minimise |H3|, and the record of every model evaluation.
 
     evaluate(codes) takes {mixer: (code_a, code_c)} and returns {mixer: complex H3 over the fundamental}.
     evaluate_many(list of codes), where given, returns the results of code sets that can run side by side.
-    rounds counts the neighbour checks, the first included; a mixer whose best still moved in the last one
-    is listed in the record as unsettled and keeps the best codes found.
+    Both methods start from the plane through mid-code and one step on each outer DAC. method "plane" then
+    runs the four code pairs around the plane's null and the pair that the plane puts lowest, refits the
+    plane to the runs nearest the best and runs its lowest pair until that pair has run. method "grid" runs
+    the eight neighbours of the rounded null and moves to the best until it stays. rounds counts the rounds
+    after the first plane, and a mixer still moving after the last is listed in the record as unsettled and
+    keeps the best codes found.
     """
     if not mixers:
         raise MeasureError("no mixers to search")
     if not (isinstance(step, int) and step >= 1 and low < high and rounds >= 1):
         raise MeasureError(f"bad search settings: step {step}, codes {low} to {high}, rounds {rounds}")
+    if method not in ("plane", "grid"):
+        raise MeasureError(f"unknown search method {method!r}")
     search = _Search(evaluate, evaluate_many, mixers, low, high)
     middle = (low + high + 1) // 2
     start = {} if start is None else start
@@ -142,15 +174,74 @@ def search_codes(evaluate, mixers=(1, 2, 3, 4), step=4, low=0, high=31, rounds=3
     at_centre, at_a, at_c = search.run([centre, stepped_a, stepped_c], [first, "step A", "step C"])
 
     # linear solution
+    solved = {}
     for mixer in search.mixers:
         a, c = centre[mixer]
         slope_a = (at_a[mixer] - at_centre[mixer]) / (stepped_a[mixer][0] - a)
         slope_c = (at_c[mixer] - at_centre[mixer]) / (stepped_c[mixer][1] - c)
         offset_a, offset_c = _solve(at_centre[mixer], slope_a, slope_c, mixer)
+        solved[mixer] = (a + offset_a, c + offset_c)
         centre[mixer] = (search.clamp(math.floor(a + offset_a + 0.5)), search.clamp(math.floor(c + offset_c + 0.5)))
         search.record.solved[mixer] = centre[mixer]
+        if method == "plane":
+            box = {(search.clamp(math.floor(solved[mixer][0]) + da), search.clamp(math.floor(solved[mixer][1]) + dc))
+                   for da in (0, 1) for dc in (0, 1)}
+            box.add(_lowest(at_centre[mixer], slope_a, slope_c, (a, c), low, high))
+            solved[mixer] = sorted(box)
 
-    # neighbour check, again around any best on the grid's edge
+    if method == "grid":
+        search.record.unsettled = tuple(sorted(_grid_rounds(search, centre, rounds)))
+        return centre, search.record
+    search.record.unsettled = tuple(sorted(_plane_rounds(search, solved, rounds)))
+    return {mixer: search.lowest(mixer) for mixer in search.mixers}, search.record
+
+
+def _batch(search, wanted, stage):
+    """Runs each mixer's wanted pairs that have not run yet, side by side; a mixer with fewer pairs than the
+    longest list takes its lowest pair so far in the other code sets."""
+    pending = {mixer: [pair for pair in dict.fromkeys(pairs) if pair not in search.seen[mixer]]
+               for mixer, pairs in wanted.items()}
+    count = max(map(len, pending.values()), default=0)
+    if not count:
+        return
+    batch = []
+    for index in range(count):
+        codes = {}
+        for mixer in search.mixers:
+            pairs = pending.get(mixer, [])
+            codes[mixer] = pairs[index] if index < len(pairs) else search.lowest(mixer)
+        batch.append(codes)
+    search.run(batch, [stage] * count)
+
+
+def _plane_rounds(search, boxes, rounds):
+    _batch(search, boxes, "box")
+    moving = set(search.mixers)
+    for round_number in range(1, rounds + 1):
+        wanted = {}
+        for mixer in sorted(moving):
+            seen = search.seen[mixer]
+            best = search.lowest(mixer)
+            near = {pair: value for pair, value in seen.items()
+                    if max(abs(pair[0] - best[0]), abs(pair[1] - best[1])) <= 1}
+            if len(near) < 3:
+                near = seen
+            try:
+                plane = _fit(near, best)
+                lowest = _lowest(*plane, best, search.low, search.high)
+            except (MeasureError, np.linalg.LinAlgError):
+                lowest = best
+            if lowest in seen:
+                moving.discard(mixer)
+            else:
+                wanted[mixer] = [lowest]
+        if not wanted:
+            break
+        _batch(search, wanted, f"refit {round_number}")
+    return moving
+
+
+def _grid_rounds(search, centre, rounds):
     moving = set(search.mixers)
     for round_number in range(1, rounds + 1):
         batch, stages = [], []
@@ -170,9 +261,7 @@ def search_codes(evaluate, mixers=(1, 2, 3, 4), step=4, low=0, high=31, rounds=3
             centre[mixer] = best
         if not moving:
             break
-
-    search.record.unsettled = tuple(sorted(moving))
-    return centre, search.record
+    return moving
 
 
 def report(codes, record):

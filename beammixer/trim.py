@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -13,6 +14,7 @@ from .stress import command_bench, run_decks
 MIXERS = model.MIXERS
 CODE = model.MID
 STEP_TABLE = "records/trim_steps.csv"
+SEARCH_SET = "search_set.json"
 WEIGHT_SOURCES = model.WEIGHT_SOURCES
 
 
@@ -181,6 +183,16 @@ class Trim:
         for mixer in MIXERS:
             post._say(f"{self.tag}mixer{mixer}_wanted_phase_miss_deg",
                       math.degrees(np.angle(self.search_fundamental[mixer] / fundamental[mixer])))
+        self.saved = {"search_header": str(self.search_header), "header": str(self.header),
+                      "netlist": str(self.netlist), "extra": list(self.extra),
+                      "cards": {str(mixer): {key: float(value) for key, value in card.items()}
+                                for mixer, card in self.search_cards.items()},
+                      "fundamental": {str(mixer): [value.real, value.imag]
+                                      for mixer, value in self.search_fundamental.items()}}
+        self._save()
+
+    def _save(self):
+        (self.folder / SEARCH_SET).write_text(json.dumps(self.saved, indent=1) + "\n")
 
     def search_model(self, batch, order=3, cards=None):
         """HR responses of the search set at each code set of batch, side by side."""
@@ -246,6 +258,10 @@ def run(folder, header, netlist, root):
     print("held codes on transistors at the corner's own supply and temperature")
     _worst("hr3_db", responses[3], "transistors at the held codes")
     _worst("hr5_db", responses[5], "transistors at the held codes")
+    trim.saved["held"] = {str(mixer): list(pair) for mixer, pair in codes.items()}
+    trim.saved["held_hr"] = {str(order): {str(mixer): search.hr_db(value) for mixer, value in found.items()}
+                             for order, found in responses.items()}
+    trim._save()
     print("the search set's HR3 at the held codes, beside the transistors'")
     for mixer in MIXERS:
         post._say(f"mixer{mixer}_search_model_hr3_db", search.hr_db(trim.held_model[mixer]))
@@ -413,10 +429,62 @@ def collect(table, folders):
     write_corrections(table, found)
 
 
+def compare(folder, root):
+    """The neighbour-grid search on a trim run's search set, against the codes that the run held; codes that
+    differ are run on transistors at the corner's own supply and temperature, on the run's netlist and seed."""
+    folder = Path(folder)
+    try:
+        saved = json.loads((folder / SEARCH_SET).read_text())
+        cards = {int(mixer): card for mixer, card in saved["cards"].items()}
+        fundamental = {int(mixer): complex(*value) for mixer, value in saved["fundamental"].items()}
+        held = {int(mixer): tuple(pair) for mixer, pair in saved["held"].items()}
+        held_hr = {int(order): {int(mixer): value for mixer, value in found.items()}
+                   for order, found in saved["held_hr"].items()}
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{folder / SEARCH_SET}: cannot read the run's search set ({error})") from None
+    out = folder / "grid"
+    out.mkdir(exist_ok=True)
+    runner = model.Runner(out, saved["search_header"], saved["netlist"], Path(root), "grid", saved["extra"])
+
+    def evaluate_many(batch):
+        return [model.relative(found, fundamental) for found in runner.phasors([(cards, 3, codes) for codes in batch])]
+
+    codes, record = search.search_codes(lambda codes: evaluate_many([codes])[0], evaluate_many=evaluate_many,
+                                        method="grid")
+    post._say("grid_runs", max(row.run for row in record.evaluations))
+    post._say("grid_unsettled", len(record.unsettled))
+    grid_hr = held_hr
+    if codes != held:
+        decks = {f"grid{order}": model.tone_deck(saved["header"], saved["netlist"], root, order, f"grid{order}",
+                                                 codes=codes, extra=saved["extra"]) for order in (1, 3, 5)}
+        run_decks(decks, out)
+        wanted = model.bus_phasors(out / "grid1.txt")[0]
+        grid_hr = {order: {mixer: search.hr_db(value) for mixer, value in
+                           model.relative(model.bus_phasors(out / f"grid{order}.txt")[0], wanted).items()}
+                   for order in (3, 5)}
+    print("mixer  held a c  grid a c  held HR3  grid HR3  held HR5  grid HR5")
+    for mixer in MIXERS:
+        print(f"{mixer:5d}  {held[mixer][0]:6d} {held[mixer][1]:2d}  {codes[mixer][0]:6d} {codes[mixer][1]:2d}  "
+              f"{held_hr[3][mixer]:8.2f}  {grid_hr[3][mixer]:8.2f}  {held_hr[5][mixer]:8.2f}  {grid_hr[5][mixer]:8.2f}")
+    post._say("codes_differ", sum(codes[mixer] != held[mixer] for mixer in MIXERS))
+    for order in (3, 5):
+        post._say(f"held_hr{order}_worst_db", min(held_hr[order].values()))
+        post._say(f"grid_hr{order}_worst_db", min(grid_hr[order].values()))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
         return command_bench("trim", run)
+    if len(argv) >= 2 and argv[0] == "compare":
+        try:
+            for folder in argv[1:]:
+                print(f"{folder}:")
+                compare(folder, Path.cwd())
+        except (MeasureError, OSError) as error:
+            print(f"trim compare: {error}", file=sys.stderr)
+            return 1
+        return 0
     if argv == ["slope"]:
         return command_bench("trim slope", slope)
     if argv == ["skew"]:
@@ -430,7 +498,8 @@ def main(argv=None):
             print(f"trim table: {error}", file=sys.stderr)
             return 1
         return 0
-    print("usage: python3 -m beammixer.trim [slope | skew | sweep | table TABLE FOLDER...]", file=sys.stderr)
+    print("usage: python3 -m beammixer.trim [slope | skew | sweep | table TABLE FOLDER... | compare FOLDER...]",
+          file=sys.stderr)
     return 2
 
 

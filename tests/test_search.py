@@ -53,10 +53,15 @@ def test_linear_model_gives_the_best_codes():
               4: (1e-3, 1e-3 * cmath.exp(2j))}
     model = Model({1: (12.3, 19.8), 2: (16.2, 15.6), 3: (7.6, 24.4), 4: (20.5, 11.4)}, slopes)
     codes, record = check(model)
-    assert model.calls[:2] == [3, 9]
+    assert model.calls == [3, 4]
 
     # rounding is the integer optimum only where the slopes are at right angles
     assert [mixer for mixer in codes if codes[mixer] != record.solved[mixer]] == [3, 4]
+
+    # the neighbour grid finds the same codes in more runs
+    model.calls.clear()
+    grid, _ = check(model, method="grid")
+    assert grid == codes and model.calls == [3, 9, 3]
 
 
 def test_both_outer_dacs_both_ways():
@@ -81,10 +86,18 @@ def test_weak_curvature_moves_the_rounded_solution():
     moved = [mixer for mixer in offsets if record.solved[mixer] != codes[mixer]]
     assert moved == [1, 2, 3, 4]
     assert max(abs(a - b) for mixer in moved for a, b in zip(record.solved[mixer], codes[mixer])) == 2
-    assert {row.stage for row in record.evaluations} == {"mid-code", "step A", "step C", "grid 1", "grid 2", "grid 3"}
+    assert {row.stage for row in record.evaluations} == {"mid-code", "step A", "step C", "box", "refit 1"}
+    assert model.calls == [3, 4, 1]
 
-    # one round finds the move but cannot confirm it
+    # one round runs the refit's pair but cannot confirm it
     _, short = search.search_codes(model, evaluate_many=model.many, rounds=1)
+    assert short.unsettled == (2, 4)
+
+    model.calls.clear()
+    grid, record = check(model, method="grid")
+    assert grid == codes and model.calls == [3, 9, 5, 7]
+    assert {row.stage for row in record.evaluations} == {"mid-code", "step A", "step C", "grid 1", "grid 2", "grid 3"}
+    _, short = search.search_codes(model, evaluate_many=model.many, rounds=1, method="grid")
     assert short.unsettled == (1, 2, 3, 4)
 
 
@@ -157,6 +170,8 @@ def test_bad_settings_fail():
     model = Model({1: (12.3, 19.8)})
     with pytest.raises(MeasureError, match="bad search settings"):
         search.search_codes(model, mixers=(1,), rounds=0)
+    with pytest.raises(MeasureError, match="unknown search method"):
+        search.search_codes(model, mixers=(1,), method="newton")
     with pytest.raises(MeasureError, match="start codes"):
         search.search_codes(model, mixers=(1,), start={1: (32, 16)})
 
