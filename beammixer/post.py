@@ -200,15 +200,27 @@ def bias_loop(folder):
     _say("iref_step_settle_ns", 1e9 * settle)
 
 
+def time_mean(time, values, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    level = np.interp(grid, time, values)
+    return np.sum(np.diff(grid) * (level[1:] + level[:-1])) / 2 / (stop - start)
+
+
+def period_means(time, values, period=1 / LO_FREQUENCY):
+    # time-weighted: without LO breakpoints the steps are uneven, and a plain sample mean of the
+    # emitter nets' 2 LO ripple (about 140 mV peak to peak) is off by up to 1 mV
+    starts = np.arange(0, time[-1] - period, period)
+    return starts, np.array([time_mean(time, values, start, start + period) for start in starts])
+
+
 def settle(folder):
-    # each node's mean over one LO period, against its mean over the last 2.5 ns
+    # each node's mean over one LO period, against its mean over the last six whole periods
     time, data = measure.read_wrdata(folder / "settle.txt")
     period = 1 / LO_FREQUENCY
     worst = {}
     for name, values in data.items():
-        mean = [values[(time >= start) & (time < start + period)].mean()
-                for start in np.arange(0, time[-1] - period, period)]
-        final = values[time >= time[-1] - 2.5e-9].mean()
+        starts, mean = period_means(time, values, period)
+        final = time_mean(time, values, time[-1] - 6 * period, time[-1])
         at_window = mean[int(SETTLE / period)]
         worst[name] = abs(at_window - final)
         _say(f"{name}_start_mv", 1e3 * (mean[0] - final))

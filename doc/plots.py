@@ -65,16 +65,15 @@ def compression(spec):
 def settle(folder, run):
     time, data = measure.read_wrdata(folder / "settle.txt")
     period = 1 / post.LO_FREQUENCY
-    starts = np.arange(0, time[-1] - period, period)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for name, values in data.items():
-        mean = np.array([values[(time >= start) & (time < start + period)].mean() for start in starts])
-        final = values[time >= time[-1] - 2.5e-9].mean()
+        starts, mean = post.period_means(time, values, period)
+        final = post.time_mean(time, values, time[-1] - 6 * period, time[-1])
         axis.plot((starts + period / 2) * 1e9, 1e3 * (mean - final), label=name[2:-1].replace("xslice.", ""))
     axis.axvline(post.SETTLE * 1e9, color="grey", lw=0.5)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("LO-period mean - final (mV)")
-    axis.set_title(f"start-up of one slice, mixer 1, schematic ({run})", fontsize=9)
+    axis.set_title(f"start-up of one slice, mixer 1 ({run})", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(OUT / "settle.png", dpi=80)
