@@ -112,7 +112,9 @@ LO of subcells A and C apart at the switch bases of the drawn core
 
 On the first committed core (commit 447dd06) the core_lo bench at tt read the A and C switch bases
 0.44 degrees (0.52 ps) further apart than 90 degrees, against 0.003 degrees on the schematic with its
-estimated wire loads (runs core_lo_tt_extracted and core_lo_tt_schematic under /work/runs/layout).
+estimated wire loads (runs core_lo_tt_extracted and core_lo_tt_schematic of
+``signoff sim signoff/mixer_core.toml core_lo --corner tt``, the second with
+``--schematic -D leaf=build/xschem``).
 Subcell phase error may take 0.3 degrees.
 Neighbouring slices coupled the switch bases of different subcells, whose cmim bottom plates lay 0.8 um
 apart, by 0.6 to 2.8 fF, and their LO leads by several fF.
@@ -212,9 +214,10 @@ No change of the layout removes these nodes, and signoff's extraction still writ
 The project's copy of the extraction now joins each body to its own resistor and puts half of the body's
 capacitance on each terminal, as the layout manual describes, so the copy holds no Rfloat line.
 
-One operating point of the dac_reach deck (the deck cut after the forcing check's op, tt, extracted core,
-under /work/runs/layout2) took 63.3 s of user CPU time on commit 3f0e192 (op_reach_before) and 5.2 s on
-commit aeb5c8a (op_reach_after), with the same forcing currents to ten digits.
+One operating point of the dac_reach deck (the deck of
+``signoff sim signoff/beam_mixer.toml dac_reach --corner tt`` cut after the forcing check's op, extracted
+core) took 63.3 s of user CPU time on commit 3f0e192 (run op_reach_before) and 5.2 s on commit aeb5c8a
+(run op_reach_after), with the same forcing currents to ten digits.
 The whole dac_reach bench at tt did not finish within its 10 minutes on commit 3f0e192 (before_dac_reach,
 8 of its 33 operating points, 601 s of CPU) and took 207 s on commit aeb5c8a (after_dac_reach).
 The idle bench took 99.1 s and 104.6 s (before_idle, after_idle), since its 10 ns transient sets its time
@@ -349,7 +352,7 @@ at the schematic's 0.17 ps a fF.
 That moved B by less than expected, so the third size took the slope between the first two runs, 0.12 ps a
 fF on the extracted core, and added 0.85 fF.
 
-.. list-table:: Attempts at tt, trim bench with ``--samples 0``, extracted layout, runs under /work/runs/balance
+.. list-table:: Attempts at tt, ``signoff sim signoff/beam_mixer.toml trim --samples 0 --corner tt``, extracted layout
    :header-rows: 1
 
    * - Run

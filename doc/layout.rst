@@ -199,8 +199,9 @@ Magic's netlist, and VLOB carries 142.3 fF.
 
 The schematic's estimated wire loads are the kit's cparasitic instances in mixer_unit and mixer_quad.
 signoff's LVS reads cparasitic as an ideal element and stops with "the schematic holds ideal elements,
-which can't be drawn" (run /work/runs/layout/lvs_with_wire_loads), while the kit's own netgen set-up would
-ignore the class.
+which can't be drawn" (run lvs_with_wire_loads, which
+``signoff run signoff/mixer_core.toml --only lvs -D leaf=build/xschem`` repeats), while the kit's own netgen
+set-up would ignore the class.
 Magic's extraction has no cparasitic, so the extracted netlist carries only the drawn wiring.
 The drawn core therefore takes its leaf views from build/layout, where make drops every cparasitic line of
 the xschem netlists, and the xschem schematics keep their estimates unchanged.
@@ -235,7 +236,7 @@ The stack and the top-plate lead add 1.16 fF to each net besides the cmim's own 
 and 89.83 fF without the cmims at commit c348d85).
 The size was set with the trim bench on the extracted core, with no mismatch and both outer DACs at code
 16 (``signoff sim signoff/beam_mixer.toml trim --samples 0``).
-The runs are under /work/runs/balance, and the design notes give the three attempts at tt.
+The table names each run, and the design notes give the three attempts at tt.
 
 .. list-table:: Mid-code HR3 and HR5 without mismatch, worst of four mixers, extracted layout
    :header-rows: 1
@@ -280,7 +281,7 @@ The runs are under /work/runs/balance, and the design notes give the three attem
 The schematic figures come from Results (Mid-code harmonic rejection without mismatch), with 2.2 fF and the
 estimated wire loads.
 Before the balance was drawn, the extracted core read HR3 52.0 dBc and HR5 54.5 dBc at tt with the offset
-sink at 284 uA (run /work/runs/main/ext_trim).
+sink at 284 uA (run ext_trim, ``signoff sim signoff/beam_mixer.toml trim`` on commit c485064).
 The architecture's Budgets section asks for at least 60 dBc at tt and 55 dBc at the extremes.
 
 Ports
@@ -362,8 +363,8 @@ another draw and a figure of one seed changes, while the figures without mismatc
      - +3.010141690 dB
      - 40.1 to 56.3 s, median 44.9 s
 
-The two runs are ``signoff sim signoff/mixer_core.toml core --corner tt`` under /work/runs/ext, and cg_db
-is beammixer.post's figure printed to nine decimals.
+Both runs are ``signoff sim signoff/mixer_core.toml core --corner tt``, and cg_db is beammixer.post's
+figure printed to nine decimals.
 Their waveforms agree to the 0.1 nV that wrdata prints, and both take 9,915 accepted and 281 rejected
 time steps.
 The CPU time is the user time of ngspice alone on each run's deck with ``set num_threads=1``, five runs of
@@ -380,7 +381,7 @@ by 20 um a side).
 cg_db is a quarter of the 40 MHz amplitude across that load over the terminated input amplitude, which
 is the gain that one element adds to a loaded beam bus in the array.
 
-.. list-table:: ``signoff run signoff/mixer_core.toml -j 1`` at commit 446d0c7, extracted layout
+.. list-table:: ``signoff run signoff/mixer_core.toml -j 1`` at commit 446d0c7 (run signoff_core_2), extracted layout
    :header-rows: 1
 
    * - Check
@@ -404,17 +405,17 @@ is the gain that one element adds to a loaded beam bus in the array.
    * - verdict
      - SIGNOFF PASS, 211 s wall and 212 s CPU on one core of a shared machine
 
-The run's report is kept in /work/runs/balance/signoff_core_2, and the array figures beside the core's
-come from run B of the results.
+The array figures beside the core's come from run B of the results.
 wiring_fF counts the copy, in which the capacitance of the dummies' resistor bodies lies between VSS and
 VSS and is dropped, so it is 38 fF below Magic's 2,490 fF.
-With the parallel capacitors merged and the dummies dropped (commit ae2f384, run
-/work/runs/ext/signoff_core), the same run passes with the same three gains and 2,452 fF of wiring, in
+With the parallel capacitors merged and the dummies dropped (commit ae2f384, run signoff_core of the
+same command), the same run passes with the same three gains and 2,452 fF of wiring, in
 170 s of user time.
 At commit aeb5c8a, before the balance capacitors were drawn, the run gave +2.99, +4.90 and +1.56 dB
 (126 devices), and at commit c348d85, before the resistor bodies were joined, +2.98, +4.89 and +1.53 dB.
-A core bench run takes 68 to 73 s of CPU at each corner (``signoff sim`` runs core_slow_cold_1,
-core_tt_1 and core_fast_hot_1 under /work/runs/layout, on the first committed layout).
+A core bench run takes 68 to 73 s of CPU at each corner (runs core_slow_cold_1, core_tt_1 and
+core_fast_hot_1 of ``signoff sim signoff/mixer_core.toml core --corner CORNER`` on the first committed
+layout, commit 447dd06).
 
 LO at the switch bases
 ----------------------
@@ -426,7 +427,7 @@ lo_ac_deg is how far A and C lie from 90 degrees apart, and lo_b_shift_deg is B'
 The one-mixer bench loads the B LO lines with seven units and the others with five, so B lags here as it
 does not in the slice, where every LO line feeds 17 units.
 
-.. list-table:: core_lo runs under /work/runs/layout, and under /work/runs/layout2 for commit aeb5c8a
+.. list-table:: core_lo runs, ``signoff sim signoff/mixer_core.toml core_lo --corner CORNER``, with ``--schematic -D leaf=build/xschem`` for the schematic
    :header-rows: 1
 
    * - View
