@@ -10,6 +10,8 @@ from .measure import MeasureError
 IF_FREQUENCY = 40e6
 LO_FREQUENCY = 2.36e9
 SETTLE = 5e-9
+# window starts that the settle record also reads, against SETTLE
+SHORTER_SETTLE = (3e-9, 4e-9)
 P1DB_LEVELS = (-30, -9, -3)
 BEAMS = (1, 2, 3, 4)
 STEP_TIME = 2e-9
@@ -225,6 +227,8 @@ def settle(folder):
         worst[name] = abs(at_window - final)
         _say(f"{name}_start_mv", 1e3 * (mean[0] - final))
         _say(f"{name}_at_window_mv", 1e3 * (at_window - final))
+        for start in SHORTER_SETTLE:
+            _say(f"{name}_at_{1e9 * start:.0f}ns_mv", 1e3 * (mean[int(start / period)] - final))
     name, value = measure.worst(worst, "max")
     print(f"largest at the window's start: {name}")
     _say("window_offset_mv", 1e3 * value)

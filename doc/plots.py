@@ -73,7 +73,7 @@ def settle(folder, run):
     axis.axvline(post.SETTLE * 1e9, color="grey", lw=0.5)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("LO-period mean - final (mV)")
-    axis.set_title(f"start-up of one slice, mixer 1 ({run})", fontsize=9)
+    axis.set_title(f"start-up of one slice, mixer 1\n{run}", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(OUT / "settle.png", dpi=80)
