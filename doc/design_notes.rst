@@ -643,3 +643,18 @@ into records/, so the record's output made its own tree read dirty; the model be
 trim sweep's outputs, which were not yet committed.
 The Makefile now reads the commit once when make starts and names the record's run folder beside it, and
 the three plots of this session were redrawn from their run folders with the commit each run started on.
+
+Settle record's LO-period means
+-------------------------------
+
+Run again with the tanh-limited LO driver on commit 318f498, the settle record's emitter nets still
+wandered by up to 1.3 mV between 7.5 and 15 ns, against about 0.1 mV on the tails, and the record read
+1.75 mV at the window's start (first pass of run settle_tanh, tt).
+The post took a plain mean of the samples in each LO period and took the final level over the last
+2.5 ns.
+Without the trapezoid's breakpoints the time steps are uneven, so a plain mean weighs the emitter nets'
+ripple at twice the LO (about 140 mV peak to peak) unevenly, and 2.5 ns holds 5.9 LO periods, so the final
+level carried part of a ripple period.
+The post and the plot now take time-weighted means over whole LO periods and the final level over the
+last six periods (commit f56d4ee), and the same run reads 1.20 mV at tt with the emitter nets settling as
+smoothly as VLOB.

@@ -1084,14 +1084,84 @@ IF window and time step
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Every Fourier figure is taken over one IF period after the settling time.
-The settle record (``signoff sim records/records.toml settle``, tt, commit 21ce9a0, the first cut's
-circuit) follows the switch emitter nets, the tails, VBT and VLOB from the start of the LO.
-The emitter nets follow VLOB, whose decoupling settles with a time constant of about 3 ns, and are still
-19 mV from their final level at 5 ns.
+The settle record follows the switch emitter nets of mixer 1, its tails, VBT and VLOB from the start of the
+LO with no RF, and compares each node's mean over one LO period with its mean over the last six periods of
+the 15 ns run.
+On the first cut's circuit (``signoff sim records/records.toml settle``, tt, commit 21ce9a0, schematic,
+read then with plain sample means) the emitter nets were still 19 mV from their final level at 5 ns.
 That drift is common to both sides of every quad, so it does not reach the IF: the trim and p1db figures of
 35 ns runs, read over 5 to 30 ns instead of 10 to 35 ns, moved by at most 0.003 dB (HR3), 0.002 dB (HR5)
 and 0.0000 dB (P1dB), and the array's gain by 0.0001 dB.
 Every record is therefore 30 ns long with the window from 5 ns.
+
+Run settle_tanh repeats the record on the circuit of commit 318f498, with the extracted core in its merged
+view and the tanh-limited LO driver (``signoff sim records/records.toml settle --corner tt``, 50.6 s of
+user CPU time), and run settle_tanh_slow_cold does so at slow_cold (``--corner slow_cold``, 63.1 s).
+The figures are those that ``python3 -m beammixer.post settle`` of commit bd1dd90 prints on each run's
+folder, and the table gives the largest offset of each group of nodes.
+
+.. list-table:: LO-period mean less final level (runs settle_tanh and settle_tanh_slow_cold, extracted merged core, tanh LO driver)
+   :header-rows: 1
+
+   * - Nodes
+     - Corner
+     - At 3 ns
+     - At 4 ns
+     - At 5 ns
+   * - emitter nets CPA, CPB, CPC
+     - tt
+     - 2.54 mV
+     - 1.61 mV
+     - 1.20 mV
+   * - tails TA, TB, TC
+     - tt
+     - 1.87 mV
+     - 0.87 mV
+     - 0.52 mV
+   * - VBT
+     - tt
+     - 0.26 mV
+     - 0.43 mV
+     - 0.24 mV
+   * - VLOB
+     - tt
+     - 1.46 mV
+     - 1.03 mV
+     - 0.79 mV
+   * - emitter nets CPA, CPB, CPC
+     - slow_cold
+     - 3.32 mV
+     - 2.16 mV
+     - 1.57 mV
+   * - tails TA, TB, TC
+     - slow_cold
+     - 2.94 mV
+     - 1.68 mV
+     - 1.06 mV
+   * - VBT
+     - slow_cold
+     - 0.12 mV
+     - 0.34 mV
+     - 0.23 mV
+   * - VLOB
+     - slow_cold
+     - 1.76 mV
+     - 1.27 mV
+     - 0.97 mV
+
+The largest offset at 5 ns is CPB's at both corners (window_offset_mv 1.196 at tt and 1.571 at slow_cold),
+about a sixteenth of the first cut's 19 mV.
+The run does not separate the circuit's changes since the first cut from those of the view, the LO driver
+and the post's time-weighted means (design notes, Settle record's LO-period means).
+The three tails agree within 0.03 mV from 3 ns on, and VBT crosses its final level once and is 0.43 mV
+above it at 4 ns (tt) before it comes within 0.24 mV at 5 ns.
+VLOB is the slowest node, and its offset falls from 1.03 to 0.79 mV between 4 and 5 ns at tt, a time
+constant of about 3.8 ns, so the final level taken over the last six periods is itself about 0.1 mV short
+of the settled one.
+The emitter nets fall with the tails up to 3 ns and at VLOB's rate after 4 ns.
+At 4 ns every node is within 2.2 mV of its final level at both corners, and at 3 ns within 3.4 mV.
+The window still starts at 5 ns, because the figures that a small disturbance of the IF moves most (HR3,
+HR5 and the array's nulls) have not been read over a window from 3 or 4 ns.
 
 .. image:: img/settle.png
 
