@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from . import post
-from .stress import command_bench, run_decks
+from .runner import command_bench, run_decks
 
 FIXTURE = "benches/fixtures/array_fixture.spice"
 PROBES = ("v(b1p) v(b1n) v(b2p) v(b2n) v(b3p) v(b3n) v(b4p) v(b4n) "

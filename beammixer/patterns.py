@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import measure, model, post
+from . import measure, model, model_decks, model_reading, post
 from .measure import MeasureError
-from .stress import FIXTURE, command_bench, run_decks
+from .runner import FIXTURE, command_bench, run_decks
 
 ARRAY_FIXTURE = "benches/fixtures/model_array_fixture.spice"
 BEAMS = (1, 2, 3, 4)
@@ -37,21 +37,21 @@ SLICE_PROBES = [f"v(if1{side})" for side in "pn"] + ["v(rfp)", "v(rfn)"]
 def array_deck(header, netlist, root, cards, name, settings):
     """The model array with every slice on slice0's cards, settings as fixture .params."""
     saves = " ".join(BUSES + INPUTS)
-    cards_lines = [line for k in ANTENNAS for line in model.card_lines(cards, slice_index=k)]
+    cards_lines = [line for k in ANTENNAS for line in model_decks.card_lines(cards, slice_index=k)]
     return "\n".join([
         f"{name}: four model slices on the beam buses",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{root / ARRAY_FIXTURE}"',
         ".options klu",
-        model.MODEL_OPTIONS,
+        model_decks.MODEL_OPTIONS,
         *cards_lines,
         ".param " + " ".join(f"{key}={value:.6g}" for key, value in settings.items()),
         f".save {saves}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        model.MODEL_RUN,
+        model_decks.MODEL_RUN,
         f"wrdata {name}.txt {saves}",
         ".endc",
         ".end",
@@ -294,17 +294,17 @@ def interferer_source(level, node_plus="rfp", node_minus="rfn"):
 def slice_deck(header, netlist, root, name, level, cards=None):
     """Transistor slice (cards None) or model slice with the wanted and the interferer on its one antenna."""
     saves = " ".join(SLICE_PROBES)
-    fixture = (model.MODEL_FIXTURE,) if cards else FIXTURE
+    fixture = (model_decks.MODEL_FIXTURE,) if cards else FIXTURE
     lines = [f"{name}: slice0, wanted at 2.40 GHz and interferer at {level:.2f} dBm at 2.44 GHz",
              f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{root / part}"' for part in fixture),
              ".options klu"]
     if cards:
-        lines += [model.MODEL_OPTIONS, *model.card_lines(cards)]
+        lines += [model_decks.MODEL_OPTIONS, *model_decks.card_lines(cards)]
     lines += [interferer_source(level), f".save {saves}", ".control", "set num_threads=1", "set numdgt=10"]
     if not cards:
-        lines += model.bit_lines()
-    lines += ["set wr_vecnames", model.MODEL_RUN if cards else model.TRANSISTOR_RUN, f"wrdata {name}.txt {saves}",
-              ".endc", ".end"]
+        lines += model_decks.bit_lines()
+    lines += ["set wr_vecnames", model_decks.MODEL_RUN if cards else model_decks.TRANSISTOR_RUN,
+              f"wrdata {name}.txt {saves}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -313,7 +313,7 @@ def run_desens(folder, header, netlist, root):
 
     # the wanted alone, on the array and on the model slice
     decks = {"array_wanted": array_deck(header, netlist, root, cards, "array_wanted", desens_settings()),
-             "model_wanted": model.model_deck(header, netlist, root, cards, 1, "model_wanted")}
+             "model_wanted": model_decks.model_deck(header, netlist, root, cards, 1, "model_wanted")}
     run_decks(decks, folder)
     reference = abs(buses(folder / "array_wanted.txt")[0])
     post._say("wanted_mv", 1e3 * reference)
@@ -343,7 +343,8 @@ def run_desens(folder, header, netlist, root):
     decks = {"slice_two_tone": slice_deck(header, netlist, root, "slice_two_tone", point),
              "model_two_tone": slice_deck(header, netlist, root, "model_two_tone", point, cards)}
     logs.update(run_decks(decks, folder))
-    post._say("draw_spread_two_tone_pct", 100 * model.same_draws({name: logs[name] for name in ("tone1", "slice_two_tone")}))
+    post._say("draw_spread_two_tone_pct",
+              100 * model_reading.same_draws({name: logs[name] for name in ("tone1", "slice_two_tone")}))
     transistor = drop_db(_wanted(folder / "tone1.txt", "v(if1p)", "v(if1n)"),
                          _wanted(folder / "slice_two_tone.txt", "v(if1p)", "v(if1n)"))
     modelled = drop_db(_wanted(folder / "model_wanted.txt", "v(if1p)", "v(if1n)"),

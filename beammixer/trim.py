@@ -6,14 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, search
+from . import model, model_decks, model_fitting, model_reading, post, search
 from .measure import MeasureError
-from .stress import command_bench, run_decks
+from .runner import command_bench, run_decks
 
-MIXERS = model.MIXERS
-CODE = model.MID
+MIXERS = model_decks.MIXERS
+CODE = model_decks.MID
 STEP_TABLE = "records/trim_steps.csv"
-WEIGHT_SOURCES = model.WEIGHT_SOURCES
+WEIGHT_SOURCES = model_decks.WEIGHT_SOURCES
 
 
 def steps(fundamental, gains, correction=(1, 1)):
@@ -117,9 +117,9 @@ class Trim:
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         temp, vdd = model._environment_float("SIGNOFF_TEMP"), model._environment_float("SIGNOFF_VDD")
         self.own = (temp, vdd) == (model.SEARCH_TEMP, model.SEARCH_VDD)
-        self.search_header = self.header if self.own else model.at_conditions(
+        self.search_header = self.header if self.own else model_decks.at_conditions(
             header, folder, model.SEARCH_TEMP, model.SEARCH_VDD, "header_search")
-        nodes, _ = model.base_nodes(model.view(self.root))
+        nodes, _ = model_decks.base_nodes(model_decks.view(self.root))
         self.bases = [node for pair in nodes.values() for node in pair]
         self.table = self.root / STEP_TABLE
         self.logs = {}
@@ -129,53 +129,53 @@ class Trim:
 
     def _set(self, label, header, tone, key, runner_label):
         """Model cards of one set from its characterisation and a tone run's switch-base crossings."""
-        characterised = model.read_characterisation(self.logs[f"char_{label}"], self.folder / f"char_{label}_sweep.txt",
+        characterised = model_reading.read_characterisation(self.logs[f"char_{label}"], self.folder / f"char_{label}_sweep.txt",
                                                     f"char_{label}.log")
         post._say(f"{self.tag}dac_model_miss_{label}_lsb", characterised[MIXERS[0]]["dac_miss_lsb"])
-        impedance = model.load_impedance(self.logs[f"load_{label}"], f"load_{label}.log")
-        delays = model.switch_delays(self.folder / f"{tone}.txt", model.view(self.root))
-        shifts = model.relative_shifts(delays)
-        rf = model.frequency_response(self.logs[f"char_{label}"], self.logs[f"term_{label}"], f"char_{label}.log",
+        impedance = model_reading.load_impedance(self.logs[f"load_{label}"], f"load_{label}.log")
+        delays = model_reading.switch_delays(self.folder / f"{tone}.txt", model_decks.view(self.root))
+        shifts = model_reading.relative_shifts(delays)
+        rf = model_fitting.frequency_response(self.logs[f"char_{label}"], self.logs[f"term_{label}"], f"char_{label}.log",
                                       self.folder / f"{tone}.txt", self.folder / f"term_{label}_lo.txt", delays)
-        cards = model.parameters(characterised, shifts, impedance, rf)
-        runner = model.Runner(self.folder, header, self.netlist, self.root, runner_label, self.extra)
+        cards = model_fitting.parameters(characterised, shifts, impedance, rf)
+        runner = model_fitting.Runner(self.folder, header, self.netlist, self.root, runner_label, self.extra)
         return characterised, cards, runner, read_corrections(self.table, key)
 
     def calibrate(self):
         """Mid-code calibration at 27 C and 3.3 V, and the search set fitted to it."""
-        decks = {"cal1": model.tone_deck(self.search_header, self.netlist, self.root, 1, "cal1", bases=self.bases,
+        decks = {"cal1": model_decks.tone_deck(self.search_header, self.netlist, self.root, 1, "cal1", bases=self.bases,
                                          extra=self.extra),
-                 "cal3": model.tone_deck(self.search_header, self.netlist, self.root, 3, "cal3", extra=self.extra),
-                 "char_search": model.characterisation_deck(self.search_header, self.netlist, self.root, "char_search",
+                 "cal3": model_decks.tone_deck(self.search_header, self.netlist, self.root, 3, "cal3", extra=self.extra),
+                 "char_search": model_decks.characterisation_deck(self.search_header, self.netlist, self.root, "char_search",
                                                             self.extra),
-                 "load_search": model.load_deck(self.search_header, "load_search"),
-                 "term_search": model.termination_deck(self.search_header, self.netlist, self.root, "term_search",
+                 "load_search": model_decks.load_deck(self.search_header, "load_search"),
+                 "term_search": model_decks.termination_deck(self.search_header, self.netlist, self.root, "term_search",
                                                        self.extra)}
         if not self.own:
-            decks["char_corner"] = model.characterisation_deck(self.header, self.netlist, self.root, "char_corner",
+            decks["char_corner"] = model_decks.characterisation_deck(self.header, self.netlist, self.root, "char_corner",
                                                                self.extra)
-            decks["load_corner"] = model.load_deck(self.header, "load_corner")
-            decks["term_corner"] = model.termination_deck(self.header, self.netlist, self.root, "term_corner", self.extra)
+            decks["load_corner"] = model_decks.load_deck(self.header, "load_corner")
+            decks["term_corner"] = model_decks.termination_deck(self.header, self.netlist, self.root, "term_corner", self.extra)
         self._run(decks)
         post.forced_currents(self.logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
         post._say(f"{self.tag}draw_spread_search_pct",
-                  100 * model.same_draws({name: self.logs[name] for name in ("cal1", "cal3", "char_search")}))
+                  100 * model_reading.same_draws({name: self.logs[name] for name in ("cal1", "cal3", "char_search")}))
 
         characterised, cards, self.search_runner, correction = self._set(
             "search", self.search_header, "cal1", _key(self.corner, self.own), "search")
-        fundamental, _ = model.bus_phasors(self.folder / "cal1.txt")
-        self.pre_transistor = model.relative(model.bus_phasors(self.folder / "cal3.txt")[0], fundamental)
+        fundamental, _ = model_reading.bus_phasors(self.folder / "cal1.txt")
+        self.pre_transistor = model_fitting.relative(model_reading.bus_phasors(self.folder / "cal3.txt")[0], fundamental)
         _worst(f"{self.tag}hr3_pre_27c_transistor_db", self.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
-        cards = model.fit_delay(self.search_runner, cards, fundamental)
+        cards = model_fitting.fit_delay(self.search_runner, cards, fundamental)
         gains = _gains(characterised)
         for mixer in MIXERS:
             mine = {key: values[mixer] for key, values in gains.items()}
             third = self.pre_transistor[mixer] * abs(fundamental[mixer])
             for cell, code in zip("ac", null_codes(fundamental[mixer], third, mine, correction)):
                 post._say(f"{self.tag}mixer{mixer}_linear_code_{cell}", code)
-        cards = model.fit_code_slopes(self.search_runner, cards, _slope_targets(gains, fundamental, correction),
+        cards = model_fitting.fit_code_slopes(self.search_runner, cards, _slope_targets(gains, fundamental, correction),
                                       fundamental)
-        self.search_cards, before = model.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
+        self.search_cards, before = model_fitting.fit_residuals(self.search_runner, cards, {3: self.pre_transistor})
         self.pre_unfitted = before[3]
         self.search_fundamental = self.search_runner.phasors([(self.search_cards, 1, None)])[0]
         for mixer in MIXERS:
@@ -185,7 +185,7 @@ class Trim:
     def search_model(self, batch, order=3, cards=None):
         """HR responses of the search set at each code set of batch, side by side."""
         cards = self.search_cards if cards is None else cards
-        return [model.relative(found, self.search_fundamental)
+        return [model_fitting.relative(found, self.search_fundamental)
                 for found in self.search_runner.phasors([(cards, order, codes) for codes in batch])]
 
     def search(self):
@@ -203,23 +203,23 @@ class Trim:
     def verify(self, codes, prefix="ver", orders=(1, 3, 5)):
         """Responses over the fundamental on transistors at the corner's own supply and temperature."""
         names = {order: f"{prefix}{order}" for order in orders}
-        decks = {name: model.tone_deck(self.header, self.netlist, self.root, order, name, codes=codes,
+        decks = {name: model_decks.tone_deck(self.header, self.netlist, self.root, order, name, codes=codes,
                                        bases=self.bases if order == 1 else (), extra=self.extra)
                  for order, name in names.items()}
         self._run(decks)
         reference = "char_search" if self.own else "char_corner"
-        post._say(f"draw_spread_{prefix}_pct", 100 * model.same_draws({name: self.logs[name]
+        post._say(f"draw_spread_{prefix}_pct", 100 * model_reading.same_draws({name: self.logs[name]
                                                                        for name in [*decks, reference]}))
-        fundamental = model.bus_phasors(self.folder / f"{names[1]}.txt")[0]
-        return fundamental, {order: model.relative(model.bus_phasors(self.folder / f"{name}.txt")[0], fundamental)
+        fundamental = model_reading.bus_phasors(self.folder / f"{names[1]}.txt")[0]
+        return fundamental, {order: model_fitting.relative(model_reading.bus_phasors(self.folder / f"{name}.txt")[0], fundamental)
                              for order, name in names.items() if order != 1}
 
     def corner_set(self, codes, fundamental, responses, tone="ver1"):
         """The model at the corner's own supply and temperature, its residuals fitted at the held codes."""
         label = "search" if self.own else "corner"
         characterised, cards, runner, correction = self._set(label, self.header, tone, self.corner, "corner")
-        cards = model.fit_delay(runner, cards, fundamental, codes)
-        cards = model.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
+        cards = model_fitting.fit_delay(runner, cards, fundamental, codes)
+        cards = model_fitting.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
                                       fundamental)
 
         # HR3 and HR5 where the fit holds, else HR3 alone, else none; the output says which
@@ -227,7 +227,7 @@ class Trim:
                 (responses, ("weight_a", "weight_c", "time_b", "time_ac"), "HR3 and HR5"),
                 ({3: responses[3]}, ("weight_a", "weight_c"), "HR3 alone")):
             try:
-                fitted, _ = model.fit_residuals(runner, cards, targets, codes, corrections)
+                fitted, _ = model_fitting.fit_residuals(runner, cards, targets, codes, corrections)
             except MeasureError as error:
                 print(f"corner set: the residual fit of {carried} failed: {error}")
                 continue
@@ -253,8 +253,8 @@ def run(folder, header, netlist, root):
     cards, runner = trim.corner_set(codes, fundamental, responses)
     found = runner.phasors([(cards, order, None) for order in (1, 3, 5)])
     print("pre-trim figures from the model at mid-code, at the corner's own supply and temperature")
-    _worst("hr3_pre_db", model.relative(found[1], found[0]), "model at mid-code")
-    _worst("hr5_pre_db", model.relative(found[2], found[0]), "model at mid-code")
+    _worst("hr3_pre_db", model_fitting.relative(found[1], found[0]), "model at mid-code")
+    _worst("hr5_pre_db", model_fitting.relative(found[2], found[0]), "model at mid-code")
     post._say("model_runs", trim.search_runner.count + runner.count)
 
 
@@ -280,9 +280,9 @@ def skew(folder, header, netlist, root):
     trim.calibrate()
 
     # the unskewed fit driven by the late lines, against the skewed transistors
-    runner = model.Runner(Path(folder), plain.search_header, netlist, root, "late", (late,))
+    runner = model_fitting.Runner(Path(folder), plain.search_header, netlist, root, "late", (late,))
     wanted, third = runner.phasors([(plain.search_cards, 1, None), (plain.search_cards, 3, None)])
-    predicted = model.relative(third, wanted)
+    predicted = model_fitting.relative(third, wanted)
     print("mid-code, 27 C and 3.3 V: HR3 of the model fitted without the skew and run with it, against the "
           "transistors with the skew")
     for mixer in MIXERS:
@@ -351,18 +351,18 @@ def sweep(folder, header, netlist, root):
 
 def slope(folder, header, netlist, root):
     """HR3 step per code in switching operation against the frozen-LO prediction, runs one code up on A and on C."""
-    decks = {f"tone{order}": model.tone_deck(header, netlist, root, order, f"tone{order}") for order in (1, 3)}
+    decks = {f"tone{order}": model_decks.tone_deck(header, netlist, root, order, f"tone{order}") for order in (1, 3)}
     for cell, codes in (("a", (CODE + 1, CODE)), ("c", (CODE, CODE + 1))):
-        decks[f"tone3_{cell}"] = model.tone_deck(header, netlist, root, 3, f"tone3_{cell}",
+        decks[f"tone3_{cell}"] = model_decks.tone_deck(header, netlist, root, 3, f"tone3_{cell}",
                                                  codes={mixer: codes for mixer in MIXERS})
-    decks["char"] = model.characterisation_deck(header, netlist, root, "char")
+    decks["char"] = model_decks.characterisation_deck(header, netlist, root, "char")
     logs = run_decks(decks, folder)
-    post._say("draw_spread_pct", 100 * model.same_draws(logs))
+    post._say("draw_spread_pct", 100 * model_reading.same_draws(logs))
 
-    gains = _gains(model.read_characterisation(logs["char"], folder / "char_sweep.txt", "char.log"))
-    fundamental = model.bus_phasors(folder / "tone1.txt")[0]
-    middle = model.relative(model.bus_phasors(folder / "tone3.txt")[0], fundamental)
-    stepped = {cell: model.relative(model.bus_phasors(folder / f"tone3_{cell}.txt")[0], fundamental) for cell in "ac"}
+    gains = _gains(model_reading.read_characterisation(logs["char"], folder / "char_sweep.txt", "char.log"))
+    fundamental = model_reading.bus_phasors(folder / "tone1.txt")[0]
+    middle = model_fitting.relative(model_reading.bus_phasors(folder / "tone3.txt")[0], fundamental)
+    stepped = {cell: model_fitting.relative(model_reading.bus_phasors(folder / f"tone3_{cell}.txt")[0], fundamental) for cell in "ac"}
     predicted = _slope_targets(gains, fundamental, (1, 1))
     print("mixer  subcell  predicted |step|  measured |step|  ratio  angle/deg")
     corrections = {"a": [], "c": []}
