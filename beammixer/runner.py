@@ -12,6 +12,14 @@ FIXTURE = ("build/slices/slice0.spice", "benches/fixtures/slice_fixture.spice")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 
 
+def usable_cpus():
+    """CPUs this process may run on. taskset narrows them, while os.cpu_count() counts the whole machine."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_deck(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -26,8 +34,8 @@ def run_deck(deck, folder, name):
 
 def run_decks(decks, folder):
     """{name: log} of decks that share nothing but their netlist, run side by side, one thread each and at
-    most one a core."""
-    with ThreadPoolExecutor(max_workers=max(1, min(len(decks), os.cpu_count() or 1))) as pool:
+    most one a usable CPU."""
+    with ThreadPoolExecutor(max_workers=max(1, min(len(decks), usable_cpus()))) as pool:
         jobs = {name: pool.submit(run_deck, deck, folder, name) for name, deck in decks.items()}
         return {name: job.result() for name, job in jobs.items()}
 
