@@ -640,3 +640,15 @@ into records/, so the record's output made its own tree read dirty; the model be
 trim sweep's outputs, which were not yet committed.
 The Makefile now reads the commit once when make starts and names the record's run folder beside it, and
 the three plots of this session were redrawn from their run folders with the commit each run started on.
+
+Model bench entry lost in the module split
+------------------------------------------
+
+When model.py was split into model_decks, model_reading and model_fitting, the first cut of the new
+model.py lost its ``if __name__ == "__main__"`` guard.
+The split moved the module's definitions one by one, and the guard is a statement, not a definition.
+``python3 -m beammixer.model`` then imported the module, printed nothing and exited 0, and a test that
+called main() directly still passed.
+The guard was restored before the split was committed, and a test now starts ``python3 -m beammixer.model``
+in a subprocess, bare and with ``codemap`` as the sign-off configuration calls it, and expects the
+bench's own error outside a sign-off run.
