@@ -658,3 +658,15 @@ level carried part of a ripple period.
 The post and the plot now take time-weighted means over whole LO periods and the final level over the
 last six periods (commit f56d4ee), and the same run reads 1.20 mV at tt with the emitter nets settling as
 smoothly as VLOB.
+
+Model bench entry lost in the module split
+------------------------------------------
+
+When model.py was split into model_decks, model_reading and model_fitting, the first cut of the new
+model.py lost its ``if __name__ == "__main__"`` guard.
+The split moved the module's definitions one by one, and the guard is a statement, not a definition.
+``python3 -m beammixer.model`` then imported the module, printed nothing and exited 0, and a test that
+called main() directly still passed.
+The guard was restored before the split was committed, and a test now starts ``python3 -m beammixer.model``
+in a subprocess, bare and with ``codemap`` as the sign-off configuration calls it, and expects the
+bench's own error outside a sign-off run.
