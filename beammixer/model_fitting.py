@@ -296,33 +296,39 @@ CORRECTIONS = {
 def fit_residuals(runner, cards, targets, codes=None, corrections=("weight_a", "weight_c"), passes=2):
     """Corrects each mixer's weights and shifts so that the model's harmonic responses at the codes match the
     switching runs' targets {order: {mixer: response over the fundamental}}; returns the cards and the
-    model's responses before the fit. The second pass takes out what the first left by the model's curvature."""
-    first = None
+    model's responses before the fit. Later passes take out what the first left by the model's curvature, with
+    the first pass's sensitivities, so they run the model at the codes alone."""
+    first = sensitivities = None
     for _ in range(passes):
-        cards, before = _fit_residuals_once(runner, cards, targets, codes, corrections)
+        cards, before, sensitivities = _fit_residuals_once(runner, cards, targets, codes, corrections, sensitivities)
         first = first or before
     return cards, first
 
 
-def _fit_residuals_once(runner, cards, targets, codes, corrections):
+def _fit_residuals_once(runner, cards, targets, codes, corrections, sensitivities=None):
     orders = sorted(targets)
     base = [(cards, order, codes) for order in [1, *orders]]
     perturbed = []
-    for name in corrections:
-        changed = _changed(cards, {mixer: CORRECTIONS[name](card) for mixer, card in cards.items()})
-        perturbed += [(changed, order, codes) for order in orders]
+    if sensitivities is None:
+        for name in corrections:
+            changed = _changed(cards, {mixer: CORRECTIONS[name](card) for mixer, card in cards.items()})
+            perturbed += [(changed, order, codes) for order in orders]
     found = runner.phasors(base + perturbed)
     fundamental = found[0]
     before = {order: relative(found[1 + index], fundamental) for index, order in enumerate(orders)}
+    if sensitivities is None:
+        sensitivities = {}
+        for mixer in MIXERS:
+            columns = []
+            for index, name in enumerate(corrections):
+                moved = [relative(found[1 + len(orders) + index * len(orders) + k], fundamental)[mixer]
+                         - before[order][mixer] for k, order in enumerate(orders)]
+                columns.append([part for value in moved for part in (value.real, value.imag)])
+            sensitivities[mixer] = np.array(columns).T
     fitted = {}
     for mixer in MIXERS:
-        columns = []
-        for index, name in enumerate(corrections):
-            moved = [relative(found[1 + len(orders) + index * len(orders) + k], fundamental)[mixer] - before[order][mixer]
-                     for k, order in enumerate(orders)]
-            columns.append([part for value in moved for part in (value.real, value.imag)])
         miss = [targets[order][mixer] - before[order][mixer] for order in orders]
-        solution, *_ = np.linalg.lstsq(np.array(columns).T, [part for value in miss for part in (value.real, value.imag)],
+        solution, *_ = np.linalg.lstsq(sensitivities[mixer], [part for value in miss for part in (value.real, value.imag)],
                                        rcond=None)
         change = {}
         for amount, name in zip(solution, corrections):
@@ -336,4 +342,4 @@ def _fit_residuals_once(runner, cards, targets, codes, corrections):
                                f"{max(times) * 1e12:.2f} ps, past {100 * WEIGHT_REACH:.0f} % and "
                                f"{TIME_REACH * 1e12:.0f} ps, so the model cannot carry this residual")
         print(f"mixer {mixer} residual fit: " + ", ".join(f"{key} {value:+.4g}" for key, value in sorted(change.items())))
-    return _changed(cards, fitted), before
+    return _changed(cards, fitted), before, sensitivities

@@ -356,3 +356,14 @@ def test_model_needs_its_bench():
                               capture_output=True, text=True)
         assert done.returncode == 2
         assert ("usage" if len(argv) > 1 else "SIGNOFF_DIR is not set") in done.stderr
+
+
+def test_residual_fit_second_pass_runs_the_codes_alone():
+    runner = LinearRunner()
+    batches = []
+    phasors = runner.phasors
+    runner.phasors = lambda batch: batches.append(len(batch)) or phasors(batch)
+    targets = {3: {m: 1e-3 * np.exp(0.3j * m) for m in model_decks.MIXERS},
+               5: {m: 2e-3 * np.exp(-0.2j * m) for m in model_decks.MIXERS}}
+    model_fitting.fit_residuals(runner, _cards(), targets, None, ("weight_a", "weight_c", "time_b", "time_ac"))
+    assert batches == [3 + 4 * 2, 3]
