@@ -63,19 +63,14 @@ $(LAYOUT)/%.spice: $(XSCHEM_OUT)/%.spice
 	@mkdir -p $(LAYOUT)
 	grep -v -i '^x[^ ]* .* cparasitic ' $< > $@
 
-# sign-off runs on a copy of signoff's extraction with selft=0 on every npn13G2, its quads' parallel devices
-# merged (the merged view); the mismatch records take the copy with every unit device (UNITS)
-UNITS := -D extracted=$(LAYOUT)/mixer_core.extracted.spice
-extracted: $(LAYOUT)/mixer_core.extracted.spice $(LAYOUT)/mixer_core.merged.spice
+# sign-off runs on a copy of signoff's extraction with selft=0 on every npn13G2
+extracted: $(LAYOUT)/mixer_core.extracted.spice
 
 build/extracted/mixer_core.spice: $(DRAWN) spice/mixer_core.spice signoff/mixer_core.toml
 	signoff extract -D extracted= signoff/mixer_core.toml mixer_core
 
 $(LAYOUT)/mixer_core.extracted.spice: build/extracted/mixer_core.spice beammixer/extracted.py
 	$(PYTHON) -m beammixer.extracted $< $@
-
-$(LAYOUT)/mixer_core.merged.spice: build/extracted/mixer_core.spice beammixer/extracted.py
-	$(PYTHON) -m beammixer.extracted --merged $< $@
 
 # doc/img/mixer_core.png, committed
 picture: $(LAYOUT)/mixer_core.gds
@@ -112,7 +107,7 @@ records: beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep m
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
-	signoff sim records/records.toml array_beams $(UNITS) --corner tt --samples 2 --at beam=1,2,3,4 -j 8 --out build/records/beams
+	signoff sim records/records.toml array_beams --corner tt --samples 2 --at beam=1,2,3,4 -j 8 --out build/records/beams
 	$(PYTHON) -m beammixer.post beams build/records/beams/spec/array_beams
 
 # each block's shortest bench where the specification's ranges cross

@@ -212,88 +212,20 @@ def with_capacitors_merged(text):
     return "\n".join(kept) + "\n"
 
 
-MERGED = "parallel npn13G2 merged"
-VIEW_NOTES = {
-    "merged": "view: mixer_core extracted, each quad device's parallel units as one npn13G2 with m set to N, exact without "
-              "mismatch; the kit draws one area factor an instance, so with mismatch a quad device's mismatch is "
-              "overstated by sqrt(N)",
-    "nx": "view: mixer_core schematic, each quad device as one npn13G2 with Nx set to N, which carries the full area sigma "
-          "(sqrt(N) too much mismatch) and capacitances that scale as Nx^0.8 to Nx^0.975",
-    "units": "view: mixer_core extracted, every unit npn13G2 as drawn",
-}
-
-
-def _multiplier(words):
-    found = [word for word in words if word.lower().startswith("m=")]
-    if len(found) > 1:
-        raise ExtractedError(f"more than one m= in '{' '.join(words)}'")
-    try:
-        return int(found[0][2:]) if found else 1
-    except ValueError:
-        raise ExtractedError(f"cannot read the multiplier in '{' '.join(words)}'") from None
-
-
-def with_parallel_devices_merged(text):
-    """npn13G2 instances on the same four nets with the same parameters as one instance with m set to their
-    count, carrying the name and place of the group's first member. Groups do not reach across .subckt blocks."""
-    lines = _joined(text)
-    scope = 0
-    groups = {}
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:1] and words[0].lower() in (".subckt", ".ends"):
-            scope += 1
-        if not is_npn(line):
-            continue
-        parameters = sorted(word.lower() for word in words[6:] if not word.lower().startswith("m="))
-        if len(words) < 6 or any("=" in word for word in words[1:5]):
-            raise ExtractedError(f"cannot read the npn13G2 line '{line}'")
-        groups.setdefault((scope, tuple(words[1:5]), tuple(parameters)), []).append((index, _multiplier(words)))
-
-    merged = {}
-    for members in groups.values():
-        first = members[0][0]
-        words = [word for word in lines[first].split() if not word.lower().startswith("m=")]
-        count = sum(multiplier for _, multiplier in members)
-        merged[first] = " ".join(words + ([f"m={count}"] if count > 1 else []))
-    kept = [merged.get(index, line) for index, line in enumerate(lines) if not is_npn(line) or index in merged]
-    return "\n".join(kept) + "\n"
-
-
-def view_note(text):
-    """What a netlist's npn13G2 lines make of the quads' mismatch: merged (some m > 1), nx (some Nx > 1, the
-    schematic) or units."""
-    merged = nx = False
-    for line in _joined(text):
-        if not is_npn(line):
-            continue
-        for word in line.split()[5:]:
-            key, _, value = word.lower().partition("=")
-            if key in ("m", "nx") and value not in ("1", "{1}"):
-                merged |= key == "m"
-                nx |= key == "nx"
-    return VIEW_NOTES["merged" if merged else "nx" if nx else "units"]
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    merge = "--merged" in argv
-    argv = [arg for arg in argv if arg != "--merged"]
     if len(argv) != 2:
-        print("usage: python3 -m beammixer.extracted [--merged] EXTRACTED COPY", file=sys.stderr)
+        print("usage: python3 -m beammixer.extracted EXTRACTED COPY", file=sys.stderr)
         return 2
     source, copy = map(Path, argv)
     try:
         text = with_bodies_joined(without_self_heating(source.read_text()))
         text = with_capacitors_merged(without_shorted_devices(text))
-        if merge:
-            text = with_parallel_devices_merged(text)
     except (ExtractedError, OSError) as error:
         print(f"extracted: {source}: {error}", file=sys.stderr)
         return 1
-    what = f", {MERGED} (m=N)" if merge else ""
     copy.write_text(f"* {source.name} with selft=0 on every npn13G2, the resistor bodies on their terminals, "
-                    f"parallel capacitors merged and devices with every pin on one net dropped{what}, "
+                    f"parallel capacitors merged and devices with every pin on one net dropped, "
                     f"written by beammixer.extracted\n{text}")
     return 0
 

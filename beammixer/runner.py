@@ -5,7 +5,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .extracted import view_note
 from .measure import MeasureError
 
 FIXTURE = ("build/slices/slice0.spice", "benches/fixtures/slice_fixture.spice")
@@ -20,15 +19,32 @@ def usable_cpus():
         return os.cpu_count() or 1
 
 
-def run_deck(deck, folder, name):
+KLU = ".options klu"
+LOST_OPERATING_POINT = re.compile(r"source stepping failed", re.I)
+
+
+def _ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        found = ERRORS.search(log)
-        raise MeasureError(f"ngspice failed in {name}.sp: {found[0].strip() if found else f'exit {done.returncode}'}")
+    found = ERRORS.search(log)
+    return log, (found[0].strip() if found else f"exit {done.returncode}") if done.returncode or found else None
+
+
+def run_deck(deck, folder, name):
+    log, failure = _ngspice(deck, folder, name)
+
+    # KLU can find the operating point's matrix singular on a mismatch draw where the default solver converges,
+    # so such a deck runs once more without KLU; its first log stays beside it
+    lines = deck.split("\n")
+    if failure and KLU in lines and LOST_OPERATING_POINT.search(log):
+        (folder / f"{name}.log").rename(folder / f"{name}.klu.log")
+        print(f"{name}: no operating point with KLU ({failure}), run again with the default solver")
+        log, failure = _ngspice("\n".join(line for line in lines if line != KLU), folder, name)
+    if failure:
+        raise MeasureError(f"ngspice failed in {name}.sp: {failure}")
     return log
 
 
@@ -48,7 +64,6 @@ def command_bench(name, run, *extra):
         print(f"{name}: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
         return 2
     try:
-        print(view_note(Path(netlist).read_text()))
         run(folder, header, netlist, Path.cwd(), *extra)
     except (MeasureError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -40,7 +40,6 @@ xtrim4a t4a0 t4a1 t4a2 t4a3 t4a4 0 trim_pins code={code}
 xtrim4c t4c0 t4c1 t4c2 t4c3 t4c4 0 trim_pins code={code}
 
 .control
-echo view: the quad devices of mixer_core each simulate as one instance, with m set to N in the merged extracted view and Nx set to N in the schematic, so with the kit mismatch a quad device carries sqrt(N) times the mismatch of its drawn units
 set num_threads=1
 set wr_vecnames
 

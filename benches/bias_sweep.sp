@@ -6,7 +6,6 @@ bias_sweep: operating point of slice0 at the corner, and the helper's Vce and on
 .save all @q.xslice.xm1.xcore.xa1.xq3.qnpn13g2[ic] @q.xslice.xbias.xq2.qnpn13g2[ic]
 
 .control
-echo view: the quad devices of mixer_core each simulate as one instance, with m set to N in the merged extracted view and Nx set to N in the schematic, so with the kit mismatch a quad device carries sqrt(N) times the mismatch of its drawn units
 set num_threads=1
 op
 let vbt = v(xslice.vbt)

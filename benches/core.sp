@@ -35,7 +35,6 @@ xcapn ifn 0 cap_cmim w=20u l=20u m=1
 .save v(ifp) v(ifn) v(rfp) v(rfn)
 
 .control
-echo view: the quad devices of mixer_core each simulate as one instance, with m set to N in the merged extracted view and Nx set to N in the schematic, so with the kit mismatch a quad device carries sqrt(N) times the mismatch of its drawn units
 set num_threads=1
 set wr_vecnames
 tran 5p 30n 0 5p

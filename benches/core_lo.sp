@@ -29,7 +29,6 @@ xcapn ifn 0 cap_cmim w=20u l=20u m=1
 .save v(xcore.xqa.bp) v(xcore.xqa.bn) v(xcore.xqb.bp) v(xcore.xqb.bn) v(xcore.xqc.bp) v(xcore.xqc.bn)
 
 .control
-echo view: the quad devices of mixer_core each simulate as one instance, with m set to N in the merged extracted view and Nx set to N in the schematic, so with the kit mismatch a quad device carries sqrt(N) times the mismatch of its drawn units
 set num_threads=1
 set wr_vecnames
 tran 2p 20n 0 4p

@@ -9,7 +9,6 @@ vrfac rfac 0 dc 0 ac 1
 rrfacp rfac rfp 1meg
 
 .control
-echo view: the quad devices of mixer_core each simulate as one instance, with m set to N in the merged extracted view and Nx set to N in the schematic, so with the kit mismatch a quad device carries sqrt(N) times the mismatch of its drawn units
 set num_threads=1
 * subcell B alone
 alterparam fa=0

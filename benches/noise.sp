@@ -13,7 +13,6 @@ rtermp sp tp 25 temp=-10.15
 rtermn sn tn 25 temp=-10.15
 
 .control
-echo view: the quad devices of mixer_core each simulate as one instance, with m set to N in the merged extracted view and Nx set to N in the schematic, so with the kit mismatch a quad device carries sqrt(N) times the mismatch of its drawn units
 set num_threads=1
 noise v(tp,tn) vterm lin 1 40e6 40e6 1
 print onoise_spectrum onoise_rtermp onoise_rtermn
