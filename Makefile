@@ -13,7 +13,7 @@ DRAWN := $(LAYOUT)/mixer_core.gds $(LAYOUT)/mixer_unit.spice $(LAYOUT)/mixer_qua
 VIEW ?= extracted
 CROSSED := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens check-codemap source-study search-compare
+.PHONY: all model netlists slices layout extracted picture deps test array signoff sweeps clean records beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens check-codemap source-study search-compare beams-op
 .DELETE_ON_ERROR:
 
 all: netlists slices layout extracted model
@@ -103,12 +103,24 @@ sweeps: deps all
 	signoff sim signoff/beam_mixer.toml dac_reach --corner tt,slow_cold,fast_hot --out build/signoff/reach
 
 # records for doc/results.rst, outside CI
-records: beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens source-study
+records: beams beams-op crossed step-study trim-nominal trim-slope trim-skew trim-sweep model-beams desens source-study
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
 	signoff sim records/records.toml array_beams --corner tt --samples 2 --at beam=1,2,3,4 -j 8 --out build/records/beams
 	$(PYTHON) -m beammixer.post beams build/records/beams/spec/array_beams
+
+# the operating point of every draw and direction of make beams, from 20 ps of its transient
+beams-op: deps all build/study/array_beams_op.sp
+	signoff sim records/records.toml array_beams_op --corner tt --samples 2 --at beam=1,2,3,4 -j $(JOBS) --out build/records/beams-op
+
+build/study/array_beams_op.sp: benches/array_beams.sp
+	@mkdir -p build/study
+	sed -e 's#^tran 5p 30n 0 5p$$#tran 5p 20p 0 5p#' -e '/^wrdata /d' -e 's#^\.save v(b1p)#.save v(xarray.xs0.vbt) v(b1p)#' \
+	    -e 's#^\.endc$$#let vbt0_v = v(xarray.xs0.vbt)[0]\nprint vbt0_v\n.endc#' \
+	    -e 's#\.\./spice/#../../spice/#; s#^\.include fixtures/#.include ../../benches/fixtures/#' $< > $@
+	grep -q '^tran 5p 20p 0 5p$$' $@
+	grep -q '^print vbt0_v$$' $@
 
 # each block's shortest bench where the specification's ranges cross
 crossed: deps all

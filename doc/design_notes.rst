@@ -670,3 +670,48 @@ called main() directly still passed.
 The guard was restored before the split was committed, and a test now starts ``python3 -m beammixer.model``
 in a subprocess, bare and with ``codemap`` as the sign-off configuration calls it, and expects the
 bench's own error outside a sign-off run.
+
+LO driver's delays with the wrong sign
+--------------------------------------
+
+The first tanh-limited LO driver put line 0's falling crossing at 409 ps instead of 15 ps and line 1's at
+37 ps instead of 69 ps, with its 1 ps skew (a 1 ns transient of the driver alone into its 50 ohm lines).
+Each B source's time argument was written as ``time-{delay}``, and the subcircuit parameters in braces were
+not taken as one bracketed value, so part of each delay came out with the wrong sign.
+Every brace expression of the B sources is now in parentheses, ``(time-({delay}))``, and the same run puts
+lines 0, 1 and 2 at 15.0, 69.0 and 120.9 ps, their nominal edge centres.
+
+Merged view and the trim's frozen-LO weights
+--------------------------------------------
+
+With the quads' parallel unit devices merged into one npn13G2 each (m set to 5 or 7), the trim bench at tt
+stopped in both seeds: the search set's residual fit asked 31.9 % of an outer weight of mixer 1, against the
+10 % it may move (run trim_tt, commit 396e756).
+The model's HR3 at mid-code read 30.8 to 41.4 dBc before the fit, while the transistors read 51.3 to
+63.5 dBc.
+The kit draws one area factor for an instance, so a merged quad device carries the full 10 % area sigma in
+place of the average of its five or seven units.
+In switching operation that is an offset of a few mV against a 0.5 V LO, but the frozen-LO characterisation
+holds the bases at the switching states, where the split between a pair follows the area: subcell A and C
+of mixer 1 read 0.654 and 0.541 of subcell B's weight, against about 0.707 in switching operation.
+Without mismatch the merged view equals the unit view, and on the tanh-limited driver it saved only 6 % of
+a slice tone transient (results, Sign-off time), so the sign-off keeps every unit device.
+
+Operating point of the tanh-limited driver
+------------------------------------------
+
+On the failing draw of finding 24 (array with mismatch, seed 1, wave from beam 2), the trapezoid driver
+lost its operating point under KLU, and node sets of VBT, VLOB and the RF centre tap brought it back only
+through gmin stepping (results, Operating point on a mismatch draw).
+The tanh-limited driver as first written put each line at its own phase at t = 0, so every deck started
+from an operating point that no sign-off run had solved before: on a copy of run trim_tt's
+characterisation deck of seed 1 with the unit view of the core (run char_units), gmin and source stepping
+failed, and only ngspice's fall-back to a transient operating point converged.
+Every line of the driver now starts at VCC, as the trapezoid's did, and its swing grows with a 30 ps time
+constant, so the operating point of every sign-off deck and draw is the one that the trapezoid driver gave.
+The same draw of finding 24 then converges under KLU after dynamic gmin stepping in 12.8 CPU-seconds to its
+first time step (run op_tanh), while the node sets on the new driver were still stepping gmin after two
+minutes and were dropped.
+As a further guard, the deck runner of the command benches runs a deck once more on the default solver when
+KLU loses its operating point (gmin and source stepping failed and the run stopped), and says so in the
+bench's output; the first log stays beside it.
