@@ -112,7 +112,7 @@ records: beams crossed step-study trim-nominal trim-slope trim-skew trim-sweep m
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
-	signoff sim records/records.toml array_beams $(UNITS) --corner tt --samples 2 --at beam=1,2,3,4 -j 8 --out build/records/beams
+	signoff sim records/records.toml array_beams $(UNITS) --corner tt --samples 2 --at beam=1,2,3,4 -j 3 --out build/records/beams
 	$(PYTHON) -m beammixer.post beams build/records/beams/spec/array_beams
 
 # each block's shortest bench where the specification's ranges cross

@@ -18,7 +18,6 @@ def deck(header, netlist, root, run, direction, ceiling="5p"):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{root / FIXTURE}"',
-        ".options klu",
         f".param u={direction}",
         f".save {PROBES}",
         ".control",

@@ -43,7 +43,6 @@ def array_deck(header, netlist, root, cards, name, settings):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{root / ARRAY_FIXTURE}"',
-        ".options klu",
         model.MODEL_OPTIONS,
         *cards_lines,
         ".param " + " ".join(f"{key}={value:.6g}" for key, value in settings.items()),
@@ -296,8 +295,7 @@ def slice_deck(header, netlist, root, name, level, cards=None):
     saves = " ".join(SLICE_PROBES)
     fixture = (model.MODEL_FIXTURE,) if cards else FIXTURE
     lines = [f"{name}: slice0, wanted at 2.40 GHz and interferer at {level:.2f} dBm at 2.44 GHz",
-             f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{root / part}"' for part in fixture),
-             ".options klu"]
+             f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{root / part}"' for part in fixture)]
     if cards:
         lines += [model.MODEL_OPTIONS, *model.card_lines(cards)]
     lines += [interferer_source(level), f".save {saves}", ".control", "set num_threads=1", "set numdgt=10"]

@@ -2,7 +2,6 @@ array_beams: four slices lit from one beam's direction, the beam given by --at b
 
 .include ../spice/leaf.spice
 .include fixtures/array_fixture.spice
-.options klu
 .param direction={beam}
 .param u={-1.25 + 0.5*direction}
 

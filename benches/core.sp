@@ -3,7 +3,6 @@ core: one mixer with its drawn core, referred to a loaded beam bus
 .include ../spice/leaf.spice
 .include ../spice/mixer.spice
 .include fixtures/lo_driver.spice
-.options klu
 
 .param pin=-30 frf=2.4e9 code=16
 .param vs={sqrt(8*50*1e-3*pow(10, pin/10))}

@@ -3,7 +3,6 @@ core_lo: LO at the switch bases of the drawn core, no RF
 .include ../spice/leaf.spice
 .include ../spice/mixer_core.spice
 .include fixtures/lo_driver.spice
-.options klu
 
 .param code=16
 

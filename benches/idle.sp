@@ -2,7 +2,6 @@ idle: supply current of one slice, LO running, no RF, every DAC at full code
 
 .include ../spice/leaf.spice
 .include fixtures/slice_fixture.spice
-.options klu
 .param rfon=0 code=31
 
 .save i(vcc)

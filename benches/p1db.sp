@@ -2,7 +2,6 @@ p1db: in-beam compression of one slice, three input levels
 
 .include ../spice/leaf.spice
 .include fixtures/slice_fixture.spice
-.options klu
 
 .save v(if1p) v(if1n) v(if2p) v(if2n) v(if3p) v(if3n) v(if4p) v(if4n) v(rfp) v(rfn)
 

@@ -2,7 +2,6 @@ settle: switch emitter nets and tail bias of one slice from the start of the LO,
 
 .include ../spice/leaf.spice
 .include fixtures/slice_fixture.spice
-.options klu
 .param rfon=0
 
 .save v(xslice.vbt) v(xslice.vlob) v(xslice.xm1.xcore.cpa) v(xslice.xm1.xcore.cpb) v(xslice.xm1.xcore.cpc)
