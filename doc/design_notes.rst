@@ -640,3 +640,21 @@ into records/, so the record's output made its own tree read dirty; the model be
 trim sweep's outputs, which were not yet committed.
 The Makefile now reads the commit once when make starts and names the record's run folder beside it, and
 the three plots of this session were redrawn from their run folders with the commit each run started on.
+
+Operating point lost on one mismatch draw
+-----------------------------------------
+
+``make beams`` on commit c711e5c lost the array's operating point in sample 1 with the wave from beam 2's
+direction: under KLU, gmin stepping, source stepping and the transient operating point all stopped on a
+singular matrix or 'Timestep too small'.
+The draw converges or not by a narrow margin, since the same draw converged in the other three
+directions, whose antennas start at other values.
+On that draw, node sets of the bias nodes converged only through gmin stepping and a supply ramp stalled
+at 1.64 ns, while the default sparse solver converged by plain Newton iteration, and did so on all eight
+draws (results, Operating point on a mismatch draw).
+The bench decks and the array and pattern deck writers now keep the default solver, which leaves the
+mismatch-free idle and core figures as they were; the model and stress deck writers still set KLU and must
+drop it too.
+The 40 % that KLU saved was measured on the first cut (Array transient too slow for CI).
+On the present circuit the sparse solver took 0.91 times KLU's CPU on the core deck and 1.57 times on the
+idle deck.

@@ -479,6 +479,67 @@ The largest distance from code 16, 6.6 codes, is less than half of the DAC's rea
      - 9.4 to 20.2
      - 11.2 to 17.3
 
+Operating point on a mismatch draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit c711e5c (unit extracted view, trapezoid LO driver, ``.options klu`` in every transient deck) one
+of the eight array runs of ``make beams`` found no operating point: sample 1 with the wave from beam 2's
+direction.
+It was reproduced in a worktree of that commit (run tran_repro) with the transient of array_beams cut to
+20 ps, so the netlist and seed, and with them the mismatch draw, were those of the record::
+
+    signoff sim records/records.toml array_beams -D extracted=build/layout/mixer_core.extracted.spice \
+        --corner tt --samples 2 --at beam=2
+
+KLU reported a singular matrix in each stage: dynamic gmin stepping (at a quad base of slice 0), true gmin
+stepping (at bus b3p) and source stepping failed, and the transient operating point stopped with
+'Timestep too small' at the bias reference HBT of slice 0.
+Sample 2 converged at once.
+An ``op`` in place of the transient converged on the same draw after gmin stepping (run op_repro),
+because there the antennas sit at their dc value of zero, while the transient's operating point takes each antenna's sine at t = 0, which depends on the
+direction.
+
+Each candidate was run on the failing draw, from the run's own deck with the same netlist and seed, by
+ngspice alone on one thread.
+
+.. list-table:: Candidates on the failing draw (run op_study, commit c711e5c, unit extracted view)
+   :header-rows: 1
+
+   * - Candidate
+     - Outcome
+     - CPU to the first time step
+   * - as recorded, KLU
+     - fails as above
+     - 73 s
+   * - node sets of VBT (0.91 V), VLOB (0.966 VCC - 0.79 V) and the RF centre tap (0.544 VCC) of every
+       slice, KLU
+     - converges after dynamic gmin stepping, with one singular matrix on the way
+     - 59 s
+   * - VCC ramped from zero over 2 ns, KLU
+     - operating point found at zero supply, then 'Timestep too small' at 1.64 ns at the beta helper of
+       slice 0
+     - no first step at full supply
+   * - default sparse solver (``.options klu`` dropped)
+     - converges by plain Newton iteration, no gmin or source stepping
+     - 6 s
+
+With the sparse solver, all eight runs of that commit (four directions, samples 1 and 2) reached their
+operating point by plain Newton iteration (run op_sparse, the command above with ``--at beam=1,2,3,4``
+and the deck without ``.options klu``).
+No deck or deck writer of the project now sets ``.options klu``: the six transient decks in benches/ and
+the array and model-pattern deck writers keep ngspice's default solver.
+The model deck writer (which the trim bench also uses) and the stress deck writer still set it, and the
+same line must go from them.
+
+The solver does not move the mismatch-free figures.
+Before and after the change, on commit 318f498 and on this one (``signoff sim signoff/beam_mixer.toml idle
+--corner tt`` and ``signoff sim signoff/mixer_core.toml core --corner tt``, extracted core), idle reads
+21.2787 mA both times, and core reads 14.179 mV on the bus and +2.98917 and +2.98918 dB.
+The CPU cost depends on the deck.
+Run side by side on the same three cores (run solver_time), the core deck took 17.8 s with the sparse
+solver and 19.6 s with KLU for the same 6,494 time points, and the idle deck 47.6 s and 30.3 s for the
+same 2,008 points.
+
 Beams with mismatch
 ~~~~~~~~~~~~~~~~~~~
 
