@@ -656,5 +656,6 @@ The bench decks and the array and pattern deck writers now keep the default solv
 mismatch-free idle and core figures as they were; the model and stress deck writers still set KLU and must
 drop it too.
 The 40 % that KLU saved was measured on the first cut (Array transient too slow for CI).
-On the present circuit the sparse solver took 0.91 times KLU's CPU on the core deck and 1.57 times on the
-idle deck.
+On the present circuit the sparse solver took 0.91 times KLU's CPU on the core deck, 1.57 times on the
+idle deck and 1.8 times on the array's first nanosecond, so the fix costs the array bench CPU that the
+two-core budget does not have.

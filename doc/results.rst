@@ -535,10 +535,33 @@ The solver does not move the mismatch-free figures.
 Before and after the change, on commit 318f498 and on this one (``signoff sim signoff/beam_mixer.toml idle
 --corner tt`` and ``signoff sim signoff/mixer_core.toml core --corner tt``, extracted core), idle reads
 21.2787 mA both times, and core reads 14.179 mV on the bus and +2.98917 and +2.98918 dB.
-The CPU cost depends on the deck.
-Run side by side on the same three cores (run solver_time), the core deck took 17.8 s with the sparse
-solver and 19.6 s with KLU for the same 6,494 time points, and the idle deck 47.6 s and 30.3 s for the
-same 2,008 points.
+The sparse solver costs CPU on the larger decks.
+Run in pairs side by side on the same three cores (run solver_time, each pair the same deck with and
+without ``.option klu``), the decks took:
+
+.. list-table:: CPU of the same deck with each solver (run solver_time, extracted core)
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Sparse
+     - KLU
+   * - core, tt
+     - 6,494
+     - 17.8 s
+     - 19.6 s
+   * - idle, tt
+     - 2,008
+     - 47.6 s
+     - 30.3 s
+   * - array_beams, unit view, sample 2, beam 1, first 1 ns
+     - 208
+     - 40.3 s
+     - 22.2 s
+
+On the array the sparse solver takes about 1.8 times KLU's CPU, which the two-core budget cannot carry
+for the sign-off's array bench; a means that keeps KLU for the transient and converges on every draw
+(node sets with KLU converged on the failing draw, but were not run on the others) is still to be found.
 
 Beams with mismatch
 ~~~~~~~~~~~~~~~~~~~
