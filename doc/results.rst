@@ -496,8 +496,8 @@ stepping (at bus b3p) and source stepping failed, and the transient operating po
 'Timestep too small' at the bias reference HBT of slice 0.
 Sample 2 converged at once.
 An ``op`` in place of the transient converged on the same draw after gmin stepping (run op_repro),
-because there the antennas sit at their dc value of zero, while the transient's operating point takes each antenna's sine at t = 0, which depends on the
-direction.
+because there the antennas sit at their dc value of zero, while the transient's operating point takes
+each antenna's sine at t = 0, which depends on the direction.
 
 Each candidate was run on the failing draw, from the run's own deck with the same netlist and seed, by
 ngspice alone on one thread.
@@ -507,32 +507,32 @@ ngspice alone on one thread.
 
    * - Candidate
      - Outcome
-     - CPU to the first time step
+     - CPU
    * - as recorded, KLU
      - fails as above
-     - 73 s
+     - 73 s to the failure
    * - node sets of VBT (0.91 V), VLOB (0.966 VCC - 0.79 V) and the RF centre tap (0.544 VCC) of every
        slice, KLU
      - converges after dynamic gmin stepping, with one singular matrix on the way
-     - 59 s
+     - 59 s to the first time step
    * - VCC ramped from zero over 2 ns, KLU
      - operating point found at zero supply, then 'Timestep too small' at 1.64 ns at the beta helper of
        slice 0
      - no first step at full supply
    * - default sparse solver (``.options klu`` dropped)
      - converges by plain Newton iteration, no gmin or source stepping
-     - 6 s
+     - 6 s to the first time step
 
 With the sparse solver, all eight runs of that commit (four directions, samples 1 and 2) reached their
 operating point by plain Newton iteration (run op_sparse, the command above with ``--at beam=1,2,3,4``
 and the deck without ``.options klu``).
-No deck or deck writer of the project now sets ``.options klu``: the six transient decks in benches/ and
-the array and model-pattern deck writers keep ngspice's default solver.
+The six transient decks in benches/ and the array and model-pattern deck writers no longer set
+``.options klu`` and keep ngspice's default solver.
 The model deck writer (which the trim bench also uses) and the stress deck writer still set it, and the
 same line must go from them.
 
 The solver does not move the mismatch-free figures.
-Before and after the change, on commit 318f498 and on this one (``signoff sim signoff/beam_mixer.toml idle
+Before and after the change, on commits 318f498 and 2c11980 (``signoff sim signoff/beam_mixer.toml idle
 --corner tt`` and ``signoff sim signoff/mixer_core.toml core --corner tt``, extracted core), idle reads
 21.2787 mA both times, and core reads 14.179 mV on the bus and +2.98917 and +2.98918 dB.
 The sparse solver costs CPU on the larger decks.
