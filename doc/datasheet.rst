@@ -217,18 +217,18 @@ The trim codes are 16 unless a row says otherwise.
      - array, run E, extracted core
    * - Beam 1 null with the kit's mismatch
      - as above, tt only
-     - 43.9 dB (sample 2)
+     - 47.8 dB (sample 2)
      -
-     - 59.7 dB (sample 1)
+     - 50.2 dB (sample 1)
      - at least 20 dB, stretch 30 dB
-     - array_beams (``make beams``), commit b6dfa93, schematic core
+     - array_beams (``make beams``), commit 2c11980, run beams_ext, extracted core with every unit device, tanh LO driver
    * - Cross-talk between beams with the kit's mismatch, worst of the four beams
      - tt only
-     - 41.7 dB (sample 2)
+     - 40.9 dB (sample 1)
      -
      -
      - none
-     - array_beams (``make beams``), commit b6dfa93, schematic core
+     - array_beams (``make beams``), commit 2c11980, run beams_ext, extracted core with every unit device, tanh LO driver
    * - Input P1dB of one slice
      - in-beam, available power from 50 ohm, worst of four mixers
      - -7.12 dBm (slow_cold)

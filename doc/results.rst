@@ -568,11 +568,97 @@ Beams with mismatch
 
 ``make beams`` lights the four-slice array from each beam's direction in turn, with the kit's mismatch
 drawn (samples 1 and 2, tt), and builds the cross-talk matrix of the four buses.
-The figures below come from its run with ``--schematic`` on commit b6dfa93, before the balance capacitors
-were drawn, so they are schematic figures; the mismatch draws, not the core's parasitics, set them.
+The figures below come from run beams_ext, ``make beams`` on commit 2c11980: the extracted core with every
+drawn unit device as its own instance (the unit view), the tanh-limited LO driver and the default sparse
+solver.
+All eight runs completed, each reaching its operating point by plain Newton iteration, and took
+149 CPU-minutes and 57 minutes on three cores (user time of the make target, beside other work on the
+machine).
 Each row is a bus and each column the direction of the wave, in mV at 40 MHz, for -30 dBm an antenna.
 
-.. list-table:: Bus amplitudes with mismatch, sample 1 (array_beams)
+.. list-table:: Bus amplitudes with mismatch, sample 1 (run beams_ext, extracted core)
+   :header-rows: 1
+
+   * - Bus
+     - u = -0.75
+     - u = -0.25
+     - u = +0.25
+     - u = +0.75
+   * - 1
+     - 56.680
+     - 0.176
+     - 0.420
+     - 0.204
+   * - 2
+     - 0.061
+     - 57.182
+     - 0.099
+     - 0.423
+   * - 3
+     - 0.509
+     - 0.231
+     - 56.776
+     - 0.290
+   * - 4
+     - 0.157
+     - 0.401
+     - 0.174
+     - 56.800
+
+.. list-table:: Bus amplitudes with mismatch, sample 2 (run beams_ext, extracted core)
+   :header-rows: 1
+
+   * - Bus
+     - u = -0.75
+     - u = -0.25
+     - u = +0.25
+     - u = +0.75
+   * - 1
+     - 56.174
+     - 0.230
+     - 0.140
+     - 0.318
+   * - 2
+     - 0.298
+     - 56.336
+     - 0.186
+     - 0.252
+   * - 3
+     - 0.327
+     - 0.338
+     - 56.286
+     - 0.182
+   * - 4
+     - 0.186
+     - 0.182
+     - 0.255
+     - 56.536
+
+Beam 1's null at u = -0.25 is 50.2 dB (sample 1) and 47.8 dB (sample 2), against 20 dB required
+and 30 dB as the stretch row.
+The worst cross-talk among the four beams is 40.9 dB (sample 1, beam 3 for a wave from beam 1's
+direction).
+In the other sample the worst is 44.4 dB.
+Without mismatch the array's null is set by the simulator alone (see the rows above).
+
+The earlier record, ``make beams`` run with ``--schematic`` on commit b6dfa93 (schematic core, trapezoid
+LO driver), gave 59.7 and 43.9 dB for beam 1's null and 41.7 dB for the worst cross-talk (sample 2,
+beam 4 for a wave from beam 3's direction).
+The schematic draws each quad position as one npn13G2 with Nx set to N (5 in subcells A and C, 7 in B),
+and the kit draws one area factor, agauss(1, 0.1), per instance whatever its Nx.
+Each schematic quad device so carries the full 10 % area sigma, where the N units drawn in the layout
+average it down by the square root of N (2.2 and 2.6 times), and its junction capacitances scale as
+Nx^0.8 (cjcp) to Nx^0.975 (cje) where N units give N times a unit's.
+The schematic's figures below therefore overstate the quads' mismatch; the merged view that the sign-off
+simulates (one instance with m set to N, one draw shared by the N copies) overstates it in the same way,
+and the figures to quote for the IP are those of the unit view above.
+Two draws do not show the difference, though: the unit view's worst cross-talk (40.9 dB) lies below the
+schematic's (41.7 dB), and so does its null in sample 1.
+The two netlists draw different values under the same seed, and the devices outside the quads, whose
+mismatch is the same in both views, may set these figures; more samples would be needed to separate the
+views.
+
+.. list-table:: Bus amplitudes with mismatch, sample 1 (array_beams, commit b6dfa93, schematic core)
    :header-rows: 1
 
    * - Bus
@@ -601,7 +687,7 @@ Each row is a bus and each column the direction of the wave, in mV at 40 MHz, fo
      - 0.032
      - 57.738
 
-.. list-table:: Bus amplitudes with mismatch, sample 2 (array_beams)
+.. list-table:: Bus amplitudes with mismatch, sample 2 (array_beams, commit b6dfa93, schematic core)
    :header-rows: 1
 
    * - Bus
@@ -629,12 +715,6 @@ Each row is a bus and each column the direction of the wave, in mV at 40 MHz, fo
      - 0.187
      - 0.474
      - 57.588
-
-Beam 1's null at u = -0.25 is 59.7 dB (sample 1) and 43.9 dB (sample 2), against 20 dB required and 30 dB
-as the stretch row.
-The worst cross-talk among the four beams is 41.7 dB (sample 2, beam 4 for a wave from beam 3's
-direction).
-Without mismatch the array's null is set by the simulator alone (see the rows above).
 
 Beam patterns on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

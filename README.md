@@ -29,7 +29,8 @@ The results document names each run and gives every corner.
 |---|---|---|---|---|
 | Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) | array, run E, extracted core |
 | Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) | array, run E, extracted core |
-| Beam 1 null with the kit's mismatch, two draws | stretch 30 dB | 59.7 and 43.9 dB | tt only | `make beams` on commit b6dfa93, schematic core |
+| Beam 1 null with the kit's mismatch, two draws | stretch 30 dB | 50.2 and 47.8 dB | tt only | `make beams` on commit 2c11980 (run beams_ext), extracted core with every unit device, tanh LO driver |
+| Cross-talk between beams with the kit's mismatch, worst of the four beams, two draws | record | 40.9 dB (sample 1, beam 3 for a wave from beam 1's direction) | tt only | `make beams` on commit 2c11980 (run beams_ext), extracted core with every unit device, tanh LO driver |
 | Shallowest beam null of the model array, every slice on slice0's cards, two seeds | record | 64.6 and 60.9 dB | 60.6 dB (fast_hot, seed 2) | `make model-beams` on commit a7639a2 (run model_beams2), model from the extracted core |
 | Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -7.49 dBm (seed 1) | tt only | `make desens` on commit 165bbb8 (run desens3), model from the extracted core; one slice at that level drops 1.09 dB on transistors and 0.98 dB on the model (seed 2: -7.31 dBm, 1.14 and 0.98 dB) |
 | Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) | p1db, run E, extracted core |
