@@ -107,7 +107,7 @@ records: beams beams-op crossed step-study trim-nominal trim-slope trim-skew tri
 
 # the four beams with two mismatch draws at typical, and their cross-talk matrix
 beams: deps all
-	signoff sim records/records.toml array_beams --corner tt --samples 2 --at beam=1,2,3,4 -j 8 --out build/records/beams
+	signoff sim records/records.toml array_beams --corner tt --samples 2 --at beam=1,2,3,4 -j $(JOBS) --out build/records/beams
 	$(PYTHON) -m beammixer.post beams build/records/beams/spec/array_beams
 
 # the operating point of every draw and direction of make beams, from 20 ps of its transient

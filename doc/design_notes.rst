@@ -715,3 +715,19 @@ minutes and were dropped.
 As a further guard, the deck runner of the command benches runs a deck once more on the default solver when
 KLU loses its operating point (gmin and source stepping failed and the run stopped), and says so in the
 bench's output; the first log stays beside it.
+
+Operating point lost on one mismatch draw
+-----------------------------------------
+
+``make beams`` on commit c711e5c lost the array's operating point in sample 1 with the wave from beam 2's
+direction: under KLU, gmin stepping, source stepping and the transient operating point all stopped on a
+singular matrix or 'Timestep too small'.
+The draw converges or not by a narrow margin, since the same draw converged in the other three
+directions, whose antennas start at other values.
+On that draw, node sets of the bias nodes converged only through gmin stepping and a supply ramp stalled
+at 1.64 ns, while the default sparse solver converged by plain Newton iteration, and did so on all eight
+draws (results, Operating point on a mismatch draw).
+The sparse solver took 1.6 to 1.8 times KLU's CPU on the slice and array decks, which the two-core budget
+does not have, so the sign-off keeps KLU: the LO driver starts every line at VCC (Operating point of the tanh-limited driver), and
+the command benches' runner takes a deck whose operating point KLU loses once more on the default solver.
+The beams record itself (run beams_ext) ran on the sparse solver.

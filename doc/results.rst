@@ -479,16 +479,193 @@ The largest distance from code 16, 6.6 codes, is less than half of the DAC's rea
      - 9.4 to 20.2
      - 11.2 to 17.3
 
+Operating point on a mismatch draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit c711e5c (unit extracted view, trapezoid LO driver, ``.options klu`` in every transient deck) one
+of the eight array runs of ``make beams`` found no operating point: sample 1 with the wave from beam 2's
+direction.
+It was reproduced in a worktree of that commit (run tran_repro) with the transient of array_beams cut to
+20 ps, so the netlist and seed, and with them the mismatch draw, were those of the record::
+
+    signoff sim records/records.toml array_beams -D extracted=build/layout/mixer_core.extracted.spice \
+        --corner tt --samples 2 --at beam=2
+
+KLU reported a singular matrix in each stage: dynamic gmin stepping (at a quad base of slice 0), true gmin
+stepping (at bus b3p) and source stepping failed, and the transient operating point stopped with
+'Timestep too small' at the bias reference HBT of slice 0.
+Sample 2 converged at once.
+An ``op`` in place of the transient converged on the same draw after gmin stepping (run op_repro),
+because there the antennas sit at their dc value of zero, while the transient's operating point takes
+each antenna's sine at t = 0, which depends on the direction.
+
+Each candidate was run on the failing draw, from the run's own deck with the same netlist and seed, by
+ngspice alone on one thread.
+
+.. list-table:: Candidates on the failing draw (run op_study, commit c711e5c, unit extracted view)
+   :header-rows: 1
+
+   * - Candidate
+     - Outcome
+     - CPU
+   * - as recorded, KLU
+     - fails as above
+     - 73 s to the failure
+   * - node sets of VBT (0.91 V), VLOB (0.966 VCC - 0.79 V) and the RF centre tap (0.544 VCC) of every
+       slice, KLU
+     - converges after dynamic gmin stepping, with one singular matrix on the way
+     - 59 s to the first time step
+   * - VCC ramped from zero over 2 ns, KLU
+     - operating point found at zero supply, then 'Timestep too small' at 1.64 ns at the beta helper of
+       slice 0
+     - no first step at full supply
+   * - default sparse solver (``.options klu`` dropped)
+     - converges by plain Newton iteration, no gmin or source stepping
+     - 6 s to the first time step
+
+With the sparse solver, all eight runs of that commit (four directions, samples 1 and 2) reached their
+operating point by plain Newton iteration (run op_sparse, the command above with ``--at beam=1,2,3,4``
+and the deck without ``.options klu``).
+The sparse solver does not move the mismatch-free figures: on commits 318f498 and 2c11980
+(``signoff sim signoff/beam_mixer.toml idle --corner tt`` and ``signoff sim signoff/mixer_core.toml core
+--corner tt``, extracted core), idle reads 21.2787 mA both times, and core reads 14.179 mV on the bus and
++2.98917 and +2.98918 dB.
+It does cost CPU on the larger decks.
+Run in pairs side by side on the same three cores (run solver_time, each pair the same deck with and
+without ``.option klu``), the decks took:
+
+.. list-table:: CPU of the same deck with each solver (run solver_time, extracted core)
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Sparse
+     - KLU
+   * - core, tt
+     - 6,494
+     - 17.8 s
+     - 19.6 s
+   * - idle, tt
+     - 2,008
+     - 47.6 s
+     - 30.3 s
+   * - array_beams, unit view, sample 2, beam 1, first 1 ns
+     - 208
+     - 40.3 s
+     - 22.2 s
+
+A slice tone transient of the trim took 142.5 s on the sparse solver against 88.8 s on KLU, one after
+the other on one core (the lever timing of Sign-off time).
+The sign-off therefore keeps KLU, and the operating point is made robust in two other ways.
+The tanh-limited LO driver starts every line at VCC, as the trapezoid did, so that every deck starts from
+the operating point that the sign-off has always solved (design notes, Operating point of the tanh-limited
+driver).
+On that driver the failing draw converges under KLU after dynamic gmin stepping, 12.8 CPU-seconds to its
+first time step (run op_tanh, the op_study deck with the new driver), while the node sets on the new
+driver were still stepping gmin after two minutes.
+``make beams-op`` runs the first 20 ps of every draw and direction of ``make beams`` on commit d6570c9,
+and all eight reach their operating point under KLU (run beams_op): five after dynamic gmin stepping, the
+other three by plain Newton iteration, and none needs true gmin or source stepping.
+For any later draw, the command benches' deck runner runs a deck once more on the default solver when KLU
+loses its operating point (gmin and source stepping failed and the run stopped), says so in the bench's
+output and keeps the first log beside it; a plain deck has no such second run.
+
 Beams with mismatch
 ~~~~~~~~~~~~~~~~~~~
 
 ``make beams`` lights the four-slice array from each beam's direction in turn, with the kit's mismatch
 drawn (samples 1 and 2, tt), and builds the cross-talk matrix of the four buses.
-The figures below come from its run with ``--schematic`` on commit b6dfa93, before the balance capacitors
-were drawn, so they are schematic figures; the mismatch draws, not the core's parasitics, set them.
+The figures below come from run beams_ext, ``make beams`` on commit 2c11980: the extracted core with every
+drawn unit device as its own instance (the unit view), the tanh-limited LO driver and the default sparse
+solver.
+All eight runs completed, each reaching its operating point by plain Newton iteration, and took
+149 CPU-minutes and 57 minutes on three cores (user time of the make target, beside other work on the
+machine).
 Each row is a bus and each column the direction of the wave, in mV at 40 MHz, for -30 dBm an antenna.
 
-.. list-table:: Bus amplitudes with mismatch, sample 1 (array_beams)
+.. list-table:: Bus amplitudes with mismatch, sample 1 (run beams_ext, extracted core)
+   :header-rows: 1
+
+   * - Bus
+     - u = -0.75
+     - u = -0.25
+     - u = +0.25
+     - u = +0.75
+   * - 1
+     - 56.680
+     - 0.176
+     - 0.420
+     - 0.204
+   * - 2
+     - 0.061
+     - 57.182
+     - 0.099
+     - 0.423
+   * - 3
+     - 0.509
+     - 0.231
+     - 56.776
+     - 0.290
+   * - 4
+     - 0.157
+     - 0.401
+     - 0.174
+     - 56.800
+
+.. list-table:: Bus amplitudes with mismatch, sample 2 (run beams_ext, extracted core)
+   :header-rows: 1
+
+   * - Bus
+     - u = -0.75
+     - u = -0.25
+     - u = +0.25
+     - u = +0.75
+   * - 1
+     - 56.174
+     - 0.230
+     - 0.140
+     - 0.318
+   * - 2
+     - 0.298
+     - 56.336
+     - 0.186
+     - 0.252
+   * - 3
+     - 0.327
+     - 0.338
+     - 56.286
+     - 0.182
+   * - 4
+     - 0.186
+     - 0.182
+     - 0.255
+     - 56.536
+
+Beam 1's null at u = -0.25 is 50.2 dB (sample 1) and 47.8 dB (sample 2), against 20 dB required
+and 30 dB as the stretch row.
+The worst cross-talk among the four beams is 40.9 dB (sample 1, beam 3 for a wave from beam 1's
+direction).
+In the other sample the worst is 44.4 dB.
+Without mismatch the array's null is set by the simulator alone (see the rows above).
+
+The earlier record, ``make beams`` run with ``--schematic`` on commit b6dfa93 (schematic core, trapezoid
+LO driver), gave 59.7 and 43.9 dB for beam 1's null and 41.7 dB for the worst cross-talk (sample 2,
+beam 4 for a wave from beam 3's direction).
+The schematic draws each quad position as one npn13G2 with Nx set to N (5 in subcells A and C, 7 in B),
+and the kit draws one area factor, agauss(1, 0.1), per instance whatever its Nx.
+Each schematic quad device so carries the full 10 % area sigma, where the N units drawn in the layout
+average it down by the square root of N (2.2 and 2.6 times), and its junction capacitances scale as
+Nx^0.8 (cjcp) to Nx^0.975 (cje) where N units give N times a unit's.
+The schematic's figures below therefore overstate the quads' mismatch; the merged view that the sign-off
+simulates (one instance with m set to N, one draw shared by the N copies) overstates it in the same way,
+and the figures to quote for the IP are those of the unit view above.
+Two draws do not show the difference, though: the unit view's worst cross-talk (40.9 dB) lies below the
+schematic's (41.7 dB), and so does its null in sample 1.
+The two netlists draw different values under the same seed, and the devices outside the quads, whose
+mismatch is the same in both views, may set these figures; more samples would be needed to separate the
+views.
+
+.. list-table:: Bus amplitudes with mismatch, sample 1 (array_beams, commit b6dfa93, schematic core)
    :header-rows: 1
 
    * - Bus
@@ -517,7 +694,7 @@ Each row is a bus and each column the direction of the wave, in mV at 40 MHz, fo
      - 0.032
      - 57.738
 
-.. list-table:: Bus amplitudes with mismatch, sample 2 (array_beams)
+.. list-table:: Bus amplitudes with mismatch, sample 2 (array_beams, commit b6dfa93, schematic core)
    :header-rows: 1
 
    * - Bus
@@ -545,12 +722,6 @@ Each row is a bus and each column the direction of the wave, in mV at 40 MHz, fo
      - 0.187
      - 0.474
      - 57.588
-
-Beam 1's null at u = -0.25 is 59.7 dB (sample 1) and 43.9 dB (sample 2), against 20 dB required and 30 dB
-as the stretch row.
-The worst cross-talk among the four beams is 41.7 dB (sample 2, beam 4 for a wave from beam 3's
-direction).
-Without mismatch the array's null is set by the simulator alone (see the rows above).
 
 Beam patterns on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
