@@ -207,7 +207,7 @@ source-study: deps all
 	  --out $(CURDIR)/$(SOURCE_STUDY)/trapezoid
 
 # record: the neighbour-grid search on the search set of every trim folder of a sign-off run, against the codes
-# that the plane search held there; differing codes are run on transistors
+# that the plane search held there; differing codes are run on transistors, with the run's start-up file
 SEARCH_RUN ?= build/signoff/beam_mixer
 search-compare: deps all
-	$(PYTHON) -m beammixer.trim compare $(wildcard $(SEARCH_RUN)/spec/trim/*/)
+	SPICE_USERINIT_DIR=$(abspath $(SEARCH_RUN))/spice $(PYTHON) -m beammixer.trim compare $(wildcard $(SEARCH_RUN)/spec/trim/*/)

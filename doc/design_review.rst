@@ -183,3 +183,72 @@ The findings below were taken into the plan and built in the second landing.
      - Identical per-unit leads joined at each quad in the layout, and the schematic's estimated loads per
        unit.
      - The mixer_core layout document gives the extracted per-unit loads; ``make trim-nominal`` on the extracted core.
+   * - 22
+     - The whole sign-off takes 315 to 344 CPU-minutes, about 160 to 175 minutes on two cores against CI's
+       120.
+     - high
+     - The whole ``.ci/run`` pinned to two cores within 100 minutes, the sign-off as it stands within 150
+       CPU-minutes: the LO driver without breakpoints, the trim's search by a refitted plane, and the
+       residual fit's second pass on the first pass's sensitivities.
+     - Run J, the pinned two-core ``.ci/run`` of the submitted commit (results document, Sign-off time),
+       and the lever timings beside it; the budget still missed stands in signoff/pending (ci_time).
+   * - 23
+     - Each quad position of the schematic is one Nx=N device with the full area sigma, so the schematic
+       overstates the quads' mismatch by sqrt(N), and the README quoted its beam null.
+     - medium
+     - Every mismatch figure quoted for the IP comes from the extracted core with every unit device.
+     - ``make beams`` on the extracted core at tt with both seeds (run beams_ext), quoted in the README and
+       the datasheet.
+   * - 24
+     - One array run with the kit's mismatch (seed 1, wave from beam 2) lost its operating point under KLU.
+     - medium
+     - The LO driver starts every line at VCC, as the trapezoid did, and the command benches' runner takes a
+       deck whose operating point KLU loses once more on the default solver; node sets, a supply ramp and
+       the sparse solver were tried on the failing draw.
+     - The record over the failing draw (runs op_study and op_tanh) and ``make beams-op`` over all eight
+       draws and directions (run beams_op); tests/test_runner.py for the second run.
+   * - 25
+     - The shared deck runner lives in stress.py, and model.py mixes deck writing, reading, fitting and the
+       bench's flow.
+     - low
+     - runner.py holds the runner; model.py is split into model_decks, model_reading and model_fitting.
+     - The tests, and the trim and model benches at tt without mismatch before and after the split (runs
+       trim_before, trim_after, model_before, model_after): every log and wave file byte for byte the same.
+   * - 26
+     - A power-down that pulls VLOB to VSS puts 3.82 V on the quads' Vcb with the LO running.
+     - high
+     - VLOB and the RF centre tap held by high-value dividers in power-down; only VBT goes to VSS.
+     - Later work: the stress bench through power-down with the LO running. No lever chosen here constrains
+       it, since the sign-off keeps every unit device and the LO driver may keep running.
+   * - 27
+     - A disabled mixer's tail collectors float above BVCEO with their bases at VSS, and no stress run
+       covers the mode.
+     - medium
+     - The stress bench runs each mode and judges each off device against the limit that applies.
+     - Later work: the stress bench with mixer 1 alone enabled.
+   * - 28
+     - The power-down current would read the 1 Gohm node shunts and the fixture's 1 Mohm across IREF.
+     - medium
+     - The fixture opens the IREF branch with PD; the row reads the slice's own VCC pin and prints the
+       shunts' current beside it.
+     - Later work: the pd_current bench.
+   * - 29
+     - The merge alone leaves the existing rows near 190 CPU-minutes, and the modes and drawn blocks add
+       about 80.
+     - high
+     - The existing sign-off first to at most 150 CPU-minutes; the mode rows on the slice fixture and short
+       benches.
+     - The run-count table and run J (results document, Sign-off time); the merged view was timed and not
+       taken (design notes, Merged view and the trim's frozen-LO weights).
+   * - 30
+     - An isolation row on the array compares two numerical floors.
+     - medium
+     - Both single-beam rows on the slice fixture, two slice transients a corner.
+     - Later work: one_beam_gain and off_beam_isolation at every corner.
+   * - 31
+     - The runner's pool reads os.cpu_count(), which ignores the CPU affinity, so a two-core run held up
+       to sixteen ngspice processes.
+     - medium
+     - The pool follows the CPUs that the process may use.
+     - tests/test_runner.py runs the pool under a two-CPU affinity; run J records the pinned run's peak
+       memory.
