@@ -147,7 +147,8 @@ It has not been characterised at other LO levels, edges or source impedances.
      -
      - high level VCC, low level VCC - 0.5 V
      -
-     - CML, 50 ohm a line, 30 ps edges
+     - CML, 50 ohm a line, the slope of a 30 ps edge at each crossing; the benches drive a tanh-limited
+       sine (earlier records a 30 ps trapezoid, named with their runs)
    * - RF frequency
      -
      - 2.40 GHz

@@ -1460,6 +1460,58 @@ At code 0 the DAC sinks under 0.1 nA.
 The first cut's DAC reached from 3.4 % below the target to 2.6 % above it at slow_cold.
 
 
+LO driver
+~~~~~~~~~
+
+Each LO line of the fixtures is a tanh-limited sine whose slope at the crossing is that of the 30 ps
+edge, through the same 50 ohm, and starts at VCC.
+It replaced a 30 ps trapezoid, whose edge corners are breakpoints (32 in every LO period of a slice) that
+set the time step of every LO-driven run (Sign-off time).
+``make source-study`` runs every sign-off bench at tt without mismatch on both drivers, in two trees that
+differ in the driver alone (run source_study on commit b366d85, extracted core; the trapezoid's trim
+reads the step table that ``make trim-slope`` wrote for it at commit c711e5c).
+
+.. list-table:: Every sign-off bench at tt on both LO drivers (run source_study, extracted core)
+   :header-rows: 1
+
+   * - Bench, figure
+     - Trapezoid
+     - tanh-limited
+   * - array, conversion gain
+     - +2.988 dB
+     - +2.986 dB
+   * - array, beam 1 null, no mismatch
+     - 105.7 dB
+     - 105.4 dB
+   * - p1db, input P1dB
+     - -6.02 dBm
+     - -6.11 dBm
+   * - noise, DSB noise figure (estimate)
+     - 11.52 dB
+     - 11.52 dB
+   * - idle, supply current
+     - 21.299 mA
+     - 21.299 mA
+   * - stress, highest Vce, Vcb, reverse Veb (3.6 V, 85 C)
+     - 1.107, 0.395, -0.298 V
+     - 1.107, 0.391, -0.298 V
+   * - bias_loop, phase margin
+     - 58.1 deg
+     - 58.1 deg
+   * - trim, HR3 and HR5 at mid-code on transistors, worst mixer
+     - 74.7, 75.4 dBc
+     - 72.9, 75.5 dBc
+   * - model, conversion gain against the transistors
+     - 0.101 dB
+     - 0.099 dB
+
+The trapezoid's figures equal those of run H2 to the digits that the sign-off table gives.
+Only the figures that depend on the edge's shape move: the P1dB by 0.09 dB, the quads' Vcb by 4 mV and the
+mismatch-free HR3 at mid-code by 1.8 dB, all far inside their limits.
+The HR3 step per code in switching operation was taken again on the new driver (run trim_slope_tanh,
+``make trim-slope``): it is 2.08 to 3.16 times the frozen-LO step at 63 to 76 degrees over the five corners
+of the table, against 2.20 to 3.56 times at 66 to 81 degrees on the trapezoid.
+
 Sign-off time
 -------------
 

@@ -67,7 +67,7 @@ Two commands do all the set-up, each building what it needs first:
 | `make test` | netlists every schematic, writes the slices and model slices from the tap table, draws and extracts mixer_core, compiles the mixer model, and runs the tests |
 
 `make check-codemap` runs the model's DAC code-map check alone at typical (the own test of the planted fault dac_gates_crossed). `make signoff` runs the sign-off of the slice (`signoff run signoff/mixer_core.toml` judges the drawn core alone, and CI runs both).
-The records of the results document are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes) and `make trim-skew` (the trim with one LO phase 1 ps late: the model fitted without the skew and run with it against the transistors, and HR3 after the trim against before it).
+The records of the results document are make targets outside CI: `make sweeps` (bias supply sweeps and DAC reach), `make trim-nominal` (HR3 and HR5 at mid-code and the HR3 null codes with no mismatch at every corner), `make trim-slope` (the HR3 step per code in switching operation, which the trim bench reads from records/trim_steps.csv), `make beams` (the four beams with the kit's mismatch), `make beams-op` (the operating point of every draw and direction of `make beams`), `make crossed` (each block's shortest bench at the crossed corners), `make step-study` (the time-step ceiling), `make model-beams` (the beam patterns of the model array at every corner and seed), `make desens` (beam 1's desensitisation by an interferer in its null, on the model array, with one slice's check on transistors), `make trim-sweep` (HR3 and HR5 of the model against each outer code, with transistor checks at three codes), `make trim-skew` (the trim with one LO phase 1 ps late: the model fitted without the skew and run with it against the transistors, and HR3 after the trim against before it), `make source-study` (every sign-off bench at typical on the tanh-limited LO driver and on the trapezoid driver it replaced) and `make search-compare` (the neighbour-grid search on the search set of every trim folder of a sign-off run, against the codes that the plane search held).
 The benches force and probe nets inside mixer_core by their extracted names; for a `--schematic` run, write the slices for the schematic first with `make slices VIEW=schematic`.
 
 ## Layout of the project
@@ -80,7 +80,7 @@ The benches force and probe nets inside mixer_core by their extracted names; for
 | beammixer/ | the LO tap tool, which writes the four slices, and the bench measurements |
 | benches/ | ngspice decks and the slice, array and model fixtures |
 | layout/ | the Magic Tcl script that draws mixer_core and the KLayout steps beside it |
-| records/ | the records configuration (crossed corners, beams with mismatch, settling, time-step, trim-step and model records), the trim bench's step table, written by `make trim-slope`, and the model's tt beam patterns, written by `make model-beams` |
+| records/ | the records configuration (crossed corners, beams with mismatch, settling, time-step, trim-step and model records), the trim bench's step table, written by `make trim-slope`, the trapezoid driver's table that `make source-study` reads, and the model's tt beam patterns, written by `make model-beams` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs that the project writes itself |
 | doc/ | datasheet, results, design review and design notes, and the scripts that draw their figures (plots.py, diagram.py, beam_patterns.py) |
