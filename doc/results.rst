@@ -13,19 +13,14 @@ the records marked model simulate it in place of the mixers.
 Sign-off run
 ------------
 
-The figures of this section come from run H2: one ``bash .ci/run`` of commit caf8ae3 in a fresh clone
-with an empty HOME on 2026-12-21, on this machine's eight cores, in which both configurations ended
-SIGNOFF PASS (Sign-off time below).
-Its figures without mismatch equal those of run E (commit 4531e70) to the digits given, and its trim and
-model rows those of runs trim_rf and model_rf, which the section on the production trim and the model
-describes.
-In run E every figure without mismatch equalled that of run D (commit 92b9aba) to the digits given, except the
-nulls, which are figures of the simulator's floor (slow_cold moved from 93.6 to 93.3 dB), and the reverse
-Veb, which the dropped dummies held at 0 V.
-The seeds' figures changed, because the extracted copy no longer holds the dummies and so draws mismatch
-in another order.
-Run E's slice configuration ended SIGNOFF OPEN (10 of 13 spec items passed, the other three, hr3, hr5 and
-model_gain, then on the pending list), and mixer_core's ended SIGNOFF PASS.
+The figures of this section come from run J: one ``.ci/run`` of commit d6570c9 in a fresh clone with an
+empty HOME on 2026-12-21, pinned to two cores of this machine (Sign-off time below), in which both
+configurations ended SIGNOFF PASS.
+Every transient of it drives the LO from the tanh-limited driver (LO driver below), and every figure was
+taken again on it.
+Against run H2 (commit caf8ae3, trapezoid driver), every figure without mismatch stays within the
+differences that the source study gives at tt, and the trim rows move by the mismatch draws' response to
+the new edge, as the production trim section gives.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -51,7 +46,7 @@ model_gain, then on the pending list), and mixer_core's ended SIGNOFF PASS.
      - 85 C
      - bcs
 
-.. list-table:: Rows of the specification (run H2, extracted core)
+.. list-table:: Rows of the specification (run J, extracted core)
    :header-rows: 1
 
    * - Row
@@ -63,21 +58,21 @@ model_gain, then on the pending list), and mixer_core's ended SIGNOFF PASS.
    * - Conversion gain, terminated input to a loaded beam bus (array)
      - at least 0 dB
      - +2.99 dB
-     - +4.90 dB
-     - +1.54 dB
-     - 1.54 dB
+     - +4.91 dB
+     - +1.53 dB
+     - 1.53 dB
    * - Beam 1 null, interferer at u = -0.25, no mismatch (array)
      - at least 20 dB
-     - 105.7 dB
-     - 93.3 dB
-     - 98.0 dB
-     - 73.3 dB
+     - 105.4 dB
+     - 96.1 dB
+     - 98.7 dB
+     - 76.1 dB
    * - Input P1dB of one slice (p1db)
      - at least -12 dBm
-     - -6.02 dBm
-     - -7.12 dBm
-     - -5.40 dBm
-     - 4.88 dB
+     - -6.11 dBm
+     - -7.17 dBm
+     - -5.49 dBm
+     - 4.83 dB
    * - DSB noise figure of four slices, estimate (noise)
      - at most 17 dB
      - 11.52 dB
@@ -98,10 +93,10 @@ model_gain, then on the pending list), and mixer_core's ended SIGNOFF PASS.
      - 0.281 V
    * - Highest HBT Vcb, 3.6 V, 85 C (stress)
      - at most 3.8 V
-     - 0.395 V
+     - 0.391 V
      - 0.361 V
-     - 0.468 V
-     - 3.33 V
+     - 0.463 V
+     - 3.34 V
    * - Highest reverse HBT Veb, 3.6 V, 85 C (stress)
      - at most 1.0 V
      - -0.298 V
@@ -116,45 +111,43 @@ model_gain, then on the pending list), and mixer_core's ended SIGNOFF PASS.
      - 6.8 deg
    * - HR3 after trim, worst mixer, seeds 1 and 2 (trim, transistors at the held codes)
      - at least 40 dBc
-     - 65.5, 64.3 dBc
-     - 58.0, 61.2 dBc
-     - 63.0, 63.9 dBc
-     - 18.0 dB
+     - 65.9, 65.4 dBc
+     - 58.4, 62.1 dBc
+     - 62.8, 63.8 dBc
+     - 18.4 dB
    * - HR5 after trim, same runs
      - at least 40 dBc
-     - 54.7, 59.9 dBc
-     - 53.9, 55.3 dBc
-     - 54.7, 61.5 dBc
-     - 13.9 dB
+     - 55.2, 55.5 dBc
+     - 54.4, 54.4 dBc
+     - 55.2, 61.5 dBc
+     - 14.4 dB
    * - HR3 before trim, mid-code, model at the corner's supply and temperature (trim)
      - printed
-     - 46.9, 51.4 dBc
-     - 44.8, 49.3 dBc
-     - 47.4, 50.5 dBc
+     - 47.5, 52.0 dBc
+     - 45.9, 50.2 dBc
+     - 47.9, 51.0 dBc
      -
    * - HR5 before trim, same
      - printed
-     - 49.1, 53.6 dBc
-     - 46.7, 50.7 dBc
-     - 49.0, 54.9 dBc
+     - 49.6, 54.4 dBc
+     - 47.6, 51.7 dBc
+     - 49.7, 55.8 dBc
      -
    * - Held trim codes, both DACs of every mixer, seeds 1 and 2 (trim)
      - inside 0 to 31
-     - 10 to 21
      - 10 to 22
+     - 10 to 23
      - 9 to 20
-     - 9 codes
+     - 8 codes
    * - Model conversion gain against the transistors, worst mixer (model)
      - within 0.5 dB
-     - 0.101 dB
-     - 0.085 dB
-     - 0.113 dB
+     - 0.099 dB
+     - 0.079 dB
+     - 0.115 dB
      - 0.39 dB
 
-The trim rows equal those of runs trim_rf (the trim bench at each corner with both seeds: tt and slow_cold on
-commit 28fde13, fast_hot on commit 02adb85; transistors at the held codes, extracted core; pre-trim from
-the model), and the model row those of runs model_rf (the model bench at each corner on commit 28fde13, model
-against the extracted core), as the section below gives.
+The trim rows are transistor figures at the held codes (pre-trim from the model's corner set), and the
+model row the model against the extracted core, as the section below gives.
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
 side by side.
 No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy; the record
@@ -183,7 +176,7 @@ The pre-trim figures (hr3_pre_db, hr5_pre_db) come from the model's corner set a
 held codes and carried back by the DAC's slope, and the bench prints them as model figures.
 The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (hr3_pre_27c_transistor_db).
 
-.. list-table:: Production trim, worst of the four mixers (runs trim_rf, extracted core)
+.. list-table:: Production trim, worst of the four mixers (run J, extracted core)
    :header-rows: 1
 
    * - Corner, seed
@@ -194,51 +187,60 @@ The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (h
      - HR5 after trim, transistors
      - Search set's HR3 at the held codes less the transistors', per mixer
    * - tt, 1
-     - 46.9 dBc
-     - 46.9 and 49.1 dBc
-     - 10 to 21
-     - 65.5 dBc
-     - 54.7 dBc
-     - -2.6 to +4.7 dB
-   * - tt, 2
-     - 51.6 dBc
-     - 51.4 and 53.6 dBc
-     - 13 to 18
-     - 64.3 dBc
-     - 59.9 dBc
-     - -0.2 to +3.8 dB
-   * - slow_cold, 1
-     - 45.3 dBc
-     - 44.8 and 46.7 dBc
+     - 47.4 dBc
+     - 47.5 and 49.6 dBc
      - 10 to 22
-     - 58.0 dBc
-     - 53.9 dBc
-     - -3.4 to +15.8 dB
-   * - slow_cold, 2
-     - 50.1 dBc
-     - 49.3 and 50.7 dBc
+     - 65.9 dBc
+     - 55.2 dBc
+     - -0.7 to +8.3 dB
+   * - tt, 2
+     - 52.2 dBc
+     - 52.0 and 54.4 dBc
      - 13 to 19
-     - 61.2 dBc
-     - 55.3 dBc
-     - +0.8 to +8.6 dB
+     - 65.4 dBc
+     - 55.5 dBc
+     - +0.1 to +2.8 dB
+   * - slow_cold, 1
+     - 45.8 dBc
+     - 45.9 and 47.6 dBc
+     - 10 to 23
+     - 58.4 dBc
+     - 54.4 dBc
+     - -2.9 to +15.3 dB
+   * - slow_cold, 2
+     - 50.6 dBc
+     - 50.2 and 51.7 dBc
+     - 13 to 20
+     - 62.1 dBc
+     - 54.4 dBc
+     - -0.4 to +7.4 dB
    * - fast_hot, 1
-     - 46.3 dBc
-     - 47.4 and 49.0 dBc
+     - 47.1 dBc
+     - 47.9 and 49.7 dBc
      - 9 to 20
-     - 63.0 dBc
-     - 54.7 dBc
-     - -6.1 to +8.1 dB
+     - 62.8 dBc
+     - 55.2 dBc
+     - -6.2 to +6.5 dB
    * - fast_hot, 2
-     - 50.0 dBc
-     - 50.5 and 54.9 dBc
+     - 50.8 dBc
+     - 51.0 and 55.8 dBc
      - 12 to 17
-     - 63.9 dBc
+     - 63.8 dBc
      - 61.5 dBc
-     - -9.8 to +2.7 dB
+     - -10.6 to +2.9 dB
+
+The plane search ran 7 model runs in every corner and seed, and the neighbour grid that it replaced, run
+on the same search sets, ran 12 to 17 and held the same codes in all six (``make search-compare`` on run
+J's trim folders, and on run trim_tt2 at tt, which printed run J's tt figures to the last digit).
+Each corner and seed ran 45 model runs in all, and the corner set carried the residual HR3 and HR5 of the
+held codes at every corner, fast_hot included, with no model run stalling its time step.
+On the trapezoid driver (runs trim_rf) HR3 after trim read 65.5, 64.3, 58.0, 61.2, 63.0 and 63.9 dBc in
+the order of the table, and HR5 54.7, 59.9, 53.9, 55.3, 54.7 and 61.5 dBc.
 
 The search set's prediction at the held codes and the transistors sit near 60 to 80 dBc there, where
 residuals of 1e-4 of the fundamental decide the figure, so the last column spreads by several dB.
 HR5 is not searched.
+The rest of this section describes runs trim_rf, on the trapezoid driver.
 Runs trim_rf carry the model's RF input load, RF and switch poles, LO line pole and common switching delay
 (mixer model document); against the model before them (run G at tt and slow_cold, run trim_fh2 at
 fast_hot, commits 89ddf45 and 5b6cb15) the worst HR3 after trim moves from 57.3 to 65.5 dBc at tt seed 1,
@@ -1514,6 +1516,133 @@ of the table, against 2.20 to 3.56 times at 66 to 81 degrees on the trapezoid.
 
 Sign-off time
 -------------
+
+The budget is set on a two-core machine.
+The whole ``.ci/run`` of a fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1 bash
+.ci/run``), must finish within 100 minutes of wall time, and the sign-off as it stands within 150
+CPU-minutes of user time (children included), so that the modes and drawn leaf cells that follow fit in
+180 CPU-minutes with their own runs.
+
+Run J, the pinned two-core ``.ci/run`` of commit d6570c9 in a fresh clone beside a copy of ../shared with
+an empty HOME, took J_USER CPU-seconds of user time (J_CPUMIN CPU-minutes), J_SYS s of system time and
+J_WALL minutes of wall time, and exited J_EXIT.
+J_VERDICT
+Its largest process held J_RSS MB (resident), and at most two ngspice processes ran at once.
+The machine's other six cores ran records (the source study and the cost runs below) during it, as the
+sign-off's own parallel runs loaded every core in the eight-core runs before it.
+Run K, the whole ``.ci/run`` of commit K_COMMIT on all eight cores in a fresh clone with an empty HOME, took
+K_USER CPU-seconds of user time (K_CPUMIN CPU-minutes) and K_WALL minutes of wall time, against run H2's 44.4
+minutes.
+The commits between d6570c9 and K_COMMIT change documents, records and the record targets of the Makefile
+and trim.py, and no deck or bench that CI runs.
+
+Both budgets are missed: this is the first recorded attempt at them, and the row stands in
+signoff/pending (ci_time).
+J_SETS
+
+.. list-table:: Runs of a whole sign-off and their cost (tanh-limited LO driver, extracted core)
+   :header-rows: 1
+
+   * - Bench
+     - Runs in the sign-off
+     - CPU a run
+     - Measured on
+   * - array
+     - 2 array transients x 3 corners
+     - 487 s a transient
+     - run J's tt main-lobe deck alone on one core (run cost_array)
+   * - trim
+     - (5 slice tone transients, the characterisation, load and termination decks of one set at tt and
+       two at the extremes, and 45 model runs) x 3 corners x 2 seeds
+     - 1,539 s a corner and seed at tt; a tone transient 127 s, a model run 11.7 s
+     - run trim_tt2 (tt, both seeds side by side on three cores, 3,077 s), and its ver3 and
+       model_search_009 decks alone on one core (runs cost_tone, cost_model)
+   * - p1db
+     - 3 slice transients x 3 corners
+     - 285 s for the three
+     - run source_study's tt deck alone on one core (run cost_p1db)
+   * - stress
+     - 2 passes x 3 corners
+     - 88 s for the record pass
+     - run source_study's tt record deck alone (run cost_stress)
+   * - model
+     - characterisation, 3 model runs and one slice transient x 3 corners
+     - 187 s at tt
+     - ``signoff sim signoff/beam_mixer.toml model --corner tt`` on two cores (run cost_model_bench)
+   * - noise
+     - 9 .noise sweeps, tt
+     - 360 s
+     - commit c485064 (run ext_noise2); the LO is frozen, so the driver does not bear on it
+   * - idle, bias_loop
+     - 3 each, and bias_loop 3 more under its fault
+     - 28 s and 78 s at tt
+     - runs cost_idle and cost_bias_loop, the same command as cost_model_bench
+   * - core (mixer_core)
+     - 3, with DRC, LVS and extraction
+     - 45 to 56 s
+     - commit ae2f384 (runs core_before and core_after)
+
+Levers for two cores
+~~~~~~~~~~~~~~~~~~~~
+
+Each lever was timed on its own against the design before it, one run after the other on this machine.
+The deck for the transient levers is the trim's slice tone transient at tt (7.12 GHz at mid-code, no
+mismatch, the trim's 4 ps step ceiling), run by ngspice alone on one core while other runs shared the
+machine's other cores (runs lever_*, decks written by the trim's deck writer on commit 318f498).
+
+.. list-table:: Levers timed for the two-core budget
+   :header-rows: 1
+
+   * - Lever
+     - Run timed
+     - Before
+     - After
+     - Taken
+   * - LO driver as tanh-limited sines, no breakpoints
+     - slice tone transient, unit view
+     - 174.0 s, trapezoid driver
+     - 104.7 s (0.60)
+     - yes
+   * - Quads' parallel units merged (m set to N)
+     - the same deck, trapezoid and tanh-limited driver
+     - 174.0 s and 104.7 s
+     - 136.3 s (0.78) and 98.6 s (0.94)
+     - no: it breaks the trim's frozen-LO weights on a mismatch draw (design notes, Merged view and the
+       trim's frozen-LO weights)
+   * - Step ceiling of 8 or 12 ps in place of 4 ps, tanh-limited driver
+     - the same deck, merged view
+     - 7,509 time points, 88.8 s
+     - 6,895 points, 75.7 s (8 ps); 7,150 points, 79.3 s (12 ps)
+     - no: the third-harmonic response moved by up to 6.1 dB (8 ps) and 3.1 dB (12 ps)
+   * - reltol 3e-4 in place of 1e-4, tanh-limited driver
+     - the same deck, merged view
+     - 7,509 points, 88.8 s
+     - 7,509 points, 103.3 s
+     - no: the ceiling, not the tolerance, sets the step
+   * - Default sparse solver in place of KLU
+     - the same deck, merged view
+     - 88.8 s
+     - 142.5 s
+     - no (results, Operating point on a mismatch draw)
+   * - Trim search by a refitted plane in place of the neighbour grid
+     - the search on the trim's search set of every corner and seed (run J, ``make search-compare``)
+     - 12 to 17 model runs, neighbour grid
+     - 7 model runs, the same held codes in all six
+     - yes
+   * - Residual fit's second pass on the first pass's sensitivities
+     - model runs of one fit (tests/test_model.py)
+     - 22 runs (corner set, HR3 and HR5), 8 (search set)
+     - 14 and 6
+     - yes
+   * - Deck runner's pool by the CPUs the process may use
+     - trim bench at tt without mismatch under ``taskset -c 2,3`` (runs trim_before, trim_after)
+     - 7 to 8 ngspice processes at once
+     - 2 at most, every log byte for byte the same
+     - yes
+
+Runs on the trapezoid driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 
 Run H2, the whole ``.ci/run`` of commit caf8ae3 in a fresh clone beside a copy of ../shared with an empty
 HOME on 2026-12-21, took 18,917 CPU-seconds of user time (315 CPU-minutes, children included), 407 s of
