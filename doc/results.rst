@@ -1524,10 +1524,12 @@ CPU-minutes of user time (children included), so that the modes and drawn leaf c
 180 CPU-minutes with their own runs.
 
 Run J, the pinned two-core ``.ci/run`` of commit d6570c9 in a fresh clone beside a copy of ../shared with
-an empty HOME, took J_USER CPU-seconds of user time (J_CPUMIN CPU-minutes), J_SYS s of system time and
-J_WALL minutes of wall time, and exited J_EXIT.
-J_VERDICT
-Its largest process held J_RSS MB (resident), and at most two ngspice processes ran at once.
+an empty HOME, took 15,098 CPU-seconds of user time (252 CPU-minutes), 294 s of system time and
+131.7 minutes of wall time, and exited 0.
+Both configurations ended SIGNOFF PASS: beam_mixer with the lock, 13 of 13 spec items (7,494 s) and both
+faults (296 s), and mixer_core with its lock, DRC, LVS, extraction, spec and fault.
+Its largest process held 4,394 MB resident, and up to four ngspice processes ran at once (two benches side
+by side, each with its two decks).
 The machine's other six cores ran records (the source study and the cost runs below) during it, as the
 sign-off's own parallel runs loaded every core in the eight-core runs before it.
 Run K, the whole ``.ci/run`` of commit K_COMMIT on all eight cores in a fresh clone with an empty HOME, took
@@ -1538,7 +1540,20 @@ and trim.py, and no deck or bench that CI runs.
 
 Both budgets are missed: this is the first recorded attempt at them, and the row stands in
 signoff/pending (ci_time).
-J_SETS
+Run J's 131.7 minutes would also miss CI's limit of 120 minutes on a two-core machine.
+On two cores the wall time follows the CPU time, so 100 minutes needs about 200 CPU-minutes.
+The trim sets the time: its six corners and seeds take about 9,200 of the 15,098 CPU-seconds (1,539 s a
+corner and seed in the table below), of which the 45 model runs take about 530 s and the five tone
+transients about 640 s.
+The array's six transients take about 2,900 s, the P1dB's nine about 860 s, and the other benches, the
+faults, the build and the tests together about 2,100 s.
+The levers taken cut the array transient to 0.52 of its cost (938 to 487 s), the P1dB transient to 0.40
+(240 to 95 s), the search to 7 model runs from 12 to 17, and the residual fits by 10 model runs a corner
+and seed.
+Levers not yet tried are the tt corner set (24 model runs a seed, which at tt repeats the search set's
+conditions, so the pre-trim HR5 could come from one more transistor tone at mid-code) and a model-run
+window that starts after the model's own settling (the model has no bias network), both of which change
+printed pre-trim figures and need the comparison at every corner and seed that the search had.
 
 .. list-table:: Runs of a whole sign-off and their cost (tanh-limited LO driver, extracted core)
    :header-rows: 1

@@ -20,35 +20,35 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 ## Results
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
-Run E is the whole sign-off of commit 4531e70 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), and each row names its run and whether it simulated the extracted core or the schematic of mixer_core.
-The trim rows come from runs trim_rf (the trim bench at each corner with both seeds, on commit 28fde13 at tt and slow_cold and on commit 02adb85 at fast_hot) and the model row from runs model_rf (the model bench at each corner on commit 28fde13); the model's figures are model runs whose parameters come from transistor runs with the extracted core.
-Run H2, the whole sign-off of commit caf8ae3 (`bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-21), ended SIGNOFF PASS for both configurations and printed every sign-off row below to the digits given, those of run E and of runs trim_rf and model_rf alike; it took 315 CPU-minutes and 44.4 minutes on eight cores against a budget of 200 CPU-minutes and 30 minutes, which stays unmet in signoff/pending. Run I, the same of commit 2c16912 in a fresh clone made in an empty folder with nothing beside it, printed the same figures, ended SIGNOFF PASS in both configurations and took 344 CPU-minutes and 48.4 minutes.
+Run J is the whole `.ci/run` of commit d6570c9, pinned to two cores in a fresh clone with an empty HOME (`taskset -c 0,1 bash .ci/run`, on 2026-12-21); both configurations ended SIGNOFF PASS, and the sign-off rows below come from it.
+Every transient of run J drives the LO from tanh-limited sines with the 30 ps edges' slope, which replaced the trapezoid driver of the earlier runs; the records marked trapezoid driver ran on it, and the results document gives every bench at tt on both drivers (run source_study).
+Run J took 252 CPU-minutes and 132 minutes on two cores, against a budget of 150 CPU-minutes and 100 minutes, which stays unmet in signoff/pending; run K, the same on all eight cores of commit b03008d, took K_WALL minutes.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.54 dB (fast_hot) | array, run E, extracted core |
-| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.7 dB | 93.3 dB (slow_cold) | array, run E, extracted core |
+| Conversion gain, terminated input to a loaded beam bus | at least 0 dB | +2.99 dB | +1.53 dB (fast_hot) | array, run J, extracted core |
+| Beam 1 null, interferer at u = -0.25, no mismatch (sign-off) | at least 20 dB | 105.4 dB | 96.1 dB (slow_cold) | array, run J, extracted core |
 | Beam 1 null with the kit's mismatch, two draws | stretch 30 dB | 50.2 and 47.8 dB | tt only | `make beams` on commit 2c11980 (run beams_ext), extracted core with every unit device, tanh LO driver |
 | Cross-talk between beams with the kit's mismatch, worst of the four beams, two draws | record | 40.9 dB (sample 1, beam 3 for a wave from beam 1's direction) | tt only | `make beams` on commit 2c11980 (run beams_ext), extracted core with every unit device, tanh LO driver |
-| Shallowest beam null of the model array, every slice on slice0's cards, two seeds | record | 64.6 and 60.9 dB | 60.6 dB (fast_hot, seed 2) | `make model-beams` on commit a7639a2 (run model_beams2), model from the extracted core |
-| Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -7.49 dBm (seed 1) | tt only | `make desens` on commit 165bbb8 (run desens3), model from the extracted core; one slice at that level drops 1.09 dB on transistors and 0.98 dB on the model (seed 2: -7.31 dBm, 1.14 and 0.98 dB) |
-| Input P1dB of one slice | at least -12 dBm | -6.02 dBm | -7.12 dBm (slow_cold) | p1db, run E, extracted core |
-| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only | noise, run E, extracted core |
-| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) | idle, run E, extracted core |
-| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) | stress, run E, extracted core |
-| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.395 V | 0.468 V (ff) | stress, run E, extracted core |
-| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) | stress, run E, extracted core |
-| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) | bias_loop, run E, extracted core |
-| HR3 after trim, worst of four mixers, two mismatch seeds | at least 40 dBc (stretch 50) | 65.5, 64.3 dBc | 58.0 dBc (slow_cold, seed 1) | trim, runs trim_rf, transistors at the held codes, extracted core |
-| HR5 after trim, same runs | at least 40 dBc | 54.7, 59.9 dBc | 53.9 dBc (slow_cold, seed 1) | trim, runs trim_rf, transistors at the held codes, extracted core |
-| HR3 before trim, mid-code, two seeds | printed | 46.9, 51.4 dBc | 44.8 dBc (slow_cold, seed 1) | trim, runs trim_rf, model (corner set) |
-| HR5 before trim, mid-code, two seeds | printed | 49.1, 53.6 dBc | 46.7 dBc (slow_cold, seed 1) | trim, runs trim_rf, model (corner set) |
-| Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | 10 to 21 | 9 to 22 | trim, runs trim_rf, extracted core |
-| Model conversion gain against the transistors | within 0.5 dB | 0.101 dB | 0.113 dB (fast_hot) | model, model bench at each corner on commit 28fde13 (runs model_rf), model against transistors |
-| HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 74.7, 75.4 dBc | 56.8 dBc HR3 (fast_hot) | `make trim-nominal` on commit b733cd4 (run trim_nominal), extracted core |
-| Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +3.01 dB | +1.57 dB (fast_hot) | core, run E, extracted core |
-| Area of the drawn mixer_core | reported | 58,336 um2 | | run E, drawn layout |
+| Shallowest beam null of the model array, every slice on slice0's cards, two seeds | record | 64.6 and 60.9 dB | 60.6 dB (fast_hot, seed 2) | `make model-beams` on commit a7639a2 (run model_beams2), model from the extracted core, trapezoid driver |
+| Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -7.49 dBm (seed 1) | tt only | `make desens` on commit 165bbb8 (run desens3), model from the extracted core, trapezoid driver; one slice at that level drops 1.09 dB on transistors and 0.98 dB on the model (seed 2: -7.31 dBm, 1.14 and 0.98 dB) |
+| Input P1dB of one slice | at least -12 dBm | -6.11 dBm | -7.17 dBm (slow_cold) | p1db, run J, extracted core |
+| DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only | noise, run J, extracted core |
+| Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) | idle, run J, extracted core |
+| Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) | stress, run J, extracted core |
+| Highest HBT Vcb, 3.6 V, 85 C | at most 3.8 V | 0.391 V | 0.463 V (ff) | stress, run J, extracted core |
+| Highest reverse HBT Veb, 3.6 V, 85 C | at most 1.0 V | -0.298 V (none reversed) | -0.290 V (ff) | stress, run J, extracted core |
+| Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) | bias_loop, run J, extracted core |
+| HR3 after trim, worst of four mixers, two mismatch seeds | at least 40 dBc (stretch 50) | 65.9, 65.4 dBc | 58.4 dBc (slow_cold, seed 1) | trim, run J, transistors at the held codes, extracted core |
+| HR5 after trim, same runs | at least 40 dBc | 55.2, 55.5 dBc | 54.4 dBc (slow_cold, seeds 1 and 2) | trim, run J, transistors at the held codes, extracted core |
+| HR3 before trim, mid-code, two seeds | printed | 47.5, 52.0 dBc | 45.9 dBc (slow_cold, seed 1) | trim, run J, model (corner set) |
+| HR5 before trim, mid-code, two seeds | printed | 49.6, 54.4 dBc | 47.6 dBc (slow_cold, seed 1) | trim, run J, model (corner set) |
+| Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | 10 to 22 | 9 to 23 | trim, run J, extracted core |
+| Model conversion gain against the transistors | within 0.5 dB | 0.099 dB | 0.115 dB (fast_hot) | model, run J, model against transistors |
+| HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 72.9, 75.5 dBc (run source_study, tanh driver) | 56.8 dBc HR3 (fast_hot, trapezoid driver) | `make source-study` on commit b366d85 at tt; `make trim-nominal` on commit b733cd4 (run trim_nominal, trapezoid driver) at the extremes, extracted core |
+| Conversion gain of one mixer with the extracted core, referred to a loaded bus (mixer_core configuration) | at least 0 dB | +2.99 dB | +1.55 dB (fast_hot) | core, run J, extracted core |
+| Area of the drawn mixer_core | reported | 58,336 um2 | | run J, drawn layout |
 
 The sign-off's array carries no mismatch, so its null measures only the simulator; the record with the kit's mismatch is the one to quote for the IP.
 The rows that are not met or not built stand in signoff/pending with their reasons.
