@@ -10,8 +10,10 @@ Each mixer rejects the third and fifth LO harmonics with three subcells weighted
 each outer subcell is trimmed by a 5-bit current DAC.
 The slice runs from a 3.0 to 3.6 V supply over -40 to 85 C.
 
-Most figures here come from run E, the whole sign-off of commit 4531e70 (``bash .ci/run`` in a fresh
-clone), and every other figure names its own run.
+Most figures here come from run J, the whole sign-off of commit d6570c9 (``taskset -c 0,1 bash .ci/run``
+in a fresh clone), whose transients drive the LO from tanh-limited sines with the slope of a 30 ps edge,
+and every other figure names its own run and says where it ran on the trapezoid driver of the earlier
+runs.
 An extracted core is the leaf cells' schematics with the extracted layout of mixer_core, and a schematic
 core is the same with the schematic of mixer_core and its estimated wire loads.
 The drawn mixer_core is described in the mixer_core layout document.
@@ -87,7 +89,7 @@ above 3.6 V or a temperature outside -40 to 85 C.
    * - Collector-base voltage of any npn13G2
      - 3.8 V
      - BVCBO minimum, SG13G2 Process Specification, section 3.1
-     - 0.468 V (ff)
+     - 0.463 V (ff)
    * - Reverse emitter-base voltage of any npn13G2
      - 1.0 V
      - BVEBO minimum, SG13G2 Process Specification, section 3.1
@@ -104,7 +106,7 @@ above 3.6 V or a temperature outside -40 to 85 C.
 The specification requires every HBT to stay below its breakdown at 3.6 V and 85 C, and the sign-off holds
 every npn13G2 of the slice to the three junction ratings (rows hbt_vce, hbt_vcb and hbt_veb).
 The process specification gives them as minima, measured on an emitter of 0.07 um by 0.9 um.
-The highest voltages come from the stress bench of run E on the extracted core, with an in-beam signal of
+The highest voltages come from the stress bench of run J on the extracted core, with an in-beam signal of
 -12 dBm on the slice fixture at 3.6 V and 85 C, for each of the tt, ss and ff processes with its corner's
 passives.
 The process that gives each figure is in parentheses.
@@ -197,25 +199,25 @@ The trim codes are 16 unless a row says otherwise.
      - Source
    * - Conversion gain, terminated input to a loaded beam bus
      - four slices, beam 1 at u = -0.75, -30 dBm an antenna
-     - +1.54 dB (fast_hot)
+     - +1.53 dB (fast_hot)
+     - +2.99 dB
+     - +4.91 dB (slow_cold)
+     - at least 0 dB
+     - array, run J, extracted core
+   * - Conversion gain of one mixer, referred to a loaded bus
+     - one mixer on its share (4 R_L) of the bus load
+     - +1.55 dB (fast_hot)
      - +2.99 dB
      - +4.90 dB (slow_cold)
      - at least 0 dB
-     - array, run E, extracted core
-   * - Conversion gain of one mixer, referred to a loaded bus
-     - one mixer on its share (4 R_L) of the bus load
-     - +1.57 dB (fast_hot)
-     - +3.01 dB
-     - +4.92 dB (slow_cold)
-     - at least 0 dB
-     - core, run E of the mixer_core configuration, extracted core
+     - core, run J of the mixer_core configuration, extracted core
    * - Beam 1 null, no mismatch
      - interferer at u = -0.25, equal power, in a separate run
-     - 93.3 dB (slow_cold)
-     - 105.7 dB
-     - 105.7 dB (tt)
+     - 96.1 dB (slow_cold)
+     - 105.4 dB
+     - 105.4 dB (tt)
      - at least 20 dB, stretch 30 dB
-     - array, run E, extracted core
+     - array, run J, extracted core
    * - Beam 1 null with the kit's mismatch
      - as above, tt only
      - 47.8 dB (sample 2)
@@ -232,96 +234,96 @@ The trim codes are 16 unless a row says otherwise.
      - array_beams (``make beams``), commit 2c11980, run beams_ext, extracted core with every unit device, tanh LO driver
    * - Input P1dB of one slice
      - in-beam, available power from 50 ohm, worst of four mixers
-     - -7.12 dBm (slow_cold)
-     - -6.02 dBm
-     - -5.40 dBm (fast_hot)
+     - -7.17 dBm (slow_cold)
+     - -6.11 dBm
+     - -5.49 dBm (fast_hot)
      - at least -12 dBm
-     - p1db, run E, extracted core
+     - p1db, run J, extracted core
    * - DSB noise figure at a beam output, estimate
      - four slices, .noise with the switches frozen in each of the eight LO states, tt only
      -
      - 11.52 dB
      -
      - at most 17 dB at typical
-     - noise, run E, extracted core
+     - noise, run J, extracted core
    * - Supply current of one slice
      - 3.3 V, 27 C, LO on, no RF, every DAC at full code
      - 21.25 mA (ff)
      - 21.30 mA
      - 21.34 mA (ss)
      - at most 22 mA
-     - idle, run E, extracted core
+     - idle, run J, extracted core
    * - Bias loop phase margin
      - loop broken at the helper, worse of codes 0 and 31
      - 51.8 deg (fast_hot)
      - 58.1 deg
      - 62.8 deg (slow_cold)
      - at least 45 deg
-     - bias_loop, run E, extracted core
+     - bias_loop, run J, extracted core
    * - HR3 after trim, worst of four mixers
      - samples 1 and 2, codes held from the search at 27 C and 3.3 V
-     - 58.0 dBc (slow_cold, sample 1)
-     - 65.5 dBc and 64.3 dBc (samples 1 and 2)
-     - 65.5 dBc (tt, sample 1)
+     - 58.4 dBc (slow_cold, sample 1)
+     - 65.9 dBc and 65.4 dBc (samples 1 and 2)
+     - 65.9 dBc (tt, sample 1)
      - at least 40 dBc (50 dBc stretch)
-     - trim, runs trim_rf (commits 28fde13 and 02adb85), transistors, extracted core
+     - trim, run J, transistors, extracted core
    * - HR5 after trim, worst of four mixers
      - as above
-     - 53.9 dBc (slow_cold, sample 1)
-     - 54.7 dBc and 59.9 dBc (samples 1 and 2)
+     - 54.4 dBc (slow_cold, sample 2)
+     - 55.2 dBc and 55.5 dBc (samples 1 and 2)
      - 61.5 dBc (fast_hot, sample 2)
      - at least 40 dBc
-     - trim, runs trim_rf (commits 28fde13 and 02adb85), transistors, extracted core
+     - trim, run J, transistors, extracted core
    * - HR3 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 44.8 dBc (slow_cold, sample 1)
-     - 46.9 dBc and 51.4 dBc (samples 1 and 2)
-     - 51.4 dBc (tt, sample 2)
+     - 45.9 dBc (slow_cold, sample 1)
+     - 47.5 dBc and 52.0 dBc (samples 1 and 2)
+     - 52.0 dBc (tt, sample 2)
      - printed
-     - trim, runs trim_rf (commits 28fde13 and 02adb85), model (corner set)
+     - trim, run J, model (corner set)
    * - HR5 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 46.7 dBc (slow_cold, sample 1)
-     - 49.1 dBc and 53.6 dBc (samples 1 and 2)
-     - 54.9 dBc (fast_hot, sample 2)
+     - 47.6 dBc (slow_cold, sample 1)
+     - 49.6 dBc and 54.4 dBc (samples 1 and 2)
+     - 55.8 dBc (fast_hot, sample 2)
      - printed
-     - trim, runs trim_rf (commits 28fde13 and 02adb85), model (corner set)
+     - trim, run J, model (corner set)
    * - Held trim codes, both outer DACs of every mixer
      - samples 1 and 2
      - 9
-     - 10 to 21
-     - 22
+     - 10 to 22
+     - 23
      - 0 to 31
-     - trim, runs trim_rf (commits 28fde13 and 02adb85), extracted core
+     - trim, run J, extracted core
    * - Model conversion gain against the transistors, magnitude of the difference
      - one mixer at mid-code, -30 dBm
-     - 0.085 dB (slow_cold)
-     - 0.101 dB
-     - 0.113 dB (fast_hot)
+     - 0.079 dB (slow_cold)
+     - 0.099 dB
+     - 0.115 dB (fast_hot)
      - at most 0.5 dB
-     - model bench at each corner on commit 28fde13 (runs model_rf), model against transistors
+     - model, run J, model against transistors
 
    * - HR3 without mismatch, worst of four mixers
      - no mismatch drawn
-     - 56.8 dBc (fast_hot)
-     - 74.7 dBc
-     - 74.7 dBc (tt)
+     - 56.8 dBc (fast_hot, trapezoid driver)
+     - 72.9 dBc
+     - 72.9 dBc (tt)
      - none
-     - trim (``make trim-nominal``), commit b733cd4, run trim_nominal, extracted core
+     - tt: ``make source-study``, commit b366d85, run source_study; extremes: ``make trim-nominal``, commit b733cd4, run trim_nominal, trapezoid driver; extracted core
    * - HR5 without mismatch, worst of four mixers
      - no mismatch drawn
-     - 60.7 dBc (slow_cold)
-     - 75.4 dBc
-     - 75.4 dBc (tt)
+     - 60.7 dBc (slow_cold, trapezoid driver)
+     - 75.5 dBc
+     - 75.5 dBc (tt)
      - none
-     - trim (``make trim-nominal``), commit b733cd4, run trim_nominal, extracted core
+     - as above
    * - Area of the drawn mixer_core
      - bounding box, 361.0 um by 159.6 um
      -
      - 58,336 um2
      -
      - reported
-     - run E of the mixer_core configuration, drawn layout
+     - run J of the mixer_core configuration, drawn layout
 
 Without mismatch the array's null is set by the simulator's accuracy, not by the circuit, so the figures
 with the kit's mismatch are the ones to design with.
@@ -332,8 +334,8 @@ The 60 dBc at tt and 55 dBc at the extremes that HR3 and HR5 should reach withou
 window for the null codes, are targets of the architecture (Budgets section), not limits of the
 specification.
 Trimmed harmonic rejection (HR3 and HR5 after trim, at least 40 dBc at every corner with the kit's
-mismatch) is met at every corner with both seeds on transistors at the held codes (runs trim_rf, extracted
-core), with 13.9 dB of margin on HR5 at slow_cold.
+mismatch) is met at every corner with both seeds on transistors at the held codes (run J, extracted
+core), with 14.4 dB of margin on HR5 at slow_cold.
 
 Operation
 ---------
@@ -507,7 +509,7 @@ transistor checks beside it.
 
 .. image:: img/desens.png
 
-The compression of one slice on transistors with the extracted core, from the p1db bench of run E:
+The compression of one slice on transistors with the extracted core, from the p1db bench of run J:
 
 .. image:: img/p1db.png
 

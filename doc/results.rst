@@ -162,8 +162,8 @@ alone reads 3.058 dB from a 290 K source in the same run (3.06 dB expected at 27
 .. image:: img/array_if.png
 .. image:: img/p1db.png
 
-The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec "run E, commit 4531e70"``
-from the folders of run E.
+The plots are written by ``python3 doc/plots.py build/signoff/beam_mixer/spec "run J, commit d6570c9"``
+from the folders of run J.
 
 Production trim and mixer model
 -------------------------------
@@ -328,6 +328,10 @@ and temperature.
      - 1.66 dB
      - 0.144 dB
 
+On the tanh-limited driver (run J) the model bench reads cg_error_db 0.099, 0.079 and 0.115 dB at tt,
+slow_cold and fast_hot, and the 27 C set's error 0.10, 1.93 and 1.66 dB; the transistors give +14.97 dB at
+tt, as before.
+
 Runs model_tt (commit 29b7d17) and model_x (commit 8fd3801) ran the model before its frequency response.
 The 27 C set misses the extremes by 1.7 to 1.9 dB, because the subcells' transconductance moves with
 temperature, so the row is judged on the corner set.
@@ -344,8 +348,9 @@ mixer_core configuration
 The drawn core is judged alone in signoff/mixer_core.toml, whose core bench holds one mixer with the
 extracted core, its two DACs at code 16, its offset sink, the slice's bias and termination and its 4 R_L
 share of the bus load, and refers the gain to a loaded bus as the array does.
-In run E its DRC found no violation, LVS matched, the layout fault was caught, and the core bench read
-+3.01 dB at tt, +4.92 dB at slow_cold and +1.57 dB at fast_hot (at least 0 dB).
+In run J its DRC found no violation, LVS matched, the layout fault was caught, and the core bench read
++2.99 dB at tt, +4.90 dB at slow_cold and +1.55 dB at fast_hot (at least 0 dB), against +3.01, +4.92 and
++1.57 dB on the trapezoid driver (run E).
 The drawn core measures 58,336 um2 (mixer_core.area_um2).
 
 Records
