@@ -731,3 +731,21 @@ The sparse solver took 1.6 to 1.8 times KLU's CPU on the slice and array decks, 
 does not have, so the sign-off keeps KLU: the LO driver starts every line at VCC (Operating point of the tanh-limited driver), and
 the command benches' runner takes a deck whose operating point KLU loses once more on the default solver.
 The beams record itself (run beams_ext) ran on the sparse solver.
+
+Search comparison without the simulator's start-up file
+-------------------------------------------------------
+
+The first ``make search-compare`` on run trim_tt2 stopped at its first model deck with "Unable to find
+definition of model xslice.xterm.xr1:res_rppd".
+The comparison runs outside signoff, and ngspice then read no start-up file, so the kit's compiled
+resistor and PSP models and the mixer model were never loaded.
+signoff points ngspice at the run's own start-up file through SPICE_USERINIT_DIR, so the target now sets it
+to the run folder's spice/ before the comparison, and the same run compared both seeds.
+
+Operating point record without its probe
+----------------------------------------
+
+The first ``make beams-op`` (run beams_op) reached the operating point in all eight runs but printed no
+figure, because the deck saved only the buses and the antennas and VBT was not there to print.
+The deck writer now adds VBT of slice 0 to the deck's saved vectors, and the second run printed it for
+every draw and direction.
