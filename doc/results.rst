@@ -570,7 +570,7 @@ driver).
 On that driver the failing draw converges under KLU after dynamic gmin stepping, 12.8 CPU-seconds to its
 first time step (run op_tanh, the op_study deck with the new driver), while the node sets on the new
 driver were still stepping gmin after two minutes.
-``make beams-op`` runs the first 20 ps of every draw and direction of ``make beams`` on commit d6570c9,
+``make beams-op`` runs the first 20 ps of every draw and direction of ``make beams`` on the circuit of commit d6570c9,
 and all eight reach their operating point under KLU (run beams_op): five after dynamic gmin stepping, the
 other three by plain Newton iteration, and none needs true gmin or source stepping.
 For any later draw, the command benches' deck runner runs a deck once more on the default solver when KLU
@@ -1552,9 +1552,9 @@ corner and seed in the table below), of which the 45 model runs take about 530 s
 transients about 640 s.
 The array's six transients take about 2,900 s, the P1dB's nine about 860 s, and the other benches, the
 faults, the build and the tests together about 2,100 s.
-The levers taken cut the array transient to 0.52 of its cost (938 to 487 s), the P1dB transient to 0.40
-(240 to 95 s), the search to 7 model runs from 12 to 17, and the residual fits by 10 model runs a corner
-and seed.
+The levers taken cut the array transient from 938 to 487 s and the P1dB transient from 240 s (measured
+side by side, so perhaps 10 to 20 % high) to 95 s, the search to 7 model runs from 12 to 17, and the
+residual fits by 10 model runs a corner and seed.
 Levers not yet tried are the tt corner set (24 model runs a seed, which at tt repeats the search set's
 conditions, so the pre-trim HR5 could come from one more transistor tone at mid-code) and a model-run
 window that starts after the model's own settling (the model has no bias network), both of which change
@@ -1586,7 +1586,8 @@ printed pre-trim figures and need the comparison at every corner and seed that t
      - 88 s for the record pass
      - run source_study's tt record deck alone (run cost_stress)
    * - model
-     - characterisation, 3 model runs and one slice transient x 3 corners
+     - characterisation, load and termination decks, one slice tone transient and 3 model runs x 3
+       corners
      - 187 s at tt
      - ``signoff sim signoff/beam_mixer.toml model --corner tt`` on two cores (run cost_model_bench)
    * - noise
