@@ -1537,11 +1537,13 @@ Its largest process held 4,394 MB resident, and up to four ngspice processes ran
 by side, each with its two decks).
 The machine's other six cores ran records (the source study and the cost runs below) during it, as the
 sign-off's own parallel runs loaded every core in the eight-core runs before it.
-Run K, the whole ``.ci/run`` of commit K_COMMIT on all eight cores in a fresh clone with an empty HOME, took
-K_USER CPU-seconds of user time (K_CPUMIN CPU-minutes) and K_WALL minutes of wall time, against run H2's 44.4
-minutes.
-The commits between d6570c9 and K_COMMIT change documents, records and the record targets of the Makefile
-and trim.py, and no deck or bench that CI runs.
+Run K, the whole ``.ci/run`` of commit b03008d on all eight cores in a fresh clone beside a copy of
+../shared with an empty HOME, took 13,843 CPU-seconds of user time (231 CPU-minutes) and 32.6 minutes of
+wall time, against run H2's 44.4 minutes, exited 0, ended SIGNOFF PASS in both configurations and printed
+every figure of run J to the last digit (the same values.csv in both configurations).
+The commits between d6570c9 and b03008d change documents, records, the record targets of the Makefile and
+the records configuration, and the comparison command of trim.py, and no deck or bench that CI runs; the
+commits after b03008d change documents only.
 
 Both budgets are missed: this is the first recorded attempt at them, and the row stands in
 signoff/pending (ci_time).

@@ -22,7 +22,7 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
 Run J is the whole `.ci/run` of commit d6570c9, pinned to two cores in a fresh clone with an empty HOME (`taskset -c 0,1 bash .ci/run`, on 2026-12-21); both configurations ended SIGNOFF PASS, and the sign-off rows below come from it.
 Every transient of run J drives the LO from tanh-limited sines with the 30 ps edges' slope, which replaced the trapezoid driver of the earlier runs; the records marked trapezoid driver ran on it, and the results document gives every bench at tt on both drivers (run source_study).
-Run J took 252 CPU-minutes and 132 minutes on two cores, against a budget of 150 CPU-minutes and 100 minutes, which stays unmet in signoff/pending; run K, the same on all eight cores of commit b03008d, took K_WALL minutes.
+Run J took 252 CPU-minutes and 132 minutes on two cores, against a budget of 150 CPU-minutes and 100 minutes, which stays unmet in signoff/pending; run K, the same on all eight cores of commit b03008d, printed the same figures and took 231 CPU-minutes and 32.6 minutes.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
