@@ -1543,7 +1543,7 @@ wall time, against run H2's 44.4 minutes, exited 0, ended SIGNOFF PASS in both c
 every figure of run J to the last digit (the same values.csv in both configurations).
 The commits between d6570c9 and b03008d change documents, records, the record targets of the Makefile and
 the records configuration, and the comparison command of trim.py, and no deck or bench that CI runs; the
-commits after b03008d change documents only.
+commits after b03008d change documents, plots and signoff/pending only.
 
 Both budgets are missed: this is the first recorded attempt at them, and the row stands in
 signoff/pending (ci_time).
