@@ -30,7 +30,11 @@ def _ngspice(deck, folder, name):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = ERRORS.search(log)
-    return log, (found[0].strip() if found else f"exit {done.returncode}") if done.returncode or found else None
+    if found:
+        return log, found[0].strip()
+    if done.returncode:
+        return log, f"exit {done.returncode}"
+    return log, None
 
 
 def run_deck(deck, folder, name):

@@ -96,9 +96,8 @@ class _Search:
         return min(seen, key=lambda codes: abs(seen[codes]))
 
     def best(self, mixer, centre):
-        seen = self.seen[mixer]
-        least = min(seen, key=lambda codes: abs(seen[codes]))
-        return centre if abs(seen[centre]) <= abs(seen[least]) else least
+        least = self.lowest(mixer)
+        return centre if abs(self.seen[mixer][centre]) <= abs(self.seen[mixer][least]) else least
 
 
 def _step(code, step, low, high, cell):
@@ -174,25 +173,24 @@ def search_codes(evaluate, mixers=(1, 2, 3, 4), step=4, low=0, high=31, rounds=3
     at_centre, at_a, at_c = search.run([centre, stepped_a, stepped_c], [first, "step A", "step C"])
 
     # linear solution
-    solved = {}
+    boxes = {}
     for mixer in search.mixers:
         a, c = centre[mixer]
         slope_a = (at_a[mixer] - at_centre[mixer]) / (stepped_a[mixer][0] - a)
         slope_c = (at_c[mixer] - at_centre[mixer]) / (stepped_c[mixer][1] - c)
         offset_a, offset_c = _solve(at_centre[mixer], slope_a, slope_c, mixer)
-        solved[mixer] = (a + offset_a, c + offset_c)
-        centre[mixer] = (search.clamp(math.floor(a + offset_a + 0.5)), search.clamp(math.floor(c + offset_c + 0.5)))
+        null_a, null_c = a + offset_a, c + offset_c
+        centre[mixer] = (search.clamp(math.floor(null_a + 0.5)), search.clamp(math.floor(null_c + 0.5)))
         search.record.solved[mixer] = centre[mixer]
-        if method == "plane":
-            box = {(search.clamp(math.floor(solved[mixer][0]) + da), search.clamp(math.floor(solved[mixer][1]) + dc))
-                   for da in (0, 1) for dc in (0, 1)}
-            box.add(_lowest(at_centre[mixer], slope_a, slope_c, (a, c), low, high))
-            solved[mixer] = sorted(box)
+        box = {(search.clamp(math.floor(null_a) + da), search.clamp(math.floor(null_c) + dc))
+               for da in (0, 1) for dc in (0, 1)}
+        box.add(_lowest(at_centre[mixer], slope_a, slope_c, (a, c), low, high))
+        boxes[mixer] = sorted(box)
 
     if method == "grid":
         search.record.unsettled = tuple(sorted(_grid_rounds(search, centre, rounds)))
         return centre, search.record
-    search.record.unsettled = tuple(sorted(_plane_rounds(search, solved, rounds)))
+    search.record.unsettled = tuple(sorted(_plane_rounds(search, boxes, rounds)))
     return {mixer: search.lowest(mixer) for mixer in search.mixers}, search.record
 
 

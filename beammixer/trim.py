@@ -109,8 +109,9 @@ def _worst(name, responses, label):
 
 class Trim:
     """The production trim of one corner and sample: calibration and search set at 27 C and 3.3 V, the search
-    on the model, the held codes on transistors at the corner's own supply and temperature, and the corner
-    set fitted there. extra holds deck lines that every transistor and model deck takes (a record's change)."""
+    on the model, the held codes on transistors at the corner's own supply and temperature, and for the
+    sweep record the corner set fitted there. extra holds deck lines that every transistor and model deck
+    takes (a record's change)."""
 
     def __init__(self, folder, header, netlist, root, extra=(), tag=""):
         self.folder, self.header, self.netlist, self.root = Path(folder), Path(header), netlist, Path(root)
@@ -143,30 +144,31 @@ class Trim:
         runner = model_fitting.Runner(self.folder, header, self.netlist, self.root, runner_label, self.extra)
         return characterised, cards, runner, read_corrections(self.table, key)
 
-    def calibrate(self):
-        """Mid-code calibration at 27 C and 3.3 V, and the search set fitted to it."""
-        decks = {"cal1": model_decks.tone_deck(self.search_header, self.netlist, self.root, 1, "cal1", bases=self.bases,
-                                         extra=self.extra),
-                 "cal3": model_decks.tone_deck(self.search_header, self.netlist, self.root, 3, "cal3", extra=self.extra),
-                 "char_search": model_decks.characterisation_deck(self.search_header, self.netlist, self.root, "char_search",
-                                                            self.extra),
-                 "load_search": model_decks.load_deck(self.search_header, "load_search"),
-                 "term_search": model_decks.termination_deck(self.search_header, self.netlist, self.root, "term_search",
-                                                       self.extra)}
-        if not self.own:
-            decks["char_corner"] = model_decks.characterisation_deck(self.header, self.netlist, self.root, "char_corner",
-                                                               self.extra)
-            decks["load_corner"] = model_decks.load_deck(self.header, "load_corner")
-            decks["term_corner"] = model_decks.termination_deck(self.header, self.netlist, self.root, "term_corner", self.extra)
+    def calibrate(self, fifth=False):
+        """Mid-code calibration at 27 C and 3.3 V, and the search set fitted to it. fifth adds the tone near
+        5 LO, whose only use is the pre-trim HR5."""
+        orders = (1, 3, 5) if fifth else (1, 3)
+        decks = {f"cal{order}": model_decks.tone_deck(self.search_header, self.netlist, self.root, order, f"cal{order}",
+                                                bases=self.bases if order == 1 else (), extra=self.extra)
+                 for order in orders}
+        decks.update({"char_search": model_decks.characterisation_deck(self.search_header, self.netlist, self.root,
+                                                                   "char_search", self.extra),
+                      "load_search": model_decks.load_deck(self.search_header, "load_search"),
+                      "term_search": model_decks.termination_deck(self.search_header, self.netlist, self.root,
+                                                              "term_search", self.extra)})
         self._run(decks)
         post.forced_currents(self.logs["char_search"], "vw", WEIGHT_SOURCES, post.FORCED_MIN_CURRENT)
         post._say(f"{self.tag}draw_spread_search_pct",
-                  100 * model_reading.same_draws({name: self.logs[name] for name in ("cal1", "cal3", "char_search")}))
+                  100 * model_reading.same_draws({name: self.logs[name] for name in decks
+                                                  if name.startswith(("cal", "char"))}))
 
         characterised, cards, self.search_runner, correction = self._set(
             "search", self.search_header, "cal1", _key(self.corner, self.own), "search")
         fundamental, _ = model_reading.bus_phasors(self.folder / "cal1.txt")
         self.pre_transistor = model_fitting.relative(model_reading.bus_phasors(self.folder / "cal3.txt")[0], fundamental)
+        if fifth:
+            self.pre_transistor5 = model_fitting.relative(model_reading.bus_phasors(self.folder / "cal5.txt")[0],
+                                                          fundamental)
         _worst(f"{self.tag}hr3_pre_27c_transistor_db", self.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
         cards = model_fitting.fit_delay(self.search_runner, cards, fundamental)
         gains = _gains(characterised)
@@ -214,21 +216,22 @@ class Trim:
 
     def verify(self, codes, prefix="ver", orders=(1, 3, 5)):
         """Responses over the fundamental on transistors at the corner's own supply and temperature."""
-        names = {order: f"{prefix}{order}" for order in orders}
-        decks = {name: model_decks.tone_deck(self.header, self.netlist, self.root, order, name, codes=codes,
-                                       bases=self.bases if order == 1 else (), extra=self.extra)
-                 for order, name in names.items()}
+        decks = held_decks(self.header, self.netlist, self.root, codes, prefix, orders, self.bases, self.extra)
         self._run(decks)
-        reference = "char_search" if self.own else "char_corner"
+        reference = ["char_search"] if self.own else [name for name in ("char_corner",) if name in self.logs]
         post._say(f"draw_spread_{prefix}_pct", 100 * model_reading.same_draws({name: self.logs[name]
-                                                                       for name in [*decks, reference]}))
-        fundamental = model_reading.bus_phasors(self.folder / f"{names[1]}.txt")[0]
-        return fundamental, {order: model_fitting.relative(model_reading.bus_phasors(self.folder / f"{name}.txt")[0], fundamental)
-                             for order, name in names.items() if order != 1}
+                                                                       for name in [*decks, *reference]}))
+        return held_responses(self.folder, prefix, orders)
 
     def corner_set(self, codes, fundamental, responses, tone="ver1"):
         """The model at the corner's own supply and temperature, its residuals fitted at the held codes."""
         label = "search" if self.own else "corner"
+        if not self.own:
+            self._run({"char_corner": model_decks.characterisation_deck(self.header, self.netlist, self.root,
+                                                                        "char_corner", self.extra),
+                       "load_corner": model_decks.load_deck(self.header, "load_corner"),
+                       "term_corner": model_decks.termination_deck(self.header, self.netlist, self.root, "term_corner",
+                                                                   self.extra)})
         characterised, cards, runner, correction = self._set(label, self.header, tone, self.corner, "corner")
         cards = model_fitting.fit_delay(runner, cards, fundamental, codes)
         cards = model_fitting.fit_code_slopes(runner, cards, _slope_targets(_gains(characterised), fundamental, correction),
@@ -249,9 +252,27 @@ class Trim:
         return cards, runner
 
 
+def held_decks(header, netlist, root, codes, prefix, orders=(1, 3, 5), bases=(), extra=()):
+    """Tone decks at one set of codes, named prefix and the order; the fundamental's also records bases."""
+    return {f"{prefix}{order}": model_decks.tone_deck(header, netlist, root, order, f"{prefix}{order}", codes=codes,
+                                                    bases=bases if order == 1 else (), extra=extra)
+            for order in orders}
+
+
+def held_responses(folder, prefix, orders=(1, 3, 5)):
+    """The fundamental's phasors, and each harmonic's response over them, from the decks of held_decks."""
+    fundamental = model_reading.bus_phasors(Path(folder) / f"{prefix}1.txt")[0]
+    return fundamental, {order: model_fitting.relative(model_reading.bus_phasors(Path(folder) / f"{prefix}{order}.txt")[0],
+                                                       fundamental)
+                         for order in orders if order != 1}
+
+
 def run(folder, header, netlist, root):
     trim = Trim(folder, header, netlist, root)
-    trim.calibrate()
+    trim.calibrate(fifth=True)
+    print("pre-trim figures from the calibration tones: transistors at mid-code, the corner's process, 27 C and 3.3 V")
+    _worst("hr3_pre_db", trim.pre_transistor, "transistors at mid-code, 27 C and 3.3 V")
+    _worst("hr5_pre_db", trim.pre_transistor5, "transistors at mid-code, 27 C and 3.3 V")
     codes = trim.search()
 
     fundamental, responses = trim.verify(codes)
@@ -265,13 +286,7 @@ def run(folder, header, netlist, root):
     print("the search set's HR3 at the held codes, beside the transistors'")
     for mixer in MIXERS:
         post._say(f"mixer{mixer}_search_model_hr3_db", search.hr_db(trim.held_model[mixer]))
-
-    cards, runner = trim.corner_set(codes, fundamental, responses)
-    found = runner.phasors([(cards, order, None) for order in (1, 3, 5)])
-    print("pre-trim figures from the model at mid-code, at the corner's own supply and temperature")
-    _worst("hr3_pre_db", model_fitting.relative(found[1], found[0]), "model at mid-code")
-    _worst("hr5_pre_db", model_fitting.relative(found[2], found[0]), "model at mid-code")
-    post._say("model_runs", trim.search_runner.count + runner.count)
+    post._say("model_runs", trim.search_runner.count)
 
 
 SKEW = 1e-12
@@ -455,13 +470,11 @@ def compare(folder, root):
     post._say("grid_unsettled", len(record.unsettled))
     grid_hr = held_hr
     if codes != held:
-        decks = {f"grid{order}": model_decks.tone_deck(saved["header"], saved["netlist"], root, order, f"grid{order}",
-                                                 codes=codes, extra=saved["extra"]) for order in (1, 3, 5)}
-        run_decks(decks, out)
-        wanted = model_reading.bus_phasors(out / "grid1.txt")[0]
-        grid_hr = {order: {mixer: search.hr_db(value) for mixer, value in
-                           model_fitting.relative(model_reading.bus_phasors(out / f"grid{order}.txt")[0], wanted).items()}
-                   for order in (3, 5)}
+        logs = run_decks(held_decks(saved["header"], saved["netlist"], root, codes, "grid", extra=saved["extra"]), out)
+        logs.update({name: (folder / f"{name}.log").read_text() for name in ("ver1", "ver3", "ver5")})
+        post._say("grid_draw_spread_pct", 100 * model_reading.same_draws(logs))
+        _, found = held_responses(out, "grid")
+        grid_hr = {order: {mixer: search.hr_db(value) for mixer, value in found[order].items()} for order in (3, 5)}
     print("mixer  held a c  grid a c  held HR3  grid HR3  held HR5  grid HR5")
     for mixer in MIXERS:
         print(f"{mixer:5d}  {held[mixer][0]:6d} {held[mixer][1]:2d}  {codes[mixer][0]:6d} {codes[mixer][1]:2d}  "

@@ -139,8 +139,10 @@ Two fits anchor the model to switching operation:
 Two sets are taken per corner and sample.
 The search set is at the corner's process, 27 C and 3.3 V, fitted to mid-code runs at 2.40 and 7.12 GHz.
 The corner set is at the corner's own supply and temperature, fitted to the trim's verification runs at
-the held codes (2.40, 7.12 and 11.84 GHz), and carried to mid-code by the DAC's slope for the pre-trim
-figures.
+the held codes (2.40, 7.12 and 11.84 GHz).
+The trim sweep record takes it.
+The trim bench itself prints its pre-trim figures from the calibration tones on transistors, at mid-code,
+27 C and 3.3 V (2.40, 7.12 and 11.84 GHz), so it fits no corner set.
 A model set at 27 C misses the transistors at the extremes, because the weights move with temperature.
 
 Benches
@@ -159,5 +161,6 @@ Benches
        model minus transistor conversion gain
    * - trim
      - the production trim (see the datasheet's trim procedure)
-     - hr3_db, hr5_db (transistors at the held codes), hr3_pre_db, hr5_pre_db (model at mid-code), the
-       codes, and the search set's HR3 at the held codes beside the transistors'
+     - hr3_db, hr5_db (transistors at the held codes), hr3_pre_db, hr5_pre_db (transistors at mid-code,
+       27 C and 3.3 V, the calibration tones), the codes, and the search set's HR3 at the held codes
+       beside the transistors'
