@@ -11,9 +11,10 @@ each outer subcell is trimmed by a 5-bit current DAC.
 The slice runs from a 3.0 to 3.6 V supply over -40 to 85 C.
 
 Most figures here come from run J, the whole sign-off of commit d6570c9 (``taskset -c 0,1 bash .ci/run``
-in a fresh clone), whose transients drive the LO from tanh-limited sines with the slope of a 30 ps edge,
-and every other figure names its own run and says where it ran on the trapezoid driver of the earlier
-runs.
+in a fresh clone), whose transients drive the LO from tanh-limited sines with the slope of a 30 ps edge.
+Run L, the same of commit 8cd8afc, printed every figure of run J to the last digit except the pre-trim
+rows, which come from run L.
+Every other figure names its own run and says where it ran on the trapezoid driver of the earlier runs.
 An extracted core is the leaf cells' schematics with the extracted layout of mixer_core, and a schematic
 core is the same with the schematic of mixer_core and its estimated wire loads.
 The drawn mixer_core is described in the mixer_core layout document.
@@ -276,18 +277,18 @@ The trim codes are 16 unless a row says otherwise.
      - trim, run J, transistors, extracted core
    * - HR3 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 45.9 dBc (slow_cold, sample 1)
-     - 47.5 dBc and 52.0 dBc (samples 1 and 2)
-     - 52.0 dBc (tt, sample 2)
+     - 45.8 dBc (slow_cold, sample 1)
+     - 47.4 dBc and 52.2 dBc (samples 1 and 2)
+     - 52.2 dBc (tt, sample 2)
      - printed
-     - trim, run J, model (corner set)
+     - trim, run L, transistors at mid-code, 27 C and 3.3 V, extracted core
    * - HR5 before trim, worst of four mixers
      - samples 1 and 2, mid-code
-     - 47.6 dBc (slow_cold, sample 1)
-     - 49.6 dBc and 54.4 dBc (samples 1 and 2)
-     - 55.8 dBc (fast_hot, sample 2)
+     - 50.0 dBc (slow_cold, sample 1)
+     - 51.7 dBc and 55.5 dBc (samples 1 and 2)
+     - 56.9 dBc (fast_hot, sample 2)
      - printed
-     - trim, run J, model (corner set)
+     - trim, run L, transistors at mid-code, 27 C and 3.3 V, extracted core
    * - Held trim codes, both outer DACs of every mixer
      - samples 1 and 2
      - 9

@@ -749,3 +749,17 @@ The first ``make beams-op`` (run beams_op) reached the operating point in all ei
 figure, because the deck saved only the buses and the antennas and VBT was not there to print.
 The deck writer now adds VBT of slice 0 to the deck's saved vectors, and the second run printed it for
 every draw and direction.
+
+Sign-off time measured beside other runs
+----------------------------------------
+
+Run J, the pinned two-core ``.ci/run`` of commit d6570c9, read 252 CPU-minutes and 131.7 minutes, and
+the lever study took its per-run costs from decks run while other runs shared the machine.
+The same decks cost nearly twice as much then as on the idle machine a session later: the trim's ver3
+deck of run J took 127 s beside other work (run cost_tone), 69.4 s alone and 62 s as one of two copies on
+cores 0 and 1 (runs idle_tone and pair_tone).
+The number of busy cores alone is not the cause, since the whole sign-off on all eight cores (run M) cost
+only 5 % more CPU time than on two (run L), and what else loaded the machine during run J is not known.
+The pinned run is therefore made with nothing else running (run L, 134 CPU-minutes and 69.6 minutes), and
+levers are timed one after the other on the same cores with nothing else running (runs trim_corner_set
+and trim_cal5).

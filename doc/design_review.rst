@@ -63,7 +63,9 @@ Runs named ``sim`` are ``signoff sim signoff/beam_mixer.toml BENCH --corner CORN
        (KLU). Applied savings: KLU for every transient, the subcell-B offset as one HBT instead of a DAC,
        three P1dB levels, a 10 ns idle run. Pre-trim is still taken on transistors until the model exists.
        The whole sign-off took 53 to 59 minutes on eight cores; on two it would exceed CI's time (see
-       the results document and signoff/pending).
+       the results document and signoff/pending). Since run L the pre-trim figures come from the
+       calibration tones on transistors again, since one tone near 5 LO costs less than the 24 model runs
+       of the corner set (row 22).
    * - 7
      - Self-heating stalls transients at -40 C where the switches carry almost no current.
      - medium
@@ -188,10 +190,14 @@ The findings below were taken into the plan and built in the second landing.
        120.
      - high
      - The whole ``.ci/run`` pinned to two cores within 100 minutes, the sign-off as it stands within 150
-       CPU-minutes: the LO driver without breakpoints, the trim's search by a refitted plane, and the
-       residual fit's second pass on the first pass's sensitivities.
-     - Run J, the pinned two-core ``.ci/run`` of the submitted commit (results document, Sign-off time),
-       and the lever timings beside it; the budget still missed stands in signoff/pending (ci_time).
+       CPU-minutes: the LO driver without breakpoints, the trim's search by a refitted plane, the
+       residual fit's second pass on the first pass's sensitivities, and the pre-trim figures from the
+       calibration tones in place of the model's corner set.
+     - Run L, the pinned two-core ``.ci/run`` of commit 8cd8afc on the otherwise idle machine: 134
+       CPU-minutes and 69.6 minutes, SIGNOFF PASS in both configurations (results document, Sign-off
+       time), with the lever timings beside it. Run J (252 CPU-minutes, 131.7 minutes) ran beside six
+       cores of records, when the same decks cost nearly twice what they cost for run L. Run M, the
+       same commit on eight cores, took 19.9 minutes.
    * - 23
      - Each quad position of the schematic is one Nx=N device with the full area sigma, so the schematic
        overstates the quads' mismatch by sqrt(N), and the README quoted its beam null.

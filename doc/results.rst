@@ -13,10 +13,12 @@ the records marked model simulate it in place of the mixers.
 Sign-off run
 ------------
 
-The figures of this section come from run J: one ``.ci/run`` of commit d6570c9 in a fresh clone with an
+The figures of this section come from run L: one ``.ci/run`` of commit 8cd8afc in a fresh clone with an
 empty HOME on 2026-12-21, pinned to two cores of this machine (Sign-off time below), in which both
 configurations ended SIGNOFF PASS.
-Every transient of it drives the LO from the tanh-limited driver (LO driver below), and every figure was
+Run L printed every figure of run J (the same pinned run of commit d6570c9) to the last digit, except the
+pre-trim rows, which now come from transistors (Production trim and mixer model).
+Every transient of both drives the LO from the tanh-limited driver (LO driver below), and every figure was
 taken again on it.
 Against run H2 (commit caf8ae3, trapezoid driver), every figure without mismatch stays within the
 differences that the source study gives at tt, and the trim rows move by the mismatch draws' response to
@@ -46,7 +48,7 @@ the new edge, as the production trim section gives.
      - 85 C
      - bcs
 
-.. list-table:: Rows of the specification (run J, extracted core)
+.. list-table:: Rows of the specification (run L, extracted core)
    :header-rows: 1
 
    * - Row
@@ -121,17 +123,17 @@ the new edge, as the production trim section gives.
      - 54.4, 54.4 dBc
      - 55.2, 61.5 dBc
      - 14.4 dB
-   * - HR3 before trim, mid-code, model at the corner's supply and temperature (trim)
+   * - HR3 before trim, mid-code, transistors at the corner's process, 27 C and 3.3 V (trim)
      - printed
-     - 47.5, 52.0 dBc
-     - 45.9, 50.2 dBc
-     - 47.9, 51.0 dBc
+     - 47.4, 52.2 dBc
+     - 45.8, 50.6 dBc
+     - 47.1, 50.8 dBc
      -
    * - HR5 before trim, same
      - printed
-     - 49.6, 54.4 dBc
-     - 47.6, 51.7 dBc
-     - 49.7, 55.8 dBc
+     - 51.7, 55.5 dBc
+     - 50.0, 53.4 dBc
+     - 50.7, 56.9 dBc
      -
    * - Held trim codes, both DACs of every mixer, seeds 1 and 2 (trim)
      - inside 0 to 31
@@ -146,8 +148,8 @@ the new edge, as the production trim section gives.
      - 0.115 dB
      - 0.39 dB
 
-The trim rows are transistor figures at the held codes (pre-trim from the model's corner set), and the
-model row the model against the extracted core, as the section below gives.
+The trim rows are transistor figures at the held codes, with the pre-trim rows from the calibration tones
+at mid-code, and the model row the model against the extracted core, as the section below gives.
 The array rows take beam 1 at u = -0.75 and an interferer at u = -0.25 in two runs at -30 dBm an antenna,
 side by side.
 No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy; the record
@@ -172,57 +174,59 @@ The trim bench runs the production trim (datasheet, Trim procedure) at every cor
 the extracted core.
 Its calibration tones and characterisation run at the corner's process, 27 C and 3.3 V (the search
 set), and the held codes are verified on transistors at the corner's own supply and temperature.
-The pre-trim figures (hr3_pre_db, hr5_pre_db) come from the model's corner set at mid-code, fitted at the
-held codes and carried back by the DAC's slope, and the bench prints them as model figures.
-The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (hr3_pre_27c_transistor_db).
+The pre-trim figures (hr3_pre_db, hr5_pre_db) are the calibration tones' own, on transistors at mid-code
+at 27 C and 3.3 V, the conditions at which production reads a part before trimming it.
+Up to run J they came from the model's corner set at the corner's own supply and temperature, fitted at
+the held codes and carried back to mid-code by the DAC's slope, which took 24 model runs a corner and seed
+and, at the extremes, a characterisation of its own.
 
-.. list-table:: Production trim, worst of the four mixers (run J, extracted core)
+.. list-table:: Production trim, worst of the four mixers (runs L and J, extracted core)
    :header-rows: 1
 
    * - Corner, seed
-     - HR3 at mid-code, transistors, 27 C, 3.3 V
-     - HR3 and HR5 at mid-code, model, corner's supply and temperature
+     - HR3 and HR5 at mid-code, transistors, 27 C, 3.3 V (the pre-trim rows, run L)
+     - HR3 and HR5 at mid-code, model's corner set, corner's supply and temperature (run J)
      - Held codes, lowest to highest
      - HR3 after trim, transistors
      - HR5 after trim, transistors
      - Search set's HR3 at the held codes less the transistors', per mixer
    * - tt, 1
-     - 47.4 dBc
+     - 47.4 and 51.7 dBc
      - 47.5 and 49.6 dBc
      - 10 to 22
      - 65.9 dBc
      - 55.2 dBc
      - -0.7 to +8.3 dB
    * - tt, 2
-     - 52.2 dBc
+     - 52.2 and 55.5 dBc
      - 52.0 and 54.4 dBc
      - 13 to 19
      - 65.4 dBc
      - 55.5 dBc
      - +0.1 to +2.8 dB
    * - slow_cold, 1
-     - 45.8 dBc
+     - 45.8 and 50.0 dBc
      - 45.9 and 47.6 dBc
      - 10 to 23
      - 58.4 dBc
      - 54.4 dBc
      - -2.9 to +15.3 dB
    * - slow_cold, 2
-     - 50.6 dBc
+     - 50.6 and 53.4 dBc
      - 50.2 and 51.7 dBc
      - 13 to 20
      - 62.1 dBc
      - 54.4 dBc
      - -0.4 to +7.4 dB
    * - fast_hot, 1
-     - 47.1 dBc
+     - 47.1 and 50.7 dBc
      - 47.9 and 49.7 dBc
      - 9 to 20
      - 62.8 dBc
      - 55.2 dBc
      - -6.2 to +6.5 dB
    * - fast_hot, 2
-     - 50.8 dBc
+     - 50.8 and 56.9 dBc
      - 51.0 and 55.8 dBc
      - 12 to 17
      - 63.8 dBc
@@ -232,8 +236,11 @@ The transistors' own HR3 at mid-code at 27 C and 3.3 V is printed beside them (h
 The plane search ran 7 model runs in every corner and seed, and the neighbour grid that it replaced, run
 on the same search sets, ran 12 to 17 and held the same codes in all six (``make search-compare`` on run
 J's trim folders, and on run trim_tt2 at tt, which printed run J's tt figures to the last digit).
-Each corner and seed ran 45 model runs in all, and the corner set carried the residual HR3 and HR5 of the
-held codes at every corner, fast_hot included, with no model run stalling its time step.
+In run J each corner and seed ran 45 model runs in all, and the corner set carried the residual HR3 and
+HR5 of the held codes at every corner, fast_hot included, with no model run stalling its time step.
+Run L ran 21 a corner and seed, and held the same codes with the same HR3 and HR5 after trim as run J.
+The transistors' pre-trim HR3 lies within 0.8 dB of the corner set's and their HR5 1.0 to 2.4 dB above it,
+at tt too, where both are taken at 27 C and 3.3 V.
 On the trapezoid driver (runs trim_rf) HR3 after trim read 65.5, 64.3, 58.0, 61.2, 63.0 and 63.9 dBc in
 the order of the table, and HR5 54.7, 59.9, 53.9, 55.3, 54.7 and 61.5 dBc.
 
@@ -1528,39 +1535,65 @@ The whole ``.ci/run`` of a fresh clone with an empty HOME, pinned to two cores (
 CPU-minutes of user time (children included), so that the modes and drawn leaf cells that follow fit in
 180 CPU-minutes with their own runs.
 
-Run J, the pinned two-core ``.ci/run`` of commit d6570c9 in a fresh clone beside a copy of ../shared with
-an empty HOME, took 15,098 CPU-seconds of user time (252 CPU-minutes), 294 s of system time and
-131.7 minutes of wall time, and exited 0.
-Both configurations ended SIGNOFF PASS: beam_mixer with the lock, 13 of 13 spec items (7,494 s) and both
-faults (296 s), and mixer_core with its lock, DRC, LVS, extraction, spec and fault.
-Its largest process held 4,394 MB resident, and up to four ngspice processes ran at once (two benches side
-by side, each with its two decks).
-The machine's other six cores ran records (the source study and the cost runs below) during it, as the
-sign-off's own parallel runs loaded every core in the eight-core runs before it.
-Run K, the whole ``.ci/run`` of commit b03008d on all eight cores in a fresh clone beside a copy of
-../shared with an empty HOME, took 13,843 CPU-seconds of user time (231 CPU-minutes) and 32.6 minutes of
-wall time, against run H2's 44.4 minutes, exited 0, ended SIGNOFF PASS in both configurations and printed
-every figure of run J to the last digit (the same values.csv in both configurations).
-The commits between d6570c9 and b03008d change documents, records, the record targets of the Makefile and
-the records configuration, and the comparison command of trim.py, and no deck or bench that CI runs; the
-commits after b03008d change documents, plots and signoff/pending only.
+Run L, the pinned two-core ``.ci/run`` of commit 8cd8afc in a fresh clone beside a copy of ../shared with
+an empty HOME, took 8,028 CPU-seconds of user time (134 CPU-minutes), 120 s of system time and
+69.6 minutes of wall time, and exited 0, with the machine's other six cores idle.
+Both configurations ended SIGNOFF PASS: beam_mixer with the lock, 13 of 13 spec items (3,966 s) and both
+faults (150 s), and mixer_core with its lock, DRC, LVS, extraction, spec and fault.
+Its largest process held 4,395 MB resident.
+Both budgets are met, and the ci_time row has left signoff/pending.
+Run M, the whole ``.ci/run`` of the same commit on all eight cores in a fresh clone beside a copy of
+../shared with an empty HOME and nothing else running, took 8,457 CPU-seconds of user time
+(141 CPU-minutes) and 19.9 minutes of wall time, against run K's 32.6 minutes, exited 0, ended SIGNOFF
+PASS in both configurations and printed every figure of run L to the last digit.
+The commits after 8cd8afc change documents, plots and signoff/pending only.
 
-Both budgets are missed: this is the first recorded attempt at them, and the row stands in
-signoff/pending (ci_time).
-Run J's 131.7 minutes would also miss CI's limit of 120 minutes on a two-core machine.
-On two cores the wall time follows the CPU time, so 100 minutes needs about 200 CPU-minutes.
-The trim sets the time: its six corners and seeds take about 9,200 of the 15,098 CPU-seconds (1,539 s a
-corner and seed in the table below), of which the 45 model runs take about 530 s and the five tone
-transients about 640 s.
-The array's six transients take about 2,900 s, the P1dB's nine about 860 s, and the other benches, the
-faults, the build and the tests together about 2,100 s.
-The levers taken cut the array transient from 938 to 487 s and the P1dB transient from 240 s (measured
-side by side, so perhaps 10 to 20 % high) to 95 s, the search to 7 model runs from 12 to 17, and the
-residual fits by 10 model runs a corner and seed.
-Levers not yet tried are the tt corner set (24 model runs a seed, which at tt repeats the search set's
-conditions, so the pre-trim HR5 could come from one more transistor tone at mid-code) and a model-run
-window that starts after the model's own settling (the model has no bias network), both of which change
-printed pre-trim figures and need the comparison at every corner and seed that the search had.
+Run L printed every figure of run J to the last digit (the same values.csv in both configurations) except
+the pre-trim rows, which now come from the calibration tones on transistors (Production trim and mixer
+model).
+Against run J, one change to the benches (the trim's corner set, below) took about 14 CPU-minutes out, an
+estimate from the trim timing below carried to the six corners and seeds.
+The rest of the difference is in what the same decks cost on the day.
+Run J ran while the machine's other six cores ran records (the source study and the cost runs below).
+The trim's ver3 deck of run J (tt, sample 1) took 69.4 CPU-seconds alone on the idle machine and 61.6 and
+62.6 s as two copies on cores 0 and 1 with the others idle (runs idle_tone and pair_tone), against the
+127 s of run cost_tone, measured in the earlier session while other runs shared the machine.
+A model run of the same folder took 7.4 s against 11.7 s (run idle_model).
+The number of busy cores alone does not explain it, since run M loaded all eight cores with the sign-off
+alone and took only 5 % more CPU time than run L.
+What else loaded the machine during run J beyond the records is not known.
+The costs in the table below that were measured in the earlier session are therefore high by up to a
+factor of two against today's runs.
+At the costs of run J's day, run L's sign-off would take about 240 CPU-minutes and two hours on two
+cores, so the budget holds only on a machine as fast as this one was for run L.
+Runs J and L are each the only measurement of their commit, so the lever's share rests on the trim timing
+below, which ran both trims one after the other on the same two cores with nothing else running.
+
+Run J, the pinned two-core ``.ci/run`` of commit d6570c9 (the first attempt at the budget), took
+15,098 CPU-seconds of user time (252 CPU-minutes), 294 s of system time and 131.7 minutes of wall time,
+exited 0 and ended SIGNOFF PASS in both configurations (spec items 7,494 s, faults 296 s).
+Up to four ngspice processes ran at once (two benches side by side, each with its two decks).
+Run K, the whole ``.ci/run`` of commit b03008d on all eight cores, took 13,843 CPU-seconds
+(231 CPU-minutes) and 32.6 minutes of wall time, against run H2's 44.4 minutes, and printed every figure of
+run J to the last digit.
+
+The trim still sets the time, about 4,600 of run L's 8,028 CPU-seconds if every corner and seed costs what
+tt did in run trim_cal5.
+In run L its six corners and seeds ran 21 model runs each, and six tone transients, the characterisation,
+load and termination decks of the search set.
+Until run J the trim bench also fitted the model's corner set at the corner's own supply and temperature
+(24 model runs a corner and seed, and at the extremes a characterisation deck of 42 CPU-seconds) only to
+print the pre-trim figures from it.
+The calibration tones at mid-code give those figures on transistors once a tone near 5 LO joins them
+(about 65 CPU-seconds), so the bench now runs that tone and fits no corner set.
+Run one after the other on cores 2 and 3 of the idle machine, with both seeds of tt side by side, the trim
+bench of commit da2357f took 1,751 CPU-seconds (921 s of wall time, run trim_corner_set) and that of
+commit 8cd8afc 1,534 CPU-seconds (786 s, run trim_cal5, on the working tree before the commit's last
+edit, which moved the held-code decks into a function of their own), and both held the same codes and
+printed the same HR3 and HR5 after trim.
+A lever still untried is a model-run window that starts after the model's own settling (the model has no
+bias network), which changes the fitted search set and needs the comparison at every corner and seed
+that the search had.
 
 .. list-table:: Runs of a whole sign-off and their cost (tanh-limited LO driver, extracted core)
    :header-rows: 1
@@ -1574,11 +1607,14 @@ printed pre-trim figures and need the comparison at every corner and seed that t
      - 487 s a transient
      - run J's tt main-lobe deck alone on one core (run cost_array)
    * - trim
-     - (5 slice tone transients, the characterisation, load and termination decks of one set at tt and
-       two at the extremes, and 45 model runs) x 3 corners x 2 seeds
-     - 1,539 s a corner and seed at tt; a tone transient 127 s, a model run 11.7 s
-     - run trim_tt2 (tt, both seeds side by side on three cores, 3,077 s), and its ver3 and
-       model_search_009 decks alone on one core (runs cost_tone, cost_model)
+     - (6 slice tone transients, the characterisation, load and termination decks of the search set, and
+       21 model runs) x 3 corners x 2 seeds
+     - 767 s a corner and seed at tt; a tone transient 62 to 69 s, a model run 7.4 s, a
+       characterisation deck 42 s
+     - run trim_cal5 (tt, both seeds side by side on two cores of the idle machine, 1,534 s), and runs
+       idle_tone, pair_tone, idle_model and idle_char; beside other work (runs trim_tt2, cost_tone,
+       cost_model) the bench of commit d6570c9 took 1,539 s a corner and seed, a tone 127 s and a model
+       run 11.7 s
    * - p1db
      - 3 slice transients x 3 corners
      - 285 s for the three
@@ -1656,6 +1692,13 @@ machine's other cores (runs lever_*, decks written by the trim's deck writer on 
      - model runs of one fit (tests/test_model.py)
      - 22 runs (corner set, HR3 and HR5), 8 (search set)
      - 14 and 6
+     - yes
+   * - Pre-trim figures from the calibration tones, with a tone near 5 LO added, in place of the
+       model's corner set
+     - trim bench at tt, both seeds, on cores 2 and 3 of the idle machine (runs trim_corner_set,
+       trim_cal5)
+     - 1,751 CPU-s, 45 model runs a seed
+     - 1,534 CPU-s (0.88), 21 model runs a seed, the same held codes and HR3 and HR5 after trim
      - yes
    * - Deck runner's pool by the CPUs the process may use
      - trim bench at tt without mismatch under ``taskset -c 2,3`` (runs trim_before, trim_after)

@@ -20,9 +20,10 @@ The supply is 3.0 to 3.6 V and the temperature range -40 to 85 C.
 ## Results
 
 mixer_core is drawn (Magic Tcl, KLayout DRC, netgen LVS), and every bench of the sign-off simulates its extracted layout; the other blocks are xschem schematics with the kit's estimated wire loads.
-Run J is the whole `.ci/run` of commit d6570c9, pinned to two cores in a fresh clone with an empty HOME (`taskset -c 0,1 bash .ci/run`, on 2026-12-21); both configurations ended SIGNOFF PASS, and the sign-off rows below come from it.
-Every transient of run J drives the LO from tanh-limited sines with the 30 ps edges' slope, which replaced the trapezoid driver of the earlier runs; the records marked trapezoid driver ran on it, and the results document gives every bench at tt on both drivers (run source_study).
-Run J took 252 CPU-minutes and 132 minutes on two cores, against a budget of 150 CPU-minutes and 100 minutes, which stays unmet in signoff/pending; run K, the same on all eight cores of commit b03008d, printed the same figures and took 231 CPU-minutes and 32.6 minutes.
+Run L is the whole `.ci/run` of commit 8cd8afc, pinned to two cores in a fresh clone with an empty HOME (`taskset -c 0,1 bash .ci/run`, on 2026-12-21); both configurations ended SIGNOFF PASS.
+It printed every figure of run J (the same run of commit d6570c9) to the last digit except the pre-trim rows, which now come from transistors, so the rows below cite run J where the figure is the same and run L for the pre-trim rows.
+Every transient of both runs drives the LO from tanh-limited sines with the 30 ps edges' slope, which replaced the trapezoid driver of the earlier runs; the records marked trapezoid driver ran on it, and the results document gives every bench at tt on both drivers (run source_study).
+Run L took 134 CPU-minutes and 69.6 minutes on two cores, within the budget of 150 CPU-minutes and 100 minutes; run M, the same commit on all eight cores, printed the same figures and took 141 CPU-minutes and 19.9 minutes.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
@@ -42,8 +43,8 @@ The results document names each run and gives every corner.
 | Bias loop phase margin, DAC codes 0 and 31 | at least 45 deg | 58.1 deg | 51.8 deg (fast_hot) | bias_loop, run J, extracted core |
 | HR3 after trim, worst of four mixers, two mismatch seeds | at least 40 dBc (stretch 50) | 65.9, 65.4 dBc | 58.4 dBc (slow_cold, seed 1) | trim, run J, transistors at the held codes, extracted core |
 | HR5 after trim, same runs | at least 40 dBc | 55.2, 55.5 dBc | 54.4 dBc (slow_cold, seeds 1 and 2) | trim, run J, transistors at the held codes, extracted core |
-| HR3 before trim, mid-code, two seeds | printed | 47.5, 52.0 dBc | 45.9 dBc (slow_cold, seed 1) | trim, run J, model (corner set) |
-| HR5 before trim, mid-code, two seeds | printed | 49.6, 54.4 dBc | 47.6 dBc (slow_cold, seed 1) | trim, run J, model (corner set) |
+| HR3 before trim, mid-code, two seeds | printed | 47.4, 52.2 dBc | 45.8 dBc (slow_cold, seed 1) | trim, run L, transistors at mid-code, 27 C, 3.3 V, extracted core |
+| HR5 before trim, mid-code, two seeds | printed | 51.7, 55.5 dBc | 50.0 dBc (slow_cold, seed 1) | trim, run L, transistors at mid-code, 27 C, 3.3 V, extracted core |
 | Held trim codes, both DACs of every mixer, two seeds, every corner | inside 0 to 31 | 10 to 22 | 9 to 23 | trim, run J, extracted core |
 | Model conversion gain against the transistors | within 0.5 dB | 0.099 dB | 0.115 dB (fast_hot) | model, run J, model against transistors |
 | HR3 and HR5 at mid-code with no mismatch | record: 60 dBc at tt, 55 dBc at the extremes | 72.9, 75.5 dBc (run source_study, tanh driver) | 56.8 dBc HR3 (fast_hot, trapezoid driver) | `make source-study` on commit b366d85 at tt; `make trim-nominal` on commit b733cd4 (run trim_nominal, trapezoid driver) at the extremes, extracted core |
