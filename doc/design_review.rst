@@ -197,7 +197,8 @@ The findings below were taken into the plan and built in the second landing.
        CPU-minutes and 69.6 minutes, SIGNOFF PASS in both configurations (results document, Sign-off
        time), with the lever timings beside it. Run J (252 CPU-minutes, 131.7 minutes) ran beside six
        cores of records, when the same decks cost nearly twice what they cost for run L. Run M, the
-       same commit on eight cores, took 19.9 minutes.
+       same commit on eight cores, took 19.9 minutes, and run N, the pinned run of commit eb77099,
+       145 CPU-minutes and 76.4 minutes.
    * - 23
      - Each quad position of the schematic is one Nx=N device with the full area sigma, so the schematic
        overstates the quads' mismatch by sqrt(N), and the README quoted its beam null.

@@ -1546,7 +1546,13 @@ Run M, the whole ``.ci/run`` of the same commit on all eight cores in a fresh cl
 ../shared with an empty HOME and nothing else running, took 8,457 CPU-seconds of user time
 (141 CPU-minutes) and 19.9 minutes of wall time, against run K's 32.6 minutes, exited 0, ended SIGNOFF
 PASS in both configurations and printed every figure of run L to the last digit.
-The commits after 8cd8afc change documents, plots and signoff/pending only.
+Run N, the same pinned two-core run of commit eb77099 (8cd8afc with the documents of runs L and M and
+the ci_time row taken out of signoff/pending), took 8,709 CPU-seconds of user time (145 CPU-minutes),
+125 s of system time and 76.4 minutes of wall time, exited 0, ended SIGNOFF PASS in both configurations
+(spec items 4,231 s, faults 272 s) and printed every figure of run L to the last digit.
+The same benches took 8 % more CPU time in run N than in run L, so run N leaves 5 of the 150 CPU-minutes,
+and the modes and drawn leaf cells that follow must bring their own savings to stay inside 180.
+The commits after eb77099 change documents only.
 
 Run L printed every figure of run J to the last digit (the same values.csv in both configurations) except
 the pre-trim rows, which now come from the calibration tones on transistors (Production trim and mixer
@@ -1562,12 +1568,12 @@ A model run of the same folder took 7.4 s against 11.7 s (run idle_model).
 The number of busy cores alone does not explain it, since run M loaded all eight cores with the sign-off
 alone and took only 5 % more CPU time than run L.
 What else loaded the machine during run J beyond the records is not known.
-The costs in the table below that were measured in the earlier session are therefore high by up to a
-factor of two against today's runs.
+The table below therefore gives each bench's cost from run L's decks, each alone on the idle machine
+(run costs_l), with the earlier session's figure beside it.
 At the costs of run J's day, run L's sign-off would take about 240 CPU-minutes and two hours on two
 cores, so the budget holds only on a machine as fast as this one was for run L.
-Runs J and L are each the only measurement of their commit, so the lever's share rests on the trim timing
-below, which ran both trims one after the other on the same two cores with nothing else running.
+The lever's share therefore rests on the trim timing below, which ran both trims one after the other on
+the same two cores with nothing else running.
 
 Run J, the pinned two-core ``.ci/run`` of commit d6570c9 (the first attempt at the budget), took
 15,098 CPU-seconds of user time (252 CPU-minutes), 294 s of system time and 131.7 minutes of wall time,
@@ -1600,42 +1606,43 @@ that the search had.
 
    * - Bench
      - Runs in the sign-off
-     - CPU a run
-     - Measured on
+     - CPU a run, idle machine
+     - Measured on, and the earlier session's figure beside other work
    * - array
      - 2 array transients x 3 corners
-     - 487 s a transient
-     - run J's tt main-lobe deck alone on one core (run cost_array)
+     - 346 s a transient
+     - run L's tt main-lobe deck alone on core 2 (run costs_l); 487 s in run cost_array
    * - trim
      - (6 slice tone transients, the characterisation, load and termination decks of the search set, and
        21 model runs) x 3 corners x 2 seeds
      - 767 s a corner and seed at tt; a tone transient 62 to 69 s, a model run 7.4 s, a
        characterisation deck 42 s
-     - run trim_cal5 (tt, both seeds side by side on two cores of the idle machine, 1,534 s), and runs
-       idle_tone, pair_tone, idle_model and idle_char; beside other work (runs trim_tt2, cost_tone,
-       cost_model) the bench of commit d6570c9 took 1,539 s a corner and seed, a tone 127 s and a model
-       run 11.7 s
+     - run trim_cal5 (tt, both seeds side by side on two cores, 1,534 s), and runs idle_tone, pair_tone,
+       idle_model and idle_char; the bench of commit d6570c9 took 1,539 s a corner and seed, a tone 127 s
+       and a model run 11.7 s (runs trim_tt2, cost_tone, cost_model)
    * - p1db
      - 3 slice transients x 3 corners
-     - 285 s for the three
-     - run source_study's tt deck alone on one core (run cost_p1db)
+     - 237 s for the three
+     - run L's tt deck alone on core 2 (run costs_l); 285 s in run cost_p1db
    * - stress
      - 2 passes x 3 corners
-     - 88 s for the record pass
-     - run source_study's tt record deck alone (run cost_stress)
+     - 68 s for the record pass, 1.8 s for the expansion
+     - run L's tt decks alone on core 2 (run costs_l); 88 s in run cost_stress
    * - model
      - characterisation, load and termination decks, one slice tone transient and 3 model runs x 3
        corners
-     - 187 s at tt
-     - ``signoff sim signoff/beam_mixer.toml model --corner tt`` on two cores (run cost_model_bench)
+     - about 132 s at tt: characterisation 34 s, tone 72 s, a model run 8.2 s
+     - run L's tt decks alone on core 2 (run costs_l); 187 s for the bench on two cores in run
+       cost_model_bench
    * - noise
      - 9 .noise sweeps, tt
-     - 360 s
-     - commit c485064 (run ext_noise2); the LO is frozen, so the driver does not bear on it
+     - 116 s
+     - run L's deck alone on core 2 (run costs_l); 360 s in run ext_noise2; the LO is frozen, so the
+       driver does not bear on it
    * - idle, bias_loop
      - 3 each, and bias_loop 3 more under its fault
-     - 28 s and 78 s at tt
-     - runs cost_idle and cost_bias_loop, the same command as cost_model_bench
+     - 22 s and 58 s at tt
+     - run L's decks alone on core 2 (run costs_l); 28 s and 78 s in runs cost_idle and cost_bias_loop
    * - core (mixer_core)
      - 3, with DRC, LVS and extraction
      - 45 to 56 s

@@ -24,6 +24,7 @@ Run L is the whole `.ci/run` of commit 8cd8afc, pinned to two cores in a fresh c
 It printed every figure of run J (the same run of commit d6570c9) to the last digit except the pre-trim rows, which now come from transistors, so the rows below cite run J where the figure is the same and run L for the pre-trim rows.
 Every transient of both runs drives the LO from tanh-limited sines with the 30 ps edges' slope, which replaced the trapezoid driver of the earlier runs; the records marked trapezoid driver ran on it, and the results document gives every bench at tt on both drivers (run source_study).
 Run L took 134 CPU-minutes and 69.6 minutes on two cores, within the budget of 150 CPU-minutes and 100 minutes; run M, the same commit on all eight cores, printed the same figures and took 141 CPU-minutes and 19.9 minutes.
+Run N, the same pinned run of the documents' commit eb77099, printed the same figures in 145 CPU-minutes and 76.4 minutes, so the CPU budget holds with 5 CPU-minutes to spare.
 The results document names each run and gives every corner.
 
 | Row | Limit | tt | Worst corner | Source |
