@@ -234,7 +234,8 @@ The trim codes are 16 unless a row says otherwise.
      - none
      - array_beams (``make beams``), commit 2c11980, run beams_ext, extracted core with every unit device, tanh LO driver
    * - Input P1dB of one slice
-     - in-beam, available power from 50 ohm, worst of four mixers
+     - in-beam, available power from 50 ohm, worst of four mixers; a lower bound, interpolated linearly in
+       dB between the -9 and -3 dBm runs, which places the 1 dB point early
      - -7.17 dBm (slow_cold)
      - -6.11 dBm
      - -5.49 dBm (fast_hot)

@@ -155,7 +155,8 @@ side by side.
 No mismatch is drawn in the array, so the null is limited only by the simulator's accuracy; the record
 with mismatch is below.
 The conversion gain is the bus-1 amplitude over the sum of the four terminated input amplitudes.
-The P1dB is interpolated in dB between -9 and -3 dBm against the gain at -30 dBm.
+The P1dB is interpolated in dB between -9 and -3 dBm against the gain at -30 dBm, so it is a lower bound of
+the 1 dB point.
 The noise figure is an estimate from .noise with the switches frozen in each of the eight LO states, since
 ngspice has no periodic noise analysis; the antenna resistors make noise at 290 K, and the termination
 alone reads 3.058 dB from a 290 K source in the same run (3.06 dB expected at 27 C).

@@ -35,7 +35,7 @@ The results document names each run and gives every corner.
 | Cross-talk between beams with the kit's mismatch, worst of the four beams, two draws | record | 40.9 dB (sample 1, beam 3 for a wave from beam 1's direction) | tt only | `make beams` on commit 2c11980 (run beams_ext), extracted core with every unit device, tanh LO driver |
 | Shallowest beam null of the model array, every slice on slice0's cards, two seeds | record | 64.6 and 60.9 dB | 60.6 dB (fast_hot, seed 2) | `make model-beams` on commit a7639a2 (run model_beams2), model from the extracted core, trapezoid driver |
 | Interferer in beam 1's null that takes 1 dB off the wanted, -30 dBm an antenna | record | -7.49 dBm (seed 1) | tt only | `make desens` on commit 165bbb8 (run desens3), model from the extracted core, trapezoid driver; one slice at that level drops 1.09 dB on transistors and 0.98 dB on the model (seed 2: -7.31 dBm, 1.14 and 0.98 dB) |
-| Input P1dB of one slice | at least -12 dBm | -6.11 dBm | -7.17 dBm (slow_cold) | p1db, run J, extracted core |
+| Input P1dB of one slice (lower bound, interpolated between -9 and -3 dBm) | at least -12 dBm | -6.11 dBm | -7.17 dBm (slow_cold) | p1db, run J, extracted core |
 | DSB noise figure at a beam output of four slices (estimate from .noise, switches frozen in each LO state) | at most 17 dB | 11.52 dB | typical only | noise, run J, extracted core |
 | Supply current of one slice, 3.3 V, 27 C, every DAC at full code | at most 22 mA | 21.30 mA | 21.34 mA (ss) | idle, run J, extracted core |
 | Highest HBT Vce, 3.6 V, 85 C | at most 1.4 V | 1.107 V | 1.119 V (ff) | stress, run J, extracted core |
